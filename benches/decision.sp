@@ -1,0 +1,83 @@
+* Cinsar decision time and latch hold, comparator on the sampled DAC arrays
+
+* conditions
+.param tclk={1/fclk}
+.param tconv={16*tclk}
+.param dv=1m
+.param tedge=100p
+
+* supplies, VREF through 10 ohm
+Vdda vdda 0 {vdd}
+Vref vref_src 0 {vref}
+Rref vref_src vref 10
+
+* input, sign alternates every conversion, through 100 ohm
+Vinp inp_src 0 pulse({vcm+dv/2} {vcm-dv/2} {tconv-2n} {tedge} {tedge} {tconv} {2*tconv})
+Vinn inn_src 0 pulse({vcm-dv/2} {vcm+dv/2} {tconv-2n} {tedge} {tedge} {tconv} {2*tconv})
+Rinp inp_src vinp 100
+Rinn inn_src vinn 100
+
+* sample in cycles 0-3, comparator clock in the low half of cycles 4-13
+Vsample sample_src 0 pulse(0 {vdd} 0 {tedge} {tedge} {4*tclk-tedge} {tconv})
+Venable enable_src 0 pulse(0 {vdd} {4*tclk} {tedge} {tedge} {10*tclk-tedge} {tconv})
+Vclk clkb_src 0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
+Vlow low_src 0 0
+Vhigh high_src 0 {vdd}
+Xbsample sample_src 0 0 vdda vdda sample sky130_fd_sc_hd__buf_2
+Xgate enable_src clkb_src 0 0 vdda vdda cmp_clk sky130_fd_sc_hd__and2_2
+Xblow low_src 0 0 vdda vdda dac_off sky130_fd_sc_hd__buf_2
+Xbhigh high_src 0 0 vdda vdda trim_on sky130_fd_sc_hd__buf_2
+
+* DUT: switches, both arrays with bottom plates at VREF, comparator with every trim unit on
+Xswp vinp top_p sample vdda 0 bootstrap_switch
+Xswn vinn top_n sample vdda 0 bootstrap_switch
+Xdacp top_p dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off vref 0 cdac
+Xdacn top_n dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off vref 0 cdac
+Xbias vref vbias vdda 0 tail_bias
+Xcmp top_p top_n cmp_clk set_n reset_n vbias trim_on trim_on trim_on trim_on trim_on trim_on
++ trim_on trim_on trim_on trim_on trim_on trim_on vdda 0 comparator
+Xlatch set_n reset_n q qb vdda 0 sr_latch
+Cq q 0 5f
+Cqb qb 0 5f
+
+.ic v(q)=0 v(qb)={vdd}
+.options num_threads=1
+.tran 10p 620n
+
+.control
+set num_threads=1
+run
+let half = v(vdda)[0] / 2
+let tclk = 12.5n
+let tconv = 200n
+
+* first decision of conversions 2 and 3, after a full conversion of decisions
+let t2 = tconv + 4.5 * tclk
+let t3 = 2 * tconv + 4.5 * tclk
+meas tran tclk2 when v(cmp_clk)=$&half rise=1 from=$&t2
+meas tran tq2 when v(q)=$&half cross=1 from=$&t2
+meas tran tclk3 when v(cmp_clk)=$&half rise=1 from=$&t3
+meas tran tq3 when v(q)=$&half cross=1 from=$&t3
+let t_dec_ns = 1e9 * max(tq2 - tclk2, tq3 - tclk3)
+echo "t_dec_ns = $&t_dec_ns"
+
+* q must keep its value through every comparator reset
+let errors = 0
+let k = 0
+while k < 3
+  let j = 0
+  while j < 10
+    let tend = k * tconv + (4 + j) * tclk + tclk - 0.2n
+    let tnext = k * tconv + (5 + j) * tclk + tclk / 2 - 0.1n
+    meas tran qa find v(q) at=$&tend
+    meas tran qb_ find v(q) at=$&tnext
+    if abs(qa - qb_) > half
+      let errors = errors + 1
+    end
+    let j = j + 1
+  end
+  let k = k + 1
+end
+echo "hold_errors = $&errors"
+.endc
+.end

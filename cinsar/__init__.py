@@ -1,0 +1,1 @@
+"""Cinsar production trim and bench measurements."""
