@@ -42,7 +42,7 @@ Cqb qb 0 5f
 
 .ic v(q)=0 v(qb)={vdd}
 .options num_threads=1
-.tran 10p 620n
+.tran 50p 620n
 
 .control
 set num_threads=1
@@ -69,8 +69,8 @@ while k < 3
   while j < 10
     let tend = k * tconv + (4 + j) * tclk + tclk - 0.2n
     let tnext = k * tconv + (5 + j) * tclk + tclk / 2 - 0.1n
-    meas tran qa find v(q) at=$&tend
-    meas tran qb_ find v(q) at=$&tnext
+    meas tran qa find v(q) at=$&tend > /dev/null
+    meas tran qb_ find v(q) at=$&tnext > /dev/null
     if abs(qa - qb_) > half
       let errors = errors + 1
     end

@@ -174,3 +174,37 @@ def spread_lsb(codes) -> int:
             raise MeasureError(f"codes at input {key!r}: empty")
         worst = max(worst, int(values.max() - values.min()))
     return worst
+
+
+def read_conversions(t, dvalid, bits, sample, vdiff, vdd):
+    """Codes presented at each DVALID pulse, with the differential input of the conversion that made them.
+
+    bits lists the DOUT waveforms LSB first. Each code is read in the middle of its DVALID pulse, and its
+    input is the one present when sample last fell before that pulse (the end of tracking).
+    """
+    vdd = _number(vdd, "vdd")
+    if vdd <= 0:
+        raise MeasureError(f"vdd must be positive, got {vdd:g}")
+    half = vdd / 2
+    time, valid = _waveform(t, dvalid, "dvalid")
+    lines = [_waveform(time, bit, f"dout{k}")[1] for k, bit in enumerate(bits)]
+    if len(lines) != 10:
+        raise MeasureError(f"expected 10 DOUT bits, got {len(lines)}")
+    track = _waveform(time, sample, "sample")[1]
+    difference = _waveform(time, vdiff, "vdiff")[1]
+
+    high = valid > half
+    starts = np.flatnonzero(high[1:] & ~high[:-1]) + 1
+    ends = np.flatnonzero(~high[1:] & high[:-1]) + 1
+    ends = ends[ends > starts[0]] if starts.size else ends
+    falls = np.flatnonzero((track[:-1] > half) & (track[1:] <= half)) + 1
+
+    conversions = []
+    for start, end in zip(starts, ends):
+        middle = (start + end - 1) // 2
+        code = sum(int(line[middle] > half) << k for k, line in enumerate(lines))
+        previous = falls[falls < start]
+        if previous.size == 0:
+            raise MeasureError(f"DVALID at {time[start]:g} s has no tracking edge before it")
+        conversions.append((float(difference[previous[-1]]), code))
+    return conversions

@@ -15,7 +15,10 @@ a_inputs [clk rst_n cmp trim5 trim4 trim3 trim2 trim1 trim0]
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 
 * Logic
-* Both vectors are listed MSB first, which is how d_cosim maps them onto the flat ports of cinsar_logic_cosim.
+* d_cosim takes the ports of cinsar_logic in declaration order, each vector MSB first. The Icarus bridge carries
+* at most 32 bits per port, so the module is used as it is rather than through one flat output vector.
+* Icarus starts every input at 0, so an RST_N held low from time 0 makes no edge and the logic resets at the first
+* rising CLK edge instead. Until then every output reads 0 V (trim_n too), so decks hold RST_N low over that edge.
 a_logic [clk_d rst_n_d cmp_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
 + [sample_d cmp_clk_d
 +  dac_p8_d dac_p7_d dac_p6_d dac_p5_d dac_p4_d dac_p3_d dac_p2_d dac_p1_d dac_p0_d

@@ -1,4 +1,4 @@
-`timescale 1ns / 1ps
+`timescale 1ps / 1ps
 
 // SAR controller for the Cinsar converter. A 4-bit counter runs every conversion in 16 clocks: four clocks of
 // tracking, ten comparator decisions from the MSB down with monotonic switching of the DAC arrays, one clock to

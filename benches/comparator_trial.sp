@@ -1,0 +1,69 @@
+* Cinsar comparator trial: sampled DAC arrays, one MSB-like decision every four clocks
+.include $HEADER
+.include $NETLIST
+
+* trial timing: sample in cycle 0, decisions in the low halves of cycles 1-3
+.param tclk={1/fclk}
+.param ttrial={4*tclk}
+.param tedge=100p
+
+* supplies, VREF through 10 ohm
+Vdda vdda 0 {vdd}
+Vref vref_src 0 {vref}
+Rref vref_src vref 10
+
+* shorted input through 100 ohm, moved by the search between trials
+Vinp inp_src 0 {vcm}
+Vinn inn_src 0 {vcm}
+Rinp inp_src vinp 100
+Rinn inn_src vinn 100
+
+* clocks through kit cells
+Vsample sample_src 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk-tedge} {ttrial})
+Venable enable_src 0 pulse(0 {vdd} {tclk} {tedge} {tedge} {3*tclk-tedge} {ttrial})
+Vclk clk_src 0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
+Vlow low_src 0 0
+Xbsample sample_src 0 0 vdda vdda sample sky130_fd_sc_hd__buf_2
+Xgate enable_src clk_src 0 0 vdda vdda cmp_clk sky130_fd_sc_hd__and2_2
+Xblow low_src 0 0 vdda vdda dac_off sky130_fd_sc_hd__buf_2
+
+* trim enables, static during a trial, through the logic's output resistance
+Vtp0 tp0_src 0 0
+Vtp1 tp1_src 0 0
+Vtp2 tp2_src 0 0
+Vtp3 tp3_src 0 0
+Vtp4 tp4_src 0 0
+Vtp5 tp5_src 0 0
+Vtn0 tn0_src 0 0
+Vtn1 tn1_src 0 0
+Vtn2 tn2_src 0 0
+Vtn3 tn3_src 0 0
+Vtn4 tn4_src 0 0
+Vtn5 tn5_src 0 0
+Rtp0 tp0_src trim_p0 1k
+Rtp1 tp1_src trim_p1 1k
+Rtp2 tp2_src trim_p2 1k
+Rtp3 tp3_src trim_p3 1k
+Rtp4 tp4_src trim_p4 1k
+Rtp5 tp5_src trim_p5 1k
+Rtn0 tn0_src trim_n0 1k
+Rtn1 tn1_src trim_n1 1k
+Rtn2 tn2_src trim_n2 1k
+Rtn3 tn3_src trim_n3 1k
+Rtn4 tn4_src trim_n4 1k
+Rtn5 tn5_src trim_n5 1k
+
+* DUT: switches, both arrays with bottom plates at VREF, comparator and latch
+Xswp vinp top_p sample vdda 0 bootstrap_switch
+Xswn vinn top_n sample vdda 0 bootstrap_switch
+Xdacp top_p dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off vref 0 cdac
+Xdacn top_n dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off vref 0 cdac
+Xbias vref vbias vdda 0 tail_bias
+Xcmp top_p top_n cmp_clk set_n reset_n vbias trim_p0 trim_p1 trim_p2 trim_p3 trim_p4 trim_p5
++ trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 trim_n5 vdda 0 comparator
+Xlatch set_n reset_n q qb vdda 0 sr_latch
+Cq q 0 5f
+Cqb qb 0 5f
+
+.ic v(q)=0 v(qb)={vdd}
+.options num_threads=1
