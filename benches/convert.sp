@@ -19,27 +19,29 @@ Rref vref_src vref 10
 .param vd0=-1.08 vd1=-0.771429 vd2=-0.462857 vd3=-0.154286
 .param vd4=0.154286 vd5=0.462857 vd6=0.771429 vd7=1.08
 Vinp inp_src 0 pwl(0 {vcm+vd0/2}
-+ 305n {vcm+vd0/2} 306n {vcm+vd1/2}
-+ 505n {vcm+vd1/2} 506n {vcm+vd2/2}
-+ 705n {vcm+vd2/2} 706n {vcm+vd3/2}
-+ 905n {vcm+vd3/2} 906n {vcm+vd4/2}
-+ 1105n {vcm+vd4/2} 1106n {vcm+vd5/2}
-+ 1305n {vcm+vd5/2} 1306n {vcm+vd6/2}
-+ 1505n {vcm+vd6/2} 1506n {vcm+vd7/2})
++ 345n {vcm+vd0/2} 346n {vcm+vd1/2}
++ 545n {vcm+vd1/2} 546n {vcm+vd2/2}
++ 745n {vcm+vd2/2} 746n {vcm+vd3/2}
++ 945n {vcm+vd3/2} 946n {vcm+vd4/2}
++ 1145n {vcm+vd4/2} 1146n {vcm+vd5/2}
++ 1345n {vcm+vd5/2} 1346n {vcm+vd6/2}
++ 1545n {vcm+vd6/2} 1546n {vcm+vd7/2})
 Vinn inn_src 0 pwl(0 {vcm-vd0/2}
-+ 305n {vcm-vd0/2} 306n {vcm-vd1/2}
-+ 505n {vcm-vd1/2} 506n {vcm-vd2/2}
-+ 705n {vcm-vd2/2} 706n {vcm-vd3/2}
-+ 905n {vcm-vd3/2} 906n {vcm-vd4/2}
-+ 1105n {vcm-vd4/2} 1106n {vcm-vd5/2}
-+ 1305n {vcm-vd5/2} 1306n {vcm-vd6/2}
-+ 1505n {vcm-vd6/2} 1506n {vcm-vd7/2})
++ 345n {vcm-vd0/2} 346n {vcm-vd1/2}
++ 545n {vcm-vd1/2} 546n {vcm-vd2/2}
++ 745n {vcm-vd2/2} 746n {vcm-vd3/2}
++ 945n {vcm-vd3/2} 946n {vcm-vd4/2}
++ 1145n {vcm-vd4/2} 1146n {vcm-vd5/2}
++ 1345n {vcm-vd5/2} 1346n {vcm-vd6/2}
++ 1545n {vcm-vd6/2} 1546n {vcm-vd7/2})
 Rinp inp_src vinp 100
 Rinn inn_src vinn 100
 
 * clock, reset and a TRIM of 0, through 50 ohm
+* RST_N stays low over two clock edges, because Icarus starts it at 0 and sees no falling edge.
+* The first conversion then starts at 42.5 ns.
 Vclk clk_src 0 pulse(0 {vdd} 5n {tedge} {tedge} {tclk/2-tedge} {tclk})
-Vrst rst_src 0 pwl(0 0 2n 0 2.1n {vdd})
+Vrst rst_src 0 pwl(0 0 35n 0 35.1n {vdd})
 Vtrim trim_src 0 0
 Rclk clk_src clk 50
 Rrst rst_src rst_n 50
@@ -68,7 +70,7 @@ Cd9 dout9 0 5f
 Cdv dvalid 0 5f
 
 .options num_threads=1
-.tran 1n 1810n 0 50p
+.tran 1n 1850n 0 50p
 
 .control
 set num_threads=1
@@ -77,8 +79,8 @@ save v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(
 run
 
 * analog power over conversions 1 to 8
-meas tran idda avg i(vdda) from=205n to=1805n
-meas tran iref avg i(vref) from=205n to=1805n
+meas tran idda avg i(vdda) from=242.5n to=1842.5n
+meas tran iref avg i(vref) from=242.5n to=1842.5n
 let power_uw = -1e6 * (idda * mean(v(vdda_src)) + iref * mean(v(vref_src)))
 echo "power_uw = $&power_uw"
 

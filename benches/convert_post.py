@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Codes and best-fit code error of the convert bench, from the waveforms it wrote."""
+"""Codes of the convert and ripple benches, decoded from the waveforms the deck wrote."""
 import os
 import sys
 from pathlib import Path
@@ -8,29 +8,43 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from cinsar.measure import code_error_lsb, read_conversions  # noqa: E402
+from cinsar.measure import code_error_lsb, read_conversions, spread_lsb  # noqa: E402
 
-POINTS = 8
+BENCHES = {"convert": 8, "ripple": 12}
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    data = np.loadtxt(folder / "convert.txt")
+def conversions(folder, name, vdd):
+    data = np.loadtxt(folder / f"{name}.txt")
 
     # wrdata gives a time column before every vector
     time = data[:, 0]
     values = data[:, 1::2]
-    dvalid, bits, sample, vinp, vinn = values[:, 0], values[:, 1:11].T, values[:, 11], values[:, 12], values[:, 13]
+    dvalid, bits, sample = values[:, 0], list(values[:, 1:11].T), values[:, 11]
+    vdiff = values[:, 12] - values[:, 13]
+    found = read_conversions(time, dvalid, bits, sample, vdiff, vdd)
+    if len(found) != BENCHES[name]:
+        raise SystemExit(f"expected {BENCHES[name]} conversions, read {len(found)}")
+    return found
 
-    conversions = read_conversions(time, dvalid, list(bits), sample, vinp - vinn, vdd)
-    if len(conversions) != POINTS:
-        raise SystemExit(f"expected {POINTS} conversions, read {len(conversions)}")
-    inputs = [vin for vin, _ in conversions]
-    codes = [code for _, code in conversions]
+
+def main():
+    name = sys.argv[1] if len(sys.argv) > 1 else "convert"
+    if name not in BENCHES:
+        raise SystemExit(f"unknown bench {name}")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    found = conversions(folder, name, float(os.environ["SIGNOFF_VDD"]))
+    inputs = [vin for vin, _ in found]
+    codes = [code for _, code in found]
     print("inputs (V): " + " ".join(f"{vin:+.4f}" for vin in inputs))
     print("codes: " + " ".join(str(code) for code in codes))
-    print(f"code_error_lsb = {code_error_lsb(inputs, codes):.3f}")
+
+    if name == "convert":
+        print(f"code_error_lsb = {code_error_lsb(inputs, codes):.3f}")
+    else:
+        groups = {}
+        for vin, code in found:
+            groups.setdefault(round(vin, 2), []).append(code)
+        print(f"spread_lsb = {spread_lsb(groups)}")
 
 
 if __name__ == "__main__":

@@ -10,6 +10,7 @@ Rref vref_src vref 10
 * arrays as 4.9 pF per side, top plates held at vcm through 1 Gohm
 * The differential test signal rides on the bottom plates, so the top plates keep the array's impedance.
 Vcm cm_src 0 {vcm}
+* Vd must carry an ac value, or ngspice skips the .noise run without an error.
 Vd vd 0 dc 0 ac 1
 Ebotp bot_p vref vd 0 0.5
 Ebotn bot_n vref vd 0 -0.5
@@ -52,6 +53,7 @@ Hsenseq diff_n 0 Vsenseq 1k
 Vreplica replica 0 {vdd/3}
 XMreplica replica replica 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* Flicker below the lowest bin of a 1,024-point record at 5 MS/s reads as offset, so we start there.
 .csparam fmin=5k
 .options num_threads=1
 .tran 5p 5n
@@ -63,9 +65,13 @@ let vsupply = v(vdda)[0]
 let half = vsupply / 2
 let vthn = abs(@m.xmreplica.msky130_fd_pr__nfet_01v8_lvt[vth])
 
-* integration from tail turn-on until x and y reach VTHn of the latch NMOS
+* integration window
+* It opens when p and q leave ground by 20 mV, not at the clock edge, because the tail node first
+* slews up from its reset level with the pair off. It closes when x and y reach VTHn of the latch NMOS.
+let pq_cm = (v(xcmp.p) + v(xcmp.q)) / 2
 let xy_cm = (v(xcmp.x) + v(xcmp.y)) / 2
-meas tran t_start_s when v(xcmp.clkb)=$&half fall=1
+meas tran t_edge_s when v(xcmp.clkb)=$&half fall=1
+meas tran t_start_s when pq_cm=20m rise=1 from=$&t_edge_s
 meas tran t_stop_s when xy_cm=$&vthn rise=1 from=$&t_start_s
 let t_int = t_stop_s - t_start_s
 let t_mid = t_start_s + t_int / 2
@@ -75,7 +81,6 @@ meas tran vxy_mid_v find xy_cm at=$&t_mid
 let vpq_mid = (vp_mid_v + vq_mid_v) / 2
 let bandwidth = 1 / (2 * t_int)
 set vsupply = $&vsupply
-set vthn = $&vthn
 set t_int = $&t_int
 set bandwidth = $&bandwidth
 
@@ -88,7 +93,8 @@ alter rholdq resistance = 1
 alter rholdx resistance = 1
 alter rholdy resistance = 1
 op
-print v(cmp_clk) v(xcmp.tail) v(xcmp.p) v(xcmp.q) v(xcmp.x) v(xcmp.y) i(vsensep) i(vsenseq)
+let hold_current_ua = 1e6 * (i(vsensep) + i(vsenseq)) / 2
+set hold_current = $&hold_current_ua
 
 * transconductance from the top plates, read in the flat band
 ac lin 1 10meg 10meg
@@ -105,6 +111,7 @@ echo "noise_est_mv is a .noise estimate of the held integration phase, not a per
 echo "t_int_ns = $&t_int_ns"
 echo "bandwidth_mhz = $&bandwidth_mhz"
 echo "gain_us = $&gain_us"
+echo "hold_current_ua = $hold_current"
 echo "noise_est_mv = $&noise_est_mv"
 .endc
 .end

@@ -1,4 +1,5 @@
 `timescale 1ps / 1ps
+// The Icarus bridge of d_cosim counts time in steps of the time unit, so the unit is kept at 1 ps.
 
 // SAR controller for the Cinsar converter. A 4-bit counter runs every conversion in 16 clocks: four clocks of
 // tracking, ten comparator decisions from the MSB down with monotonic switching of the DAC arrays, one clock to
