@@ -2,11 +2,19 @@
 
 PYTHON ?= python3
 IVERILOG ?= iverilog
+SIGNOFF ?= signoff
 
 RTL_SOURCES := $(wildcard rtl/*.sv)
 RTL_BUILD := build/rtl
+CONVERT_LOG := build/signoff/cinsar.sim.convert/spec/convert/tt
 
-.PHONY: rtl rtl-test
+.PHONY: all deps rtl cdac sizing rtl-test pytest convert signoff test
+
+all: rtl
+
+# Python packages the benches and tests import; the cinsar package itself runs from the checkout
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
 # Logic for d_cosim
 rtl: $(RTL_BUILD)/cinsar_logic.vvp
@@ -15,6 +23,32 @@ $(RTL_BUILD)/cinsar_logic.vvp: $(RTL_SOURCES)
 	mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -s cinsar_logic -o $@ $(RTL_SOURCES)
 
+# Generated netlists and tables
+cdac:
+	$(PYTHON) cells/gen_cdac.py
+
+sizing:
+	$(PYTHON) sizing/sweep.py
+
 # Logic testbench and co-simulation bit order
 rtl-test: rtl
 	$(PYTHON) -m pytest -q tests/test_logic_*.py
+
+pytest: rtl
+	$(PYTHON) -m pytest -q tests
+
+# Main job: the eight DC inputs at tt, codes and code error
+convert: deps rtl
+	$(SIGNOFF) sim signoff/cinsar.toml convert --corner tt
+	@grep -h "^inputs\|^codes\|^code_error_lsb" $(CONVERT_LOG)/run.log
+
+signoff: rtl
+	$(SIGNOFF) run signoff/cinsar.toml
+
+# Everything CI runs
+test: deps rtl
+	@status=0; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	$(SIGNOFF) run signoff/cinsar.toml || status=1; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status

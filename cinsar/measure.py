@@ -180,7 +180,8 @@ def read_conversions(t, dvalid, bits, sample, vdiff, vdd):
     """Codes presented at each DVALID pulse, with the differential input of the conversion that made them.
 
     bits lists the DOUT waveforms LSB first. Each code is read in the middle of its DVALID pulse, and its
-    input is the one present when sample last fell before that pulse (the end of tracking).
+    input is the one present in the last sample point before sample fell (the end of tracking). The
+    point at the edge itself is skipped, because the switch's turn-off kicks the source side.
     """
     vdd = _number(vdd, "vdd")
     if vdd <= 0:
@@ -206,5 +207,5 @@ def read_conversions(t, dvalid, bits, sample, vdiff, vdd):
         previous = falls[falls < start]
         if previous.size == 0:
             raise MeasureError(f"DVALID at {time[start]:g} s has no tracking edge before it")
-        conversions.append((float(difference[previous[-1]]), code))
+        conversions.append((float(difference[max(previous[-1] - 1, 0)]), code))
     return conversions

@@ -54,3 +54,10 @@ def test_garbled_waveform_fails():
     dvalid[3] = np.nan
     with pytest.raises(MeasureError):
         read_conversions(time, dvalid, bits, sample, vdiff, VDD)
+
+
+def test_kick_at_the_tracking_edge_is_not_read():
+    time, dvalid, bits, sample, vdiff = waveforms([700], [0.5])
+    fall = np.flatnonzero((sample[:-1] > VDD / 2) & (sample[1:] <= VDD / 2))[0] + 1
+    vdiff[fall] = 0.45
+    assert read_conversions(time, dvalid, bits, sample, vdiff, VDD)[0][0] == pytest.approx(0.5)
