@@ -109,10 +109,13 @@ Second review
      - The macro converts continuously, so a tester reading the first DVALID after writing TRIM in
        cycle 8 gets the previous code's decision, and the search ends about 7 mV off.
      - serious
-     - The logic takes TRIM through two flops and loads it only at cycle 0. The procedure discards
-       the first DVALID after every TRIM write.
-     - tests/test_logic_rtl.py (TRIM changed mid-conversion reaches trim_p only at cycle 0);
-       tests/test_trim.py (stale first read); tests/test_trim_rtl.py (procedure against the RTL).
+     - The logic takes TRIM through two flops and loads it once per conversion, at the edge into
+       cycle 2, before the first decision. The procedure discards the first DVALID after every TRIM
+       write. A load at cycle 0 was tried first and failed for writes in cycle 14, whose second
+       DVALID still carried the old code (found by tests/test_trim_rtl.py).
+     - tests/test_logic_rtl.py (trim_p moves only at cycle 2); tests/test_trim.py (stale first
+       read); tests/test_trim_rtl.py (the procedure against the RTL in Icarus, TRIM written in every
+       cycle of a conversion).
      - fixed
    * - 12
      - Inverters ahead of a NOR latch give it 1, 1 during every comparator reset, so the decision

@@ -21,6 +21,7 @@ module cinsar_logic (
     output logic       dvalid
 );
 
+    localparam logic [3:0] TrimLoad = 4'd2;
     localparam logic [3:0] LastSample = 4'd3;
     localparam logic [3:0] FirstCompare = 4'd4;
     localparam logic [3:0] LastCompare = 4'd13;
@@ -93,8 +94,9 @@ module cinsar_logic (
     end
 
     // Trim synchroniser
-    // The code is taken once per conversion, at the edge that starts tracking, so every decision of a conversion
-    // sees the same trim load.
+    // The code is loaded once per conversion, at the edge into cycle 2, while the input is still tracking, so every
+    // decision of a conversion sees the same trim load. A load at cycle 0 would miss a write made in cycle 14 by the
+    // two synchroniser flops, and the second DVALID after that write would still carry the old code.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             trim_meta <= '0;
@@ -103,7 +105,7 @@ module cinsar_logic (
         end else begin
             trim_meta <= trim;
             trim_sync <= trim_meta;
-            if (next_cycle == 4'd0)
+            if (next_cycle == TrimLoad)
                 trim_code <= trim_sync ^ 6'b100000;
         end
     end

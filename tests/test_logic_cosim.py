@@ -23,7 +23,7 @@ SIGNALS = (["clk", "sample", "cmp_clk"] + [f"dac_p{i}" for i in range(9)] + [f"d
            + [f"trim_p{i}" for i in range(6)] + [f"trim_n{i}" for i in range(6)]
            + [f"dout{i}" for i in range(10)] + ["dvalid"])
 
-# TRIM in force from each conversion on, and the u expected on trim_p
+# TRIM in force from cycle 2 of each conversion on, and the u expected on trim_p
 TRIM_STEPS = [(0, 0), (1, -32), (3, -1), (5, 0), (7, 31)]
 
 
@@ -122,7 +122,7 @@ def test_trim_bit_order(waves, first, trim):
     expected = trim + 32
     last = next((start for start, _ in TRIM_STEPS if start > first), 8)
     for conversion in range(first, last):
-        for cycle in (0, 8, 15):
+        for cycle in (2, 8, 15):
             when = in_cycle(conversion, cycle)
             assert word(waves, "trim_p", 6, when) == expected, f"trim_p in conversion {conversion} cycle {cycle}"
             assert word(waves, "trim_n", 6, when) == 63 - expected, f"trim_n in conversion {conversion} cycle {cycle}"

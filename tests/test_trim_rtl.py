@@ -23,7 +23,6 @@ SEED = 1
 
 # A write after the edge that starts cycle 14 reaches the trim register one conversion late, while the
 # DVALID it discards is the one of cycle 15 in that same conversion, so the read it keeps is still stale.
-LATE_WRITE = "TRIM written in cycle 14 loads one conversion after the discarded DVALID"
 
 
 def trip_mv(offset_mv, code, step_mv=STEP_MV):
@@ -152,10 +151,8 @@ def test_expected_codes():
 
 
 # writes at random points of continuous conversion
-# With seed 1 the last write of every case lands in cycle 14, and at +9.7 mV that read decides the result.
-@pytest.mark.parametrize(
-    "offset_mv",
-    [pytest.param(9.7, marks=pytest.mark.xfail(strict=True, reason=LATE_WRITE)), -12.3, 0.4, -0.6])
+# With seed 1 the last write of every case lands in cycle 14, which is the case that a load at cycle 0 missed.
+@pytest.mark.parametrize("offset_mv", [9.7, -12.3, 0.4, -0.6])
 def test_trim_lands_within_one_step(image, offset_mv):
     with RtlTester(image, offset_mv, random_place(SEED)) as tester:
         result = run_trim(tester.write_trim, tester.read_msb)
@@ -168,10 +165,7 @@ def test_trim_lands_within_one_step(image, offset_mv):
 
 
 # every write in one cycle of the conversion
-@pytest.mark.parametrize(
-    "cycle",
-    [pytest.param(cycle, marks=pytest.mark.xfail(strict=True, reason=LATE_WRITE)) if cycle == 14 else cycle
-     for cycle in range(16)])
+@pytest.mark.parametrize("cycle", range(16))
 def test_trim_write_cycle(image, cycle):
     codes = {}
     for offset_mv in OFFSETS_MV:

@@ -94,10 +94,10 @@ module tb_cinsar_logic;
             if (trim_n !== ~trim_p)
                 fail($sformatf("trim_n %b is not the complement of trim_p %b", trim_n, trim_p));
 
-            if (phase() != 0 && trim_p !== last_trim_p)
+            if (phase() != 2 && trim_p !== last_trim_p)
                 fail($sformatf("trim_p moved from %b to %b in cycle %0d", last_trim_p, trim_p, phase()));
 
-            if (edges >= 3 && phase() == 0 && trim_p !== (trim_at_edge[edges - 3] ^ 6'b100000))
+            if (edges >= 3 && phase() == 2 && trim_p !== (trim_at_edge[edges - 3] ^ 6'b100000))
                 fail($sformatf("trim_p %b loaded, expected %b", trim_p, trim_at_edge[edges - 3] ^ 6'b100000));
 
             if (phase() != 15 && dout !== last_dout)
