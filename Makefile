@@ -8,9 +8,11 @@ RTL_SOURCES := $(wildcard rtl/*.sv)
 RTL_BUILD := build/rtl
 CONVERT_LOG := build/signoff/cinsar.sim.convert/spec/convert/tt
 
-.PHONY: all deps rtl cdac sizing rtl-test pytest convert signoff test
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: rtl
+.PHONY: all deps rtl cdac generated sizing rtl-test pytest convert signoff test
+
+all: rtl generated
 
 # Python packages the benches and tests import; the cinsar package itself runs from the checkout
 deps:
@@ -24,8 +26,12 @@ $(RTL_BUILD)/cinsar_logic.vvp: $(RTL_SOURCES)
 	$(IVERILOG) -g2012 -Wall -s cinsar_logic -o $@ $(RTL_SOURCES)
 
 # Generated netlists and tables
+# signoff compares build/generated with the committed copies.
 cdac:
 	$(PYTHON) cells/gen_cdac.py
+
+generated:
+	$(PYTHON) cells/gen_cdac.py build/generated/cdac.spice
 
 sizing:
 	$(PYTHON) sizing/sweep.py
@@ -40,15 +46,15 @@ pytest: rtl
 # Main job: the eight DC inputs at tt, codes and code error
 convert: deps rtl
 	$(SIGNOFF) sim signoff/cinsar.toml convert --corner tt
-	@grep -h "^inputs\|^codes\|^code_error_lsb" $(CONVERT_LOG)/run.log
+	@cat $(CONVERT_LOG)/post.log
 
-signoff: rtl
-	$(SIGNOFF) run signoff/cinsar.toml
+signoff: rtl generated
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # Everything CI runs
-test: deps rtl
+test: deps rtl generated
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
-	$(SIGNOFF) run signoff/cinsar.toml || status=1; \
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Types out cells/cdac.spice: one binary MIM array with its drivers."""
+import sys
 from pathlib import Path
 
 BITS = 9
@@ -40,4 +41,6 @@ def netlist():
 
 
 if __name__ == "__main__":
-    Path(__file__).with_name("cdac.spice").write_text(netlist())
+    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("cdac.spice")
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(netlist())

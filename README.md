@@ -1,0 +1,116 @@
+# Cinsar
+
+Cinsar is a 10-bit, 5 MS/s differential SAR ADC hard macro on SKY130 for the I/Q baseband of a
+low-IF receiver. Each input is sampled by a bootstrapped NMOS switch onto the top plate of a binary
+array of 512 cap_mim_m3_1 units, and the conversion runs with monotonic switching. A PMOS-input
+StrongARM comparator with a NAND SR latch makes the ten decisions, and a SystemVerilog controller
+runs each conversion in 16 clocks of 80 MHz. Comparator offset is trimmed in production by a signed
+6-bit imbalance of switched nfet_01v8 gate capacitors on the comparator's integration nodes.
+
+```
+ VINP -[100R]- bootstrap_switch -+- top_p ---+-> comparator -> sr_latch -> cmp --+
+                                 |  cdac     |      ^ cmp_clk   ^ trim_p/trim_n   |
+ VINN -[100R]- bootstrap_switch -+- top_n ---+      ^ vbias <- tail_bias <- VREF  |
+                                    cdac                                          v
+        sample, cmp_clk, dac_p[8:0], dac_n[8:0], trim_p, trim_n  <-  cinsar_logic <- CLK, RST_N, TRIM[5:0]
+                                                                                  -> DOUT[9:0], DVALID
+```
+
+This revision is a first cut. Every analog block is a transistor-level schematic with estimated
+wire loads and junction areas, and the logic runs inside ngspice through d_cosim (Icarus). Nothing
+is drawn yet, so every figure below comes from the schematic.
+
+## Results
+
+All figures are from `signoff run signoff/cinsar.toml` on this revision, on the schematic (no
+extracted layout, no model). The limits are the specification's. Rows still open are listed in
+signoff/pending with their reasons.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | State |
+|---|---|---|---|---|---|---|
+| Trimmed offset, 40 samples (mV) | within ±1.5 | RESULT_TRIM_TT | RESULT_TRIM_SSC | RESULT_TRIM_SSH | RESULT_TRIM_FF | STATE_TRIM |
+| Trim range up / down (mV) | at least 25 | RESULT_RANGE_TT | RESULT_RANGE_SSC | RESULT_RANGE_SSH | RESULT_RANGE_FF | STATE_RANGE |
+| Supply shift, 40 samples (mV) | at most 5 | RESULT_SHIFT | | | | STATE_SHIFT |
+| Decision time, 1 mV, trim fully loaded (ns) | at most 2.5 | | RESULT_DEC_SSC | RESULT_DEC_SSH | | STATE_DEC |
+| Code error from best-fit line (LSB) | 1 at tt, 2 elsewhere | RESULT_CE_TT | RESULT_CE_SSC | RESULT_CE_SSH | RESULT_CE_FF | STATE_CE |
+| Analog power at 5 MS/s (uW) | at most 250 | RESULT_POWER | | | | STATE_POWER |
+| Comparator noise, .noise estimate (mV rms) | at most 0.6 (stretch) | RESULT_NOISE_TT | RESULT_NOISE_SSC | RESULT_NOISE_SSH | RESULT_NOISE_FF | stretch |
+| Output spread, 50 mV square ripple (LSB) | at most 2 (stretch) | RESULT_RIPPLE_TT | RESULT_RIPPLE_SSC | RESULT_RIPPLE_SSH | RESULT_RIPPLE_FF | stretch |
+| Model agreement, SNDR, logic bench, flow | | | | | | not built |
+
+The project also holds its own rows from the design review (doc/design_review.rst): decisions kept
+by the SR latch through every comparator reset (hold_errors, 0 at ss_cold and ss_hot), the largest
+terminal-pair voltage of the sampling switch at ff_hot (RESULT_VPAIR V against 1.98 V) and the
+latch headroom at ss_cold (RESULT_HEADROOM V against 0.2 V).
+
+## Quick start
+
+Two commands do everything on a fresh machine of this kind, from the checkout:
+
+```
+make convert     # converts the eight DC inputs at tt and prints the codes and the code error
+make test        # unit tests, then signoff on every configuration, then the pending list
+```
+
+`make convert` takes about two CPU minutes. `make test` is what CI runs (`.ci/run`); it takes
+about RESULT_CI_MINUTES minutes on 8 cores, most of it in the trim bench's 160 mismatch samples.
+
+## Sign-off
+
+The project is signed off by `signoff`, which the machine provides. It runs each bench at the four
+corners of the specification, with fixed-seed mismatch where a row asks for samples, and holds each
+figure to its limit. Only a last line reading SIGNOFF PASS is signed off. SIGNOFF OPEN means every
+failing item is on the pending list, which is the state of this revision.
+
+## Blocks
+
+| Block | File | Notes |
+|---|---|---|
+| bootstrap_switch | cells/bootstrap_switch.spice | 24/0.15 um sampling device in deep n-well, 0.81 pF boost capacitor |
+| cdac | cells/cdac.spice | typed out by cells/gen_cdac.py, 512 units of 2 x 2 um, drivers per bit |
+| dac_driver | cells/dac_driver.spice | inverter between VREF and VSS, lvt pull-up |
+| tail_bias | cells/tail_bias.spice | 3.8 uA from VREF through res_high_po, mirrored to a PMOS diode |
+| comparator | cells/comparator.spice | StrongARM with lvt input pair, clocked source switch above the tail, 63-unit trim per side |
+| sr_latch | cells/sr_latch.spice | NAND latch with active-low inputs |
+| cinsar_logic | rtl/cinsar_logic.sv, rtl/cinsar_logic.spice | controller, and its d_cosim wrapper with a buf_2 on every output |
+| cinsar | cells/cinsar.spice | top netlist, included by the decks |
+
+The devices are sized from the gm/ID, delay and latch tables in sizing/, which `make sizing`
+regenerates.
+
+## Testbenches
+
+| Bench | File | Figures | CPU per run |
+|---|---|---|---|
+| trim | benches/trim.py | offset_mv, shift_mv (tt) | RESULT_CPU_TRIM |
+| trim_range | benches/trim_range.py | up_mv, down_mv | about 45 s |
+| decision | benches/decision.sp | t_dec_ns, hold_errors | about 15 s |
+| convert | benches/convert.sp | code_error_lsb, power_uw | about 130 s |
+| ripple | benches/ripple.sp | spread_lsb | about 190 s |
+| noise | benches/noise.sp | noise_est_mv (.noise estimate) | about 2 s |
+| headroom | benches/headroom.sp | headroom_saturated_v and its parts | about 2 s |
+| bootstrap_switch | benches/bootstrap_switch.sp | vpair_max_v, ron_ohm | about 12 s |
+| logic | benches/logic.py | unknown_outputs (Icarus reset test) | about 1 s |
+
+The trim and trim_range benches keep one ngspice alive through its shared library and pause the
+transient between trials. Each trial samples the input for one clock and makes three decisions in
+the next three, and the first decision is read, as the converter's MSB is. The production search
+(cinsar/trim.py) runs on those trials, then the residual offset is found by bisection to 0.05 mV.
+
+## Trim procedure
+
+A tester shorts the inputs, writes TRIM and reads DOUT[9]. The macro converts continuously and
+loads TRIM once per conversion at the edge into cycle 2, so the first DVALID after a write can
+still carry the previous code. The procedure discards that DVALID and reads the next one. It then
+binary-searches u = TRIM + 32 from its MSB down and keeps the highest code that still reads 1, so
+the residual lies within one trim step below zero.
+
+```python
+from cinsar.trim import run_trim
+result = run_trim(write_trim=tester.set_trim, read_msb=tester.next_msb, n=1)
+```
+
+## Documents
+
+doc/design_review.rst holds the review table with each finding, its fix and the run that covers
+it. doc/failures/ holds a short note on each design failure met so far, with its cause and fix.
