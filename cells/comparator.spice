@@ -12,7 +12,7 @@ XMCN clkb clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XMS ts clkb vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.6 ps=64.6
 XMT tail vbias ts vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.8 as=27.8 pd=193 ps=193
 * XMS: 25 mV drop at 300 uA, ss_cold
-* XMT: 24x the bias diode, 280 uA at ss_cold; L = 1 holds the ratio within 1.3 over corners
+* XMT: 24x the bias diode, 280 uA at ss_cold; L = 1 holds the current within 1.3 over corners
 
 * input pair, 17 um2 each, 8 fingers
 XM1 p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=6.96 as=6.96 pd=49.8 ps=49.8
@@ -34,9 +34,9 @@ XMRX x clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58
 XMRY y clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * trim enable rail
-* The enables swing to ven rather than VDDA. ven sits near two nfet_01v8 thresholds plus one of
-* pfet_01v8_lvt, so an enabled unit drops its channel earlier at fast and hot corners, where the trim
-* is otherwise strongest. At ss_cold the stack wants more than VDDA and ven rides at VDDA.
+* The enables swing to ven rather than VDDA. ven follows two nfet_01v8 thresholds plus one of
+* pfet_01v8_lvt (1.54 V at ss_cold, 1.26 V at tt, 0.96 V at ff_hot), so an enabled unit drops its
+* channel earlier at the fast and hot corners, where the trim is otherwise strongest.
 XMEN ven vbias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMEL el el ven ven sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.6 ps=32.6
 XMED0 el el ed vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 ad=9.28 as=9.28 pd=64.6 ps=64.6

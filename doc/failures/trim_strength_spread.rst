@@ -46,6 +46,39 @@ A fourth trial tied each unit's body to its node. That removed the units' on/off
 over an accumulated body is a full oxide capacitor either way) and cut the ranges by 2 to 3 times,
 so it was dropped.
 
-With the arrays attached the trim_range bench gives 25.9 mV (up) at ss_cold and 59.3 mV at ff_hot.
-The range rows are met, and trimmed_offset misses where the step exceeds 1.5 mV. The next steps are
-a tail current that falls with temperature and a latch that regenerates at a lower p and q.
+The fix drives the enables from a rail (ven) inside the comparator instead of VDDA. ven is the drop
+of two nfet_01v8 diodes and one pfet_01v8_lvt diode fed with 2 uA from the bias line, so it follows
+the devices' thresholds: 1.54 V at ss_cold, 1.26 V at tt, 1.17 V at ss_hot and 0.96 V at ff_hot. An
+enabled unit then drops out earlier at the corners where the trim was strongest. Each enable line
+has a two-inverter driver on ven whose pull-up grows with its group. With a minimum driver on the
+32-unit group the gate followed its node through the driver's resistance, the group stopped loading
+the node, and code 0 read 2.7 mV off at ff_hot.
+
+With the arrays attached and the input pair at 48/0.35, the trim_range bench gives these trip
+points at codes +31 and -32 (mV, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ss_cold
+     - tt
+     - ss_hot
+     - ff_hot
+   * - Up, code 0 to +31
+     - 27.8
+     - 38.2
+     - 33.9
+     - 39.8
+   * - Down, code 0 to -32
+     - 29.5
+     - 40.9
+     - 37.2
+     - 44.5
+   * - Step, mean over the 63 codes
+     - 0.91
+     - 1.25
+     - 1.13
+     - 1.34
+
+The strongest over weakest ratio is 1.47, inside the budget of 1.5.
