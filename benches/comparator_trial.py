@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT))
 
 from cinsar.spice import Ngspice, SpiceError  # noqa: E402
 
-CELLS = ["comparator", "sr_latch", "tail_bias", "bootstrap_switch", "cdac", "dac_driver"]
+CELLS = ["comparator", "trim_array", "sr_latch", "tail_bias", "bootstrap_switch", "cdac", "dac_driver"]
 KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__and2_2"]
 KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 

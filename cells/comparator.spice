@@ -14,9 +14,9 @@ XMT tail vbias ts vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.8 as=27.8 pd=1
 * XMS: 25 mV drop at 300 uA, ss_cold
 * XMT: 24x the bias diode, 280 uA at ss_cold; L = 1 holds the current within 1.3 over corners
 
-* input pair, 17 um2 each, 8 fingers
-XM1 p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=6.96 as=6.96 pd=49.8 ps=49.8
-XM2 q inn tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=6.96 as=6.96 pd=49.8 ps=49.8
+* input pair, 14 um2 each, 8 fingers
+XM1 p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=5.8 as=5.8 pd=41.5 ps=41.5
+XM2 q inn tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=5.8 as=5.8 pd=41.5 ps=41.5
 * near gm/ID 9 at tt; body on tail for headroom
 
 * cross-coupled PMOS, body on source so |VTH| stays near 0.5 V as p and q rise
@@ -45,73 +45,63 @@ XCEN ven vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * XMEN: 2 uA, 1/8 of the bias diode; XMED: weak inversion, near VTH; XCEN: 0.84 pF
 
 * enable drivers on ven, two inverters a line
-* The output pull-up grows with the group, so an enabled gate stays put while its node rises. A soft
-* gate follows the node and the group stops loading it.
-XIq0a enq0_b trim_p0 ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XIq0b enq0_b trim_p0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIq0c enq0 enq0_b ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIq0d enq0 enq0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIq1a enq1_b trim_p1 ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XIq1b enq1_b trim_p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The output stage is 0.42 um per unit in both directions, so every unit's gate sees the same
+* impedance. A gate that is held softer follows its node and changes how much it loads it, and
+* unequal drivers put up to 3 steps of error on the major carry at ff_hot.
+XIq0a enq0_b trim_p0 ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIq0b enq0_b trim_p0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIq0c enq0 enq0_b ven ven sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIq0d enq0 enq0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIq1a enq1_b trim_p1 ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIq1b enq1_b trim_p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIq1c enq1 enq1_b ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIq1d enq1 enq1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIq2a enq2_b trim_p2 ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XIq2b enq2_b trim_p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIq2c enq2 enq2_b ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIq2d enq2 enq2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIq3a enq3_b trim_p3 ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XIq3b enq3_b trim_p3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIq3c enq3 enq3_b ven ven sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIq3d enq3 enq3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIq4a enq4_b trim_p4 ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XIq4b enq4_b trim_p4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIq4c enq4 enq4_b ven ven sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIq4d enq4 enq4_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIq5a enq5_b trim_p5 ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XIq5b enq5_b trim_p5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIq5c enq5 enq5_b ven ven sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XIq5d enq5 enq5_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIp0a enp0_b trim_n0 ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XIp0b enp0_b trim_n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIp0c enp0 enp0_b ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIp0d enp0 enp0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIp1a enp1_b trim_n1 ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XIp1b enp1_b trim_n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIq1d enq1 enq1_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIq2a enq2_b trim_p2 ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIq2b enq2_b trim_p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIq2c enq2 enq2_b ven ven sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XIq2d enq2 enq2_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XIq3a enq3_b trim_p3 ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIq3b enq3_b trim_p3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIq3c enq3 enq3_b ven ven sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XIq3d enq3 enq3_b vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XIq4a enq4_b trim_p4 ven ven sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XIq4b enq4_b trim_p4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIq4c enq4 enq4_b ven ven sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14 ps=14
+XIq4d enq4 enq4_b vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14 ps=14
+XIq5a enq5_b trim_p5 ven ven sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XIq5b enq5_b trim_p5 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XIq5c enq5 enq5_b ven ven sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.5 ps=27.5
+XIq5d enq5 enq5_b vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.5 ps=27.5
+XIp0a enp0_b trim_n0 ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIp0b enp0_b trim_n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIp0c enp0 enp0_b ven ven sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIp0d enp0 enp0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIp1a enp1_b trim_n1 ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIp1b enp1_b trim_n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIp1c enp1 enp1_b ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIp1d enp1 enp1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIp2a enp2_b trim_n2 ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XIp2b enp2_b trim_n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIp2c enp2 enp2_b ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIp2d enp2 enp2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIp3a enp3_b trim_n3 ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XIp3b enp3_b trim_n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIp3c enp3 enp3_b ven ven sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIp3d enp3 enp3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIp4a enp4_b trim_n4 ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XIp4b enp4_b trim_n4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIp4c enp4 enp4_b ven ven sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIp4d enp4 enp4_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIp5a enp5_b trim_n5 ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XIp5b enp5_b trim_n5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIp5c enp5 enp5_b ven ven sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XIp5d enp5 enp5_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIp1d enp1 enp1_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIp2a enp2_b trim_n2 ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIp2b enp2_b trim_n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIp2c enp2 enp2_b ven ven sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XIp2d enp2 enp2_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XIp3a enp3_b trim_n3 ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIp3b enp3_b trim_n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIp3c enp3 enp3_b ven ven sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XIp3d enp3 enp3_b vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XIp4a enp4_b trim_n4 ven ven sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XIp4b enp4_b trim_n4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIp4c enp4 enp4_b ven ven sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14 ps=14
+XIp4d enp4 enp4_b vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14 ps=14
+XIp5a enp5_b trim_n5 ven ven sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XIp5b enp5_b trim_n5 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XIp5c enp5 enp5_b ven ven sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.5 ps=27.5
+XIp5d enp5 enp5_b vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.5 ps=27.5
 
-* trim on q, groups of 1 to 32 units of 0.42/0.15 drawn as fingers with shared diffusion
-* A positive code loads q and raises the trip point.
-XTQ0 q enq0 q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-XTQ1 q enq1 q vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.122 pd=1.13 ps=1.13
-XTQ2 q enq2 q vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.244 as=0.244 pd=1.97 ps=1.97
-XTQ3 q enq3 q vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.487 as=0.487 pd=3.65 ps=3.65
-XTQ4 q enq4 q vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=0.974 as=0.974 pd=7.01 ps=7.01
-XTQ5 q enq5 q vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=1.95 as=1.95 pd=13.7 ps=13.7
-
-* trim on p
-XTP0 p enp0 p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-XTP1 p enp1 p vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.122 pd=1.13 ps=1.13
-XTP2 p enp2 p vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.244 as=0.244 pd=1.97 ps=1.97
-XTP3 p enp3 p vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.487 as=0.487 pd=3.65 ps=3.65
-XTP4 p enp4 p vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=0.974 as=0.974 pd=7.01 ps=7.01
-XTP5 p enp5 p vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=1.95 as=1.95 pd=13.7 ps=13.7
+* trim arrays on q and p, 63 unit gate capacitors each, every unit its own device
+* A positive code loads q and raises the trip point. Groups built from one wide device each weighed
+* 8% more per unit at ff_hot than the narrow ones, which put 3 units of error on the major carry.
+Xtrimq q enq0 enq1 enq2 enq3 enq4 enq5 vss trim_array
+Xtrimp p enp0 enp1 enp2 enp3 enp4 enp5 vss trim_array
 
 * output inverters
 * Their threshold sits above the x/y common-mode bump, so the NAND latch sees both inputs high in reset.
