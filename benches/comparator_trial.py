@@ -44,16 +44,17 @@ class Environment:
 
 
 class ComparatorTrials:
-    """Each trial samples the input in one clock and decides in the next three.
+    """Each trial samples the input in one clock and decides in the next two.
 
     The first decision of a trial is read, as the converter's MSB is. Trials follow each other
-    without a gap, so the comparator and its bias run near the converter's decision rate.
+    without a gap, so the comparator and its bias run at two decisions in three clocks, close to
+    the converter's ten in sixteen.
     """
 
     def __init__(self, env, log_name="ngspice.log"):
         self.env = env
         self.tclk = 1.0 / env.fclk
-        self.ttrial = 4 * self.tclk
+        self.ttrial = 3 * self.tclk
         self.trials = 0
         self.vdd = env.vdd
         self.code = None

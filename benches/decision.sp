@@ -51,15 +51,8 @@ let half = v(vdda)[0] / 2
 let tclk = 12.5n
 let tconv = 200n
 
-* first decision of conversions 2 and 3, after a full conversion of decisions
-let t2 = tconv + 4.5 * tclk
-let t3 = 2 * tconv + 4.5 * tclk
-meas tran tclk2 when v(cmp_clk)=$&half rise=1 from=$&t2
-meas tran tq2 when v(q)=$&half cross=1 from=$&t2
-meas tran tclk3 when v(cmp_clk)=$&half rise=1 from=$&t3
-meas tran tq3 when v(q)=$&half cross=1 from=$&t3
-let t_dec_ns = 1e9 * max(tq2 - tclk2, tq3 - tclk3)
-echo "t_dec_ns = $&t_dec_ns"
+* decision time is read from these waveforms by the post script
+wrdata decision.txt v(cmp_clk) v(q) v(qb)
 
 * q must keep its value through every comparator reset
 let errors = 0

@@ -6,18 +6,19 @@ import time
 from comparator_trial import ComparatorTrials, Environment
 
 from cinsar.measure import MeasureError, bisect_trip, peak_to_peak
-from cinsar.trim import TrimSearch
+from cinsar.trim import run_trim
 
-NEAR_V = 8e-3
+RESIDUAL_V = (-4e-3, 1e-3)
+SHIFT_V = (-2e-3, 2e-3)
 WIDE_V = 0.2
 TOLERANCE_V = 0.05e-3
 SUPPLIES_V = (1.62, 1.8, 1.98)
 SETTLE_TRIALS = 3
 
 
-def trip_point(trials, centre=0.0):
+def trip_point(trials, centre, bracket):
     try:
-        return bisect_trip(trials.decide, centre - NEAR_V, centre + NEAR_V, TOLERANCE_V)
+        return bisect_trip(trials.decide, centre + bracket[0], centre + bracket[1], TOLERANCE_V)
     except MeasureError:
         return bisect_trip(trials.decide, centre - WIDE_V, centre + WIDE_V, TOLERANCE_V)
 
@@ -27,17 +28,15 @@ def main():
     env = Environment()
     trials = ComparatorTrials(env)
 
-    # The bench drives the comparator directly, so a decision never carries the previous
-    # code and the tester's discarded DVALID is not needed here.
-    search = TrimSearch(n=1)
-    while not search.done:
-        code = search.next_code()
-        trials.set_trim(code)
-        search.record(trials.decide(0.0))
-    code = search.result.code
+    # The procedure runs as a tester runs it, discarding the first decision after each write. Here
+    # that trial also lets the enable rail settle after the groups switch.
+    result = run_trim(trials.set_trim, lambda: trials.decide(0.0), n=1)
+    code = result.code
     trials.set_trim(code)
+    trials.decide(0.0)
 
-    offset = trip_point(trials)
+    # the search leaves the trip up to one step below zero
+    offset = trip_point(trials, 0.0, RESIDUAL_V)
     print(f"code = {code}")
     print(f"offset_mv = {1e3 * offset:.3f}")
 
@@ -50,7 +49,7 @@ def main():
             trials.set_supply(vdd)
             for _ in range(SETTLE_TRIALS):
                 trials.decide(0.0)
-            trips[vdd] = trip_point(trials, offset)
+            trips[vdd] = trip_point(trials, offset, SHIFT_V)
         trials.set_supply(env.vdd)
         for vdd, trip in trips.items():
             print(f"offset_{int(round(vdd * 100))}_mv = {1e3 * trip:.3f}")
