@@ -23,10 +23,12 @@ Findings on the first plan
        spreads 4 to 8 times from ss_cold to ff_hot and the step at ff_hot passes 1.5 mV.
      - serious
      - PMOS current-source tail biased from VREF (tail_bias). The tail mirror uses L = 1 um, which
-       holds the tail current within 1.3 over the corners.
-     - trim_range_up, trim_range_down at every corner; strongest over weakest range in the closing
-       note of each run.
-     - open: the range spread is still 2.2 (budget 1.5), see doc/failures/trim_strength_spread.rst
+       holds the tail current within 1.3 over the corners. The trim enables swing to a rail that
+       follows the device thresholds, so units drop out earlier where the trim is strongest.
+     - trim_range_up, trim_range_down at every corner; strongest over weakest range, recorded with
+       each run.
+     - range rows met (27.0 to 42.3 mV); the spread is 1.54 against a budget of 1.5, see
+       doc/failures/trim_strength_spread.rst
    * - 2
      - 30 mV x 1.5 over 31 steps is 1.45 mV, and a noiseless search with one decision per code
        cannot choose the nearer of two codes.
@@ -34,14 +36,15 @@ Findings on the first plan
      - Residual budgeted as one full step. The procedure keeps the nearer code only when N > 1
        conversions per code give counts.
      - trimmed_offset (40 samples, every corner); tests/test_trim.py with a synthetic comparator.
-     - open at tt, ss_hot and ff_hot, where the step exceeds 1.5 mV
+     - open: mean steps are 0.86 to 1.32 mV, but 3 of 160 samples miss through unit mismatch at
+       their major carry, see doc/failures/trim_carry_error.rst
    * - 3
      - A bare tail moves a trimmed sample by 6 to 9 mV from 1.62 to 1.98 V, and a figure taken from
        1.8 V reads half of that.
      - serious
      - VREF-referred tail current. shift_mv is the peak-to-peak offset over 1.62, 1.8 and 1.98 V.
      - supply_shift (40 samples at tt).
-     - see the README results table
+     - met, 0.50 mV at most
    * - 4
      - With a bare tail the trim weight grows 3 to 6 times as the common mode falls from bit 9 to
        bit 0, so later bits carry 8 to 20 mV of offset.
@@ -55,8 +58,9 @@ Findings on the first plan
      - serious
      - pfet_01v8_lvt input pair and cross-coupled PMOS with their bodies on their sources,
        nfet_01v8_lvt cross-coupled NMOS, latch devices near minimum length.
-     - headroom bench at ss_cold; decision_time at ss_cold.
-     - see the README results table
+     - headroom bench at ss_cold (latch_headroom, a project row); decision_time at ss_cold.
+     - open: decisions take 1.94 ns at ss_cold, but the sum with the tail at saturation is 0.116 V
+       against 0.2 V
    * - 6
      - A PMOS tail with NMOS resets on one clock evaluates while clk is low, and X and Y rising
        together assert both inputs of a NOR latch.
@@ -82,15 +86,16 @@ Findings on the first plan
      - moderate
      - shift_mv only at tt, faults on short rows, one trim sample timed before the budget is frozen.
      - CI wall time and the CPU time of one trim sample, recorded with each run.
-     - see the README
+     - one trim sample takes about 33 CPU seconds (64 s at tt with the supply points), above the
+       plan's 30 s, and the whole run about 140 CPU minutes
    * - 10
      - At ff_hot the sampling switch gate reaches vin + 0.93 x 1.98 V, and the gate to top-plate
        voltage reaches about 2.1 V while the top plate lags.
      - moderate
      - Sampling device and its bottom-plate follower in deep n-well with the body on the boosted
        bottom plate; late release of the bottom-plate reset.
-     - bootstrap_switch bench at ff_hot, vpair_max_v.
-     - open: 2.04 V at ff_hot from edge overshoot of the sample buffer
+     - bootstrap_switch bench at ff_hot, vpair_max_v (switch_stress, a project row).
+     - open: 2.04 V at ff_hot from 50 to 60 mV of overshoot at the sample edges
 
 Second review
 -------------
@@ -131,6 +136,6 @@ Second review
      - The tail gate stays on vbias and a series PMOS switch above the current source takes the
        clock, which leaves no average charge on the bias line. The switch costs 25 mV of headroom
        at 300 uA (ss_cold).
-     - trim, trim_range and decision benches, whose trials run the comparator near the
-       converter's decision rate; headroom bench at ss_cold.
+     - trim, trim_range and decision benches, whose trials run the comparator at two decisions in
+       three clocks, against the converter's ten in sixteen; headroom bench at ss_cold.
      - fixed

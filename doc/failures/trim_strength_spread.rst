@@ -54,8 +54,8 @@ has a two-inverter driver on ven whose pull-up grows with its group. With a mini
 32-unit group the gate followed its node through the driver's resistance, the group stopped loading
 the node, and code 0 read 2.7 mV off at ff_hot.
 
-With the arrays attached and the input pair at 48/0.35, the trim_range bench gives these trip
-points at codes +31 and -32 (mV, schematic):
+After the carry error below was removed, the input pair went to 40/0.35 to bring the weakest corner
+back above 25 mV. The trim_range bench then gives these trip points (mV, schematic):
 
 .. list-table::
    :header-rows: 1
@@ -66,19 +66,20 @@ points at codes +31 and -32 (mV, schematic):
      - ss_hot
      - ff_hot
    * - Up, code 0 to +31
-     - 27.8
-     - 38.2
-     - 33.9
-     - 39.8
+     - 27.1
+     - 38.7
+     - 32.5
+     - 41.0
    * - Down, code 0 to -32
-     - 29.5
-     - 40.9
-     - 37.2
-     - 44.5
+     - 27.0
+     - 39.9
+     - 32.4
+     - 42.3
    * - Step, mean over the 63 codes
-     - 0.91
+     - 0.86
      - 1.25
-     - 1.13
-     - 1.34
+     - 1.03
+     - 1.32
 
-The strongest over weakest ratio is 1.47, inside the budget of 1.5.
+The strongest over weakest ratio is 1.54, just outside the budget of 1.5, while every range row and
+the step limit are met.

@@ -28,20 +28,20 @@ signoff/pending with their reasons.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | State |
 |---|---|---|---|---|---|---|
-| Trimmed offset, 40 samples (mV) | within ±1.5 | RESULT_TRIM_TT | RESULT_TRIM_SSC | RESULT_TRIM_SSH | RESULT_TRIM_FF | STATE_TRIM |
-| Trim range up / down (mV) | at least 25 | RESULT_RANGE_TT | RESULT_RANGE_SSC | RESULT_RANGE_SSH | RESULT_RANGE_FF | STATE_RANGE |
-| Supply shift, 40 samples (mV) | at most 5 | RESULT_SHIFT | | | | STATE_SHIFT |
-| Decision time, 1 mV, trim fully loaded (ns) | at most 2.5 | | RESULT_DEC_SSC | RESULT_DEC_SSH | | STATE_DEC |
-| Code error from best-fit line (LSB) | 1 at tt, 2 elsewhere | RESULT_CE_TT | RESULT_CE_SSC | RESULT_CE_SSH | RESULT_CE_FF | STATE_CE |
-| Analog power at 5 MS/s (uW) | at most 250 | RESULT_POWER | | | | STATE_POWER |
-| Comparator noise, .noise estimate (mV rms) | at most 0.6 (stretch) | RESULT_NOISE_TT | RESULT_NOISE_SSC | RESULT_NOISE_SSH | RESULT_NOISE_FF | stretch |
-| Output spread, 50 mV square ripple (LSB) | at most 2 (stretch) | RESULT_RIPPLE_TT | RESULT_RIPPLE_SSC | RESULT_RIPPLE_SSH | RESULT_RIPPLE_FF | stretch |
+| Trimmed offset, 40 samples (mV) | within ±1.5 | -1.32 to 0.04 | -1.01 to 0.20 | -2.15 to 0.35 (2 outside) | -2.93 to -0.04 (1 outside) | open: 3 of 160 samples outside |
+| Trim range up / down (mV) | at least 25 | 38.7 / 39.9 | 27.1 / 27.0 | 32.4 / 32.4 | 41.0 / 42.3 | met |
+| Supply shift, 40 samples (mV) | at most 5 | 0.03 to 0.50 | | | | met |
+| Decision time, 1 mV, trim fully loaded (ns) | at most 2.5 | | 1.94 | 1.94 | | met |
+| Code error from best-fit line (LSB) | 1 at tt, 2 elsewhere | 0.00 (codes 138 apart) | 0.42 | 0.42 | 0.40 | met |
+| Analog power at 5 MS/s (uW) | at most 250 | 130 | | | | met |
+| Comparator noise, .noise estimate (mV rms) | at most 0.6 (stretch) | 0.130 | 0.085 | 0.141 | 0.189 | stretch |
+| Output spread, 50 mV square ripple (LSB) | at most 2 (stretch) | 0 | 0 | 0 | 0 | stretch |
 | Model agreement, SNDR, logic bench, flow | | | | | | not built |
 
 The project also holds its own rows from the design review (doc/design_review.rst): decisions kept
 by the SR latch through every comparator reset (hold_errors, 0 at ss_cold and ss_hot), the largest
-terminal-pair voltage of the sampling switch at ff_hot (RESULT_VPAIR V against 1.98 V) and the
-latch headroom at ss_cold (RESULT_HEADROOM V against 0.2 V).
+terminal-pair voltage of the sampling switch at ff_hot (2.043 V against 1.98 V) and the
+latch headroom at ss_cold (0.116 V against 0.2 V).
 
 ## Quick start
 
@@ -53,11 +53,17 @@ make test        # unit tests, then signoff on every configuration, then the pen
 ```
 
 `make convert` takes about two CPU minutes. `make test` is what CI runs (`.ci/run`); it takes
-about RESULT_CI_MINUTES minutes on 8 cores, most of it in the trim bench's 160 mismatch samples.
+about 20 minutes on 8 cores, most of it in the trim bench's 160 mismatch samples.
+
+## Requirements
+
+The project needs these tools, which machines of this kind carry: `signoff` (the sign-off command),
+ngspice 45 with its shared library libngspice, Icarus Verilog 13, GNU make, Python 3.11 with NumPy
+and pytest (`make deps` installs the two packages), and the sky130A PDK under $PDK_ROOT.
 
 ## Sign-off
 
-The project is signed off by `signoff`, which the machine provides. It runs each bench at the four
+The project is signed off by `signoff`. It runs each bench at the four
 corners of the specification, with fixed-seed mismatch where a row asks for samples, and holds each
 figure to its limit. Only a last line reading SIGNOFF PASS is signed off. SIGNOFF OPEN means every
 failing item is on the pending list, which is the state of this revision.
@@ -70,7 +76,8 @@ failing item is on the pending list, which is the state of this revision.
 | cdac | cells/cdac.spice | typed out by cells/gen_cdac.py, 512 units of 2 x 2 um, drivers per bit |
 | dac_driver | cells/dac_driver.spice | inverter between VREF and VSS, lvt pull-up |
 | tail_bias | cells/tail_bias.spice | 3.8 uA from VREF through res_high_po, mirrored to a PMOS diode |
-| comparator | cells/comparator.spice | StrongARM with lvt input pair, clocked source switch above the tail, 63-unit trim per side |
+| comparator | cells/comparator.spice | StrongARM with lvt input pair, clocked switch above the tail, trim enables on a threshold-referenced rail |
+| trim_array | cells/trim_array.spice | typed out by cells/gen_trim_array.py, 63 unit nfet_01v8 gate capacitors |
 | sr_latch | cells/sr_latch.spice | NAND latch with active-low inputs |
 | cinsar_logic | rtl/cinsar_logic.sv, rtl/cinsar_logic.spice | controller, and its d_cosim wrapper with a buf_2 on every output |
 | cinsar | cells/cinsar.spice | top netlist, included by the decks |
@@ -82,7 +89,7 @@ regenerates.
 
 | Bench | File | Figures | CPU per run |
 |---|---|---|---|
-| trim | benches/trim.py | offset_mv, shift_mv (tt) | RESULT_CPU_TRIM |
+| trim | benches/trim.py | offset_mv, shift_mv (tt) | about 33 s, 64 s at tt with the supply points |
 | trim_range | benches/trim_range.py | up_mv, down_mv | about 45 s |
 | decision | benches/decision.sp | t_dec_ns, hold_errors | about 15 s |
 | convert | benches/convert.sp | code_error_lsb, power_uw | about 130 s |
@@ -93,9 +100,10 @@ regenerates.
 | logic | benches/logic.py | unknown_outputs (Icarus reset test) | about 1 s |
 
 The trim and trim_range benches keep one ngspice alive through its shared library and pause the
-transient between trials. Each trial samples the input for one clock and makes three decisions in
-the next three, and the first decision is read, as the converter's MSB is. The production search
-(cinsar/trim.py) runs on those trials, then the residual offset is found by bisection to 0.05 mV.
+transient between trials. Each trial samples the input for one clock and makes a decision in each
+of the next two, and the first decision is read, as the converter's MSB is. The production search
+(cinsar/trim.py) runs on those trials as a tester runs it, then the residual offset is found by
+bisection to 0.05 mV.
 
 ## Trim procedure
 
