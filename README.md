@@ -52,8 +52,9 @@ make convert     # converts the eight DC inputs at tt and prints the codes and t
 make test        # unit tests, then signoff on every configuration, then the pending list
 ```
 
-`make convert` takes about two CPU minutes. `make test` is what CI runs (`.ci/run`); it takes
-about 20 minutes on 8 cores, most of it in the trim bench's 160 mismatch samples.
+`make convert` takes about three CPU minutes and ends with the codes and the code error. `make test`
+is what CI runs (`.ci/run`). Its last clean-clone run took 1,158 s on 8 cores and about 140 CPU
+minutes, most of it in the trim bench's 160 mismatch samples.
 
 ## Requirements
 
