@@ -20,6 +20,20 @@ This revision is a first cut. Every analog block is a transistor-level schematic
 wire loads and junction areas, and the logic runs inside ngspice through d_cosim (Icarus). Nothing
 is drawn yet, so every figure below comes from the schematic.
 
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VINP, VINN | analog in | input, 0 to 1.2 V each around a 0.6 V common mode |
+| VREF | analog in | 1.2 V reference for the DAC drivers and the tail bias |
+| VDDA, VDDD | supply | 1.8 V analog and logic supplies, tied together outside the macro |
+| VSS | ground | common ground |
+| CLK | in | 80 MHz clock, 16 clocks per conversion |
+| RST_N | in | asynchronous reset, active low, held over at least two clock edges |
+| TRIM[5:0] | in | signed trim code, -32 to +31, loaded at cycle 2 of each conversion |
+| DOUT[9:0] | out | result, offset binary (512 at zero input) |
+| DVALID | out | high for one clock when DOUT changes, from the second conversion after reset |
+
 ## Results
 
 All figures are from `signoff run signoff/cinsar.toml` on this revision, on the schematic (no
