@@ -90,7 +90,7 @@ failing item is on the pending list, which is the state of this revision.
 | bootstrap_switch | cells/bootstrap_switch.spice | 24/0.15 um sampling device in deep n-well, 0.81 pF boost capacitor |
 | cdac | cells/cdac.spice | typed out by cells/gen_cdac.py, 512 units of 2 x 2 um, drivers per bit |
 | dac_driver | cells/dac_driver.spice | inverter between VREF and VSS, lvt pull-up |
-| tail_bias | cells/tail_bias.spice | 3.8 uA from VREF through res_high_po, mirrored to a PMOS diode |
+| tail_bias | cells/tail_bias.spice | 3.8 uA at tt (operating point, schematic) from VREF through res_high_po, mirrored to a PMOS diode |
 | comparator | cells/comparator.spice | StrongARM with lvt input pair, clocked switch above the tail, trim enables on a threshold-referenced rail |
 | trim_array | cells/trim_array.spice | typed out by cells/gen_trim_array.py, 63 unit nfet_01v8 gate capacitors |
 | sr_latch | cells/sr_latch.spice | NAND latch with active-low inputs |
@@ -102,17 +102,20 @@ regenerates.
 
 ## Testbenches
 
-| Bench | File | Figures | CPU per run |
+| Bench | File | Figures | Wall per run in CI |
 |---|---|---|---|
-| trim | benches/trim.py | offset_mv, shift_mv (tt) | about 33 s, 64 s at tt with the supply points |
-| trim_range | benches/trim_range.py | up_mv, down_mv | about 45 s |
-| decision | benches/decision.sp | t_dec_ns, hold_errors | about 15 s |
-| convert | benches/convert.sp | code_error_lsb, power_uw | about 130 s |
-| ripple | benches/ripple.sp | spread_lsb | about 190 s |
-| noise | benches/noise.sp | noise_est_mv (.noise estimate) | about 2 s |
-| headroom | benches/headroom.sp | headroom_saturated_v and its parts | about 2 s |
-| bootstrap_switch | benches/bootstrap_switch.sp | vpair_max_v, ron_ohm | about 12 s |
-| logic | benches/logic.py | unknown_outputs (Icarus reset test) | about 1 s |
+| trim | benches/trim.py | offset_mv, shift_mv (tt) | 33 s CPU a sample, 64 s at tt with the supply points |
+| trim_range | benches/trim_range.py | up_mv, down_mv | 68 s |
+| decision | benches/decision.sp | t_dec_ns, hold_errors | 25 s |
+| convert | benches/convert.sp | code_error_lsb, power_uw | 166 s |
+| ripple | benches/ripple.sp | spread_lsb | 232 s |
+| noise | benches/noise.sp | noise_est_mv (.noise estimate) | 1 s |
+| headroom | benches/headroom.sp | headroom_saturated_v and its parts | 3 s |
+| bootstrap_switch | benches/bootstrap_switch.sp | vpair_max_v, ron_ohm | 10 s |
+| logic | benches/logic.py | unknown_outputs (Icarus reset test) | 1 s |
+
+Wall times are from the last clean-clone CI run, with eight runs sharing the machine's eight cores,
+so a run alone is faster. The trim figure is the bench's own CPU count.
 
 The trim and trim_range benches keep one ngspice alive through its shared library and pause the
 transient between trials. Each trial samples the input for one clock and makes a decision in each
