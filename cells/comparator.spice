@@ -110,12 +110,4 @@ XMOPN outp y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 XMONP outn x vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMONN outn x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire estimates
-Cwp p vss 2f
-Cwq q vss 2f
-Cwx x vss 2f
-Cwy y vss 2f
-Cwt tail vss 3f
-Cws ts vss 2f
-Cwe ven vss 5f
 .ends comparator
