@@ -1,0 +1,479 @@
+#!/usr/bin/env python3
+"""Draws build/gds/comparator.gds: the Cinsar comparator and its two trim arrays, by hand in gdstk.
+
+Every W, L and unit count comes from cells/comparator.spice and cells/trim_array.spice. The drawing
+is in rows of fingers: source and drain strips go up or down in metal 1 to horizontal metal-2 buses
+(one level per net in each band), and each net has vertical metal-3 trunks at fixed columns that drop
+a via onto every bus of its net that they cross. x = 0 is the comparator's axis of symmetry.
+"""
+import math
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "gds" / "comparator.gds"
+
+LAYER = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+         "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44),
+         "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44), "npc": (95, 20),
+         "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44)}
+SPACE = {"li": 0.17, "m1": 0.14, "m2": 0.14, "m3": 0.3, "m4": 0.3}
+
+SD = 0.33       # source/drain strip between gates: licon 0.17 and 0.08 to each gate
+BUS = 0.3       # metal-2 bus height; levels 0.5 apart
+LEVEL = 0.5
+TRUNK = 0.34    # metal-3 trunk width
+RING = 0.41     # guard-ring tap width
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+# netlists
+
+def _params(words):
+    return {k.lower(): float(v) for k, v in (w.split("=") for w in words if "=" in w)}
+
+
+def read_devices(path):
+    """{name: (nets, model, {w, l})} of every kit device in the file's subcircuit."""
+    found = {}
+    for line in Path(path).read_text().replace("\n+", " ").splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "Xx":
+            continue
+        model = next((w for w in words if w.startswith("sky130_fd_pr__")), None)
+        if model:
+            at = words.index(model)
+            found[words[0]] = (words[1:at], model.split("__")[1], _params(words[at + 1:]))
+    return found
+
+
+DEV = read_devices(ROOT / "cells" / "comparator.spice")
+TRIM = read_devices(ROOT / "cells" / "trim_array.spice")
+
+
+def size(name):
+    _, model, p = DEV[name]
+    return model, p["w"], p["l"]
+
+
+def fingers(w, wmax):
+    """(count, finger width) for a device of width w drawn with fingers of at most wmax."""
+    n = max(1, math.ceil(w / wmax - 1e-9))
+    return n, w / n
+
+
+# drawing
+
+class Drawing:
+    def __init__(self):
+        self.cell = gdstk.Cell("comparator")
+        self.shapes = []                  # (layer, net, box) of every routing shape, for the short check
+        self.bus = defaultdict(list)      # (net, y) -> x positions that the bus must reach
+        self.lands = defaultdict(list)    # net -> metal-1 boxes that a trunk may drop a via stack onto
+        self.trunks = defaultdict(list)   # net -> x columns
+        self.implant = defaultdict(list)  # nsdm/psdm/lvtn/npc boxes, closed before writing
+
+    def rect(self, layer, x0, y0, x1, y1, net=None):
+        box = tuple(map(snap, (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))))
+        if layer in ("nsdm", "psdm", "lvtn", "npc"):
+            self.implant[layer].append(box)
+            return box
+        self.cell.add(gdstk.rectangle(box[:2], box[2:], *LAYER[layer]))
+        if layer in SPACE or layer in ("poly", "diff", "tap"):
+            self.shapes.append((layer, net, box))
+        return box
+
+    def cut(self, layer, cx, cy, size):
+        h = size / 2
+        self.cell.add(gdstk.rectangle((snap(cx - h), snap(cy - h)), (snap(cx + h), snap(cy + h)), *LAYER[layer]))
+
+    def cuts(self, layer, size, space, cx, y0, y1):
+        """A column of cuts centred on cx, as many as fit between y0 and y1."""
+        n = max(1, int((y1 - y0 + space + 1e-9) // (size + space)))
+        start = (y0 + y1) / 2 - (n * size + (n - 1) * space) / 2
+        for k in range(n):
+            self.cut(layer, cx, start + size / 2 + k * (size + space), size)
+        return start, start + n * size + (n - 1) * space
+
+    def row_cuts(self, layer, size, space, x0, x1, cy):
+        n = max(1, int((x1 - x0 + space + 1e-9) // (size + space)))
+        start = (x0 + x1) / 2 - (n * size + (n - 1) * space) / 2
+        for k in range(n):
+            self.cut(layer, start + size / 2 + k * (size + space), cy, size)
+        return start, start + n * size + (n - 1) * space
+
+    def via1(self, net, x, y):
+        """Via from a metal-1 strip onto the bus of net at height y."""
+        self.cut("via1", x, y, 0.15)
+        self.bus[(net, snap(y))].append(x)
+
+    def stack(self, net, x, y):
+        """metal 1 to metal 3 at (x, y): via1, a metal-2 pad and via2."""
+        self.cut("via1", x, y, 0.15)
+        self.rect("m2", x - 0.16, y - 0.19, x + 0.16, y + 0.19, net)
+        self.cut("via2", x, y, 0.2)
+        return y
+
+    # devices
+
+    def mos(self, kind, x0, y0, w, l, gates, strips, bus, gbus, up=True, sd=SD, stub=0):
+        """Fingers from x0 with diff from y0 to y0 + w. gates: a net per finger ("tie" ties an end finger
+        to its outer strip); strips: a net per strip. bus and gbus: net -> y of its metal-2 bus, which a
+        strip's metal 1 or a gate's stub reaches. up: the gate bar is above the diff. Returns the gate pads."""
+        tied = [(strips[0] if k == 0 else strips[-1]) if g == "tie" else g for k, g in enumerate(gates)]
+        nf = len(gates)
+        assert len(strips) == nf + 1
+        pitch = sd + l
+        x1 = x0 + (nf + 1) * sd + nf * l
+        self.rect("diff", x0, y0, x1, y0 + w)
+        self.rect("psdm" if kind[0] == "p" else "nsdm", x0 - 0.13, y0 - 0.13, x1 + 0.13, y0 + w + 0.13)
+        if kind.endswith("lvt"):
+            self.rect("lvtn", x0 - 0.25, y0 - 0.25, x1 + 0.25, y0 + w + 0.25)
+        # strips
+        n_licon = max(1, int((w - 0.12 + 0.17 + 1e-9) // 0.34))
+        for k, net in enumerate(strips):
+            cx = x0 + k * pitch + sd / 2
+            lo, hi = self.cuts("licon", 0.17, 0.17, cx, y0 + w / 2 - (n_licon * 0.34 - 0.17) / 2,
+                               y0 + w / 2 + (n_licon * 0.34 - 0.17) / 2)
+            self.rect("li", cx - 0.085, lo - 0.085, cx + 0.085, hi + 0.085, net)
+            self.cuts("mcon", 0.17, 0.19, cx, lo, hi)
+            top, bottom = y0 + w, y0
+            if net in bus:
+                top, bottom = max(top, bus[net] + 0.16), min(bottom, bus[net] - 0.16)
+                self.via1(net, cx, bus[net])
+            self.rect("m1", cx - 0.13, bottom, cx + 0.13, top, net)
+        # gates, joined into one bar per run of fingers on one net
+        gy0 = y0 + w + 0.22 if up else y0 - 0.22 - 0.33
+        gy1 = gy0 + 0.33
+        for k in range(nf):
+            gx = x0 + sd + k * pitch
+            if up:
+                self.rect("poly", gx, y0 - 0.13, gx + l, gy0, tied[k])
+            else:
+                self.rect("poly", gx, gy1, gx + l, y0 + w + 0.13, tied[k])
+        pads = []
+        k = 0
+        while k < nf:
+            j = k
+            while j + 1 < nf and gates[j + 1] == gates[k] and gates[k] != "tie":
+                j += 1
+            bx0, bx1 = x0 + sd + k * pitch, x0 + sd + j * pitch + l
+            cx = (bx0 + bx1) / 2
+            if bx1 - bx0 < 0.27:
+                bx0, bx1 = cx - 0.135, cx + 0.135
+            net = tied[k]
+            self.rect("poly", bx0, gy0, bx1, gy1, net)
+            cy = (gy0 + gy1) / 2
+            lo, hi = self.row_cuts("licon", 0.17, 0.17, bx0 + 0.05, bx1 - 0.05, cy)
+            self.rect("npc", lo - 0.1, cy - 0.185, hi + 0.1, cy + 0.185)
+            self.rect("li", lo, cy - 0.165, hi, cy + 0.165, net)
+            if gates[k] == "tie":
+                # li from the pad to the outer strip's li
+                sx = x0 + sd / 2 if k == 0 else x1 - sd / 2
+                ly = y0 + w if up else y0
+                self.rect("li", min(sx - 0.085, lo), cy - 0.165, max(sx + 0.085, hi), cy + 0.165, net)
+                self.rect("li", sx - 0.085, min(ly - 0.3, cy), sx + 0.085, max(ly + 0.3, cy), net)
+            else:
+                mlo, mhi = self.row_cuts("mcon", 0.17, 0.19, lo, hi, cy)
+                self.rect("m1", min(mlo - 0.06, cx - 0.13), cy - 0.145, max(mhi + 0.06, cx + 0.13), cy + 0.145, net)
+                if net in gbus:
+                    by = gbus[net]
+                    sx = cx if stub == 0 else max(cx, mhi - 0.07) if stub > 0 else min(cx, mlo + 0.07)
+                    self.rect("m1", sx - 0.13, min(cy, by - 0.16), sx + 0.13, max(cy, by + 0.16), net)
+                    self.via1(net, sx, by)
+                pads.append((net, cx, cy))
+            k = j + 1
+        return {"x0": x0, "x1": x1, "y0": y0, "y1": y0 + w, "gy0": gy0, "gy1": gy1, "pads": pads,
+                "strip": [x0 + k * pitch + sd / 2 for k in range(nf + 1)]}
+
+    def ring(self, net, x0, y0, x1, y1, kind):
+        """Guard ring of tap from (x0, y0) to (x1, y1) outer: p+ on the substrate or n+ in a well."""
+        r = RING
+        sides = [(x0, y0, x1, y0 + r), (x0, y1 - r, x1, y1), (x0, y0, x0 + r, y1), (x1 - r, y0, x1, y1)]
+        for bx0, by0, bx1, by1 in sides:
+            self.rect("tap", bx0, by0, bx1, by1, net)
+        for bx0, by0, bx1, by1 in sides:
+            grow = 0.13
+            self.rect("psdm" if kind == "p" else "nsdm", bx0 - grow, by0 - grow, bx1 + grow, by1 + grow)
+        m = r / 2
+        for horizontal, (bx0, by0, bx1, by1) in zip((1, 1, 0, 0), sides):
+            if horizontal:
+                cy = (by0 + by1) / 2
+                self.row_cuts("licon", 0.17, 0.33, bx0 + 0.5, bx1 - 0.5, cy)
+                self.row_cuts("mcon", 0.17, 0.33, bx0 + 0.5, bx1 - 0.5, cy)
+                self.rect("li", bx0 + 0.04, cy - 0.165, bx1 - 0.04, cy + 0.165, net)
+                box = self.rect("m1", bx0 + 0.04, cy - 0.165, bx1 - 0.04, cy + 0.165, net)
+                self.lands[net].append(box)
+            else:
+                cx = (bx0 + bx1) / 2
+                self.cuts("licon", 0.17, 0.33, cx, by0 + 0.5, by1 - 0.5)
+                self.cuts("mcon", 0.17, 0.33, cx, by0 + 0.5, by1 - 0.5)
+                self.rect("li", cx - 0.165, by0 + 0.04, cx + 0.165, by1 - 0.04, net)
+                self.rect("m1", cx - 0.165, by0 + 0.04, cx + 0.165, by1 - 0.04, net)
+
+    def well(self, x0, y0, x1, y1):
+        self.rect("nwell", x0, y0, x1, y1)
+
+    # routing
+
+    def trunk(self, net, x):
+        self.trunks[net].append(x)
+
+    def finish(self):
+        """Buses that reach their trunks, and trunks over every bus and land of their net."""
+        for net, columns in self.trunks.items():
+            for (bnet, y), xs in self.bus.items():
+                if bnet == net:
+                    xs.extend(columns)
+        for (net, y), xs in sorted(self.bus.items()):
+            self.rect("m2", min(xs) - 0.2, y - BUS / 2, max(xs) + 0.2, y + BUS / 2, net)
+        for net, columns in self.trunks.items():
+            for x in columns:
+                ys = [y for (bnet, y) in self.bus if bnet == net and min(self.bus[(bnet, y)]) - 0.01 <= x <= max(self.bus[(bnet, y)]) + 0.01]
+                for y in ys:
+                    self.cut("via2", x, y, 0.2)
+                for bx0, by0, bx1, by1 in self.lands[net]:
+                    if bx0 + 0.2 <= x <= bx1 - 0.2:
+                        ys.append(self.stack(net, x, (by0 + by1) / 2))
+                if not ys:
+                    raise SystemExit(f"trunk {net} at {x} reaches nothing")
+                lo, hi = min(ys) - 0.2, max(ys) + 0.2
+                if hi - lo < 0.8:
+                    lo, hi = (lo + hi) / 2 - 0.4, (lo + hi) / 2 + 0.4
+                self.rect("m3", x - TRUNK / 2, lo, x + TRUNK / 2, hi, net)
+
+    def label(self, net, layer, x, y):
+        self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=LAYER[layer][0], texttype=LAYER[layer][1]))
+
+    def check(self):
+        """Shapes of different nets that touch or come too close on one layer."""
+        problems = []
+        for layer, space in {**SPACE, "poly": 0.21, "diff": 0.27, "tap": 0.0}.items():
+            boxes = [(net, box) for lay, net, box in self.shapes if lay == layer and net]
+            grid = defaultdict(list)
+            for i, (net, (x0, y0, x1, y1)) in enumerate(boxes):
+                for gx in range(int(x0 // 5), int(x1 // 5) + 1):
+                    for gy in range(int(y0 // 5), int(y1 // 5) + 1):
+                        grid[(gx, gy)].append(i)
+            seen = set()
+            for members in grid.values():
+                for a in members:
+                    for b in members:
+                        if a < b and (a, b) not in seen:
+                            seen.add((a, b))
+                            (na, ba), (nb, bb) = boxes[a], boxes[b]
+                            if na == nb:
+                                continue
+                            dx = max(ba[0] - bb[2], bb[0] - ba[2], 0)
+                            dy = max(ba[1] - bb[3], bb[1] - ba[3], 0)
+                            if math.hypot(dx, dy) < space - 1e-6 or (dx == 0 and dy == 0):
+                                problems.append(f"{layer}: {na} {ba} and {nb} {bb}")
+        return problems
+
+    def write(self, path):
+        for layer, boxes in self.implant.items():
+            space = {"npc": 0.27}.get(layer, 0.38)
+            shapes = [gdstk.rectangle(b[:2], b[2:]) for b in boxes]
+            merged = gdstk.offset(shapes, space / 2, join="miter", use_union=True)
+            merged = gdstk.offset(merged, -space / 2, join="miter", use_union=True)
+            for poly in merged:
+                poly.layer, poly.datatype = LAYER[layer]
+                self.cell.add(poly)
+        lib = gdstk.Library(unit=1e-6, precision=5e-9)
+        lib.add(self.cell.flatten())
+        path.parent.mkdir(parents=True, exist_ok=True)
+        lib.write_gds(path)
+
+
+# the block: rows from the bottom up, each region in its own guard ring spanning the block's width
+
+GAP = 2.0       # between the outer edges of two regions' rings (wells 1.27 apart)
+INSET = 0.45    # ring's inner edge to the nearest diffusion or strip
+
+
+def width(nf, l, sd=SD):
+    return (nf + 1) * sd + nf * l
+
+
+def strips_of(nets, nf, first="d"):
+    """Alternating drain and source strips of a device with nf fingers, starting with first."""
+    d, _, s, _ = nets
+    a, b = (d, s) if first == "d" else (s, d)
+    return [a if k % 2 == 0 else b for k in range(nf + 1)]
+
+
+def levels(y, nets, step=LEVEL):
+    """Bus heights for nets, one level each, from y by step (negative: downwards)."""
+    return {net: y + k * step for k, net in enumerate(nets)}
+
+
+def device(d, name, x0, y0, wmax, bus, gbus, up=True, first="d", flip=False):
+    nets, model, p = DEV[name]
+    nf, wf = fingers(p["w"], wmax)
+    strips = strips_of(nets, nf, first)
+    if flip:
+        strips = strips[::-1]
+    kind = ("p" if model.startswith("pfet") else "n") + ("lvt" if "lvt" in model else "")
+    return d.mos(kind, x0, y0, wf, p["l"], [nets[1]] * nf, strips, bus, gbus, up)
+
+
+def device_width(name, wmax):
+    _, _, p = DEV[name]
+    return width(fingers(p["w"], wmax)[0], p["l"])
+
+
+class Block:
+    def __init__(self, half):
+        self.d = Drawing()
+        self.half = half
+        e0, e1, e2 = half - 0.3, half - 1.0, half - 1.7
+        self.edge = {"vss": [-e0, e0], "vdda": [-e1, e2], "ven": [e1]}
+
+    def ring(self, net, y0, y1, kind, well=False):
+        h = self.half
+        self.d.ring(net, -h, y0, h, y1, kind)
+        if well:
+            self.d.well(-h - 0.3, y0 - 0.3, h + 0.3, y1 + 0.3)
+
+
+# core
+
+COLUMN = {"tail": [0.0], "inp": [-0.7], "inn": [0.7], "p": [-1.4], "q": [1.4], "x": [-2.1], "y": [2.1],
+          "outn": [-2.8], "outp": [2.8], "clkb": [-3.5, 3.5], "clk": [-4.2], "vbias": [4.2], "ts": [-4.9, 4.9]}
+
+
+def nmos_region(b, y):
+    """Latch NMOS, resets, the clock inverter's NMOS and the output inverters' NMOS, one row."""
+    d = b.d
+    order = [("XMONN", "d", False), ("XMRP", "d", False), ("XMRX", "d", False), ("XM5", "s", False),
+             ("XMCN", "s", False), ("XM6", "s", True), ("XMRY", "d", True), ("XMRQ", "d", True), ("XMOPN", "d", True)]
+    wmax = 1.0
+    below = ["vss", "outn", "p", "x", "clkb", "y", "q", "outp"]
+    above = ["clkb", "x", "y", "clk"]
+    y_bus = levels(y + RING + INSET + 0.2, below[::-1])
+    y0 = max(y_bus.values()) + 0.6
+    height = max(DEV[n][2]["w"] for n, _, _ in order if fingers(DEV[n][2]["w"], wmax)[0] == 1)
+    height = max(height, wmax)
+    gate = levels(y0 + height + 0.55 + 0.45, above)
+    gap = 0.9
+    widths = [device_width(n, wmax) for n, _, _ in order]
+    x = -(sum(widths) + gap * (len(order) - 1)) / 2
+    for (name, first, flip), w in zip(order, widths):
+        _, _, p = DEV[name]
+        nf, wf = fingers(p["w"], wmax)
+        device(d, name, x, y0 + height - wf, wmax, y_bus, gate, up=True, first=first, flip=flip)
+        x += w + gap
+    top = max(gate.values()) + 0.3 + INSET + RING
+    b.ring("vss", y, top, "p")
+    return top
+
+
+def pq_region(b, y):
+    """The cross-coupled PMOS, each in its own well with its body on its source."""
+    d = b.d
+    wmax = 2.0
+    _, _, p3 = DEV["XM3"]
+    nf, wf = fingers(p3["w"], wmax)
+    w = width(nf, p3["l"])
+    ring = w + 2 * (INSET + RING)
+    centre = ring / 2 + 0.3 + 0.7        # wells 1.4 apart about the axis
+    y0 = y + 0.3 + RING + INSET
+    bus = {"p": y0 + wf * 0.25, "x": y0 + wf * 0.75, "q": y0 + wf * 0.25, "y": y0 + wf * 0.75}
+    gate = levels(y0 + wf + 0.55 + 0.45, ["y", "x"])
+    top = max(gate.values()) + 0.3 + INSET + RING
+    for name, sign, net in (("XM3", -1, "p"), ("XM4", 1, "q")):
+        cx = sign * centre
+        device(d, name, cx - w / 2, y0, wmax, bus, gate, up=True, first="s")
+        d.ring(net, cx - ring / 2, y + 0.3, cx + ring / 2, top, "n")
+        d.well(cx - ring / 2 - 0.3, y, cx + ring / 2 + 0.3, top + 0.3)
+    return top + 0.3
+
+
+def input_pair(b, y):
+    """XM1 and XM2 as a cross-coupled quad: rows ABBA and BAAB of two-finger units, a dummy at each end."""
+    d = b.d
+    pa, pb = DEV["XM1"][2], DEV["XM2"][2]
+    (d1, g1, s1, _), (d2, g2, s2, _) = DEV["XM1"][0], DEV["XM2"][0]
+    assert s1 == s2 and pa == pb
+    nf, wf = fingers(pa["w"], 5.0)
+    assert nf % 4 == 0, "the quad needs a multiple of 4 fingers"
+    units = nf // 2                      # two-finger units per device, half of them in each row
+    y0 = y + RING + INSET + 0.3
+    inside = levels(y0 + wf / 6, [s1, d1, d2], wf / 3)
+    rows = []
+    gate = levels(y0 + wf + 0.55 + 0.45, [g1, g2])
+    y1 = max(gate.values()) + 0.45 + 0.55
+    for row, (ya, pattern) in enumerate(((y0, "ABBA"), (y1, "BAAB"))):
+        seq = "".join(pattern[k % 4] for k in range(units))
+        gates, strips = ["tie"], [s1, s1]
+        for unit in seq:
+            g, dn = (g1, d1) if unit == "A" else (g2, d2)
+            gates += [g, g]
+            strips += [dn, s1]
+        gates.append("tie")
+        strips.append(s1)
+        x0 = -width(len(gates), pa["l"]) / 2
+        bus = {k: v - y0 + ya for k, v in inside.items()}
+        rows.append(d.mos("plvt", x0, ya, wf, pa["l"], gates, strips, bus, gate, up=(row == 0),
+                           stub=-1 if row == 0 else 1))
+    top = y1 + wf + INSET + RING + 0.3
+    b.ring(s1, y + 0.3, top, "n", well=True)
+    return top + 0.3
+
+
+def top_region(b, y):
+    """Tail source and switch, clock inverter PMOS and output inverters' PMOS, in the VDDA well."""
+    d = b.d
+    y0 = y + 0.3 + RING + INSET + 0.3
+    _, _, pt = DEV["XMT"]
+    nf, wf = fingers(pt["w"], 6.0)
+    bus = {"tail": y0 + wf * 0.25, "ts": y0 + wf * 0.75}
+    gate = levels(y0 + wf + 0.55 + 0.45, ["vbias", "clkb", "clk", "x", "y"])
+    device(d, "XMT", -width(nf, pt["l"]) / 2, y0, 6.0, bus, gate, up=True, first="s")
+    # the upper row, gates down
+    wmax = 2.0
+    y1 = max(gate.values()) + 0.45 + 0.55
+    above = levels(y1 + wmax + 0.6, ["vdda", "ts", "clkb", "outn", "outp"])
+    ws = device_width("XMS", wmax)
+    device(d, "XMS", -ws / 2, y1, wmax, above, gate, up=False, first="s")
+    wc = device_width("XMCP", wmax)
+    device(d, "XMCP", -ws / 2 - 0.9 - wc, y1, wmax, above, gate, up=False, first="s")
+    wo = device_width("XMONP", wmax)
+    device(d, "XMONP", -ws / 2 - 0.9 - wc - 0.9 - wo, y1, wmax, above, gate, up=False, first="d")
+    device(d, "XMOPP", ws / 2 + 0.9 + wc + 0.9, y1, wmax, above, gate, up=False, first="s")
+    top = max(above.values()) + 0.3 + INSET + RING + 0.3
+    b.ring("vdda", y + 0.3, top, "n", well=True)
+    return top + 0.3
+
+
+def main():
+    half = 15.0
+    b = Block(half)
+    y = 0.0
+    y = nmos_region(b, y) + GAP
+    y = pq_region(b, y) + GAP
+    y = input_pair(b, y) + GAP
+    y = top_region(b, y)
+    for net, xs in COLUMN.items():
+        for x in xs:
+            b.d.trunk(net, x)
+    for net in ("vss", "vdda"):
+        for x in b.edge[net]:
+            b.d.trunk(net, x)
+    b.d.finish()
+    problems = b.d.check()
+    for line in problems[:40]:
+        print(line)
+    b.d.write(OUT)
+    print(f"wrote {OUT.relative_to(ROOT)}, {len(problems)} problems")
+
+
+if __name__ == "__main__":
+    main()
