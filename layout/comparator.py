@@ -78,6 +78,8 @@ class Drawing:
         self.bus = defaultdict(list)      # (net, y) -> x positions that the bus must reach
         self.lands = defaultdict(list)    # net -> metal-1 boxes that a trunk may drop a via stack onto
         self.trunks = defaultdict(list)   # net -> x columns
+        self.reach = defaultdict(list)    # net -> heights that its trunks must reach beyond its buses
+        self.spans = {}                   # (net, x) -> (y0, y1) of each trunk drawn
         self.implant = defaultdict(list)  # nsdm/psdm/lvtn/npc boxes, closed before writing
 
     def rect(self, layer, x0, y0, x1, y1, net=None):
@@ -223,31 +225,35 @@ class Drawing:
 
     # routing
 
-    def trunk(self, net, x):
-        self.trunks[net].append(x)
+    def trunk(self, net, x, window=(-1e9, 1e9)):
+        """A metal-3 trunk at x over the buses and lands of net between the heights in window."""
+        self.trunks[net].append((x, window))
 
     def finish(self):
         """Buses that reach their trunks, and trunks over every bus and land of their net."""
         for net, columns in self.trunks.items():
             for (bnet, y), xs in self.bus.items():
                 if bnet == net:
-                    xs.extend(columns)
+                    xs.extend(x for x, (lo, hi) in columns if lo <= y <= hi)
         for (net, y), xs in sorted(self.bus.items()):
             self.rect("m2", min(xs) - 0.2, y - BUS / 2, max(xs) + 0.2, y + BUS / 2, net)
         for net, columns in self.trunks.items():
-            for x in columns:
-                ys = [y for (bnet, y) in self.bus if bnet == net and min(self.bus[(bnet, y)]) - 0.01 <= x <= max(self.bus[(bnet, y)]) + 0.01]
+            for x, (wlo, whi) in columns:
+                ys = [y for (bnet, y) in self.bus if bnet == net and wlo <= y <= whi
+                      and min(self.bus[(bnet, y)]) - 0.01 <= x <= max(self.bus[(bnet, y)]) + 0.01]
                 for y in ys:
                     self.cut("via2", x, y, 0.2)
                 for bx0, by0, bx1, by1 in self.lands[net]:
-                    if bx0 + 0.2 <= x <= bx1 - 0.2:
+                    if bx0 + 0.2 <= x <= bx1 - 0.2 and wlo <= by0 <= whi:
                         ys.append(self.stack(net, x, (by0 + by1) / 2))
                 if not ys:
                     raise SystemExit(f"trunk {net} at {x} reaches nothing")
+                ys += [y for y in self.reach[net] if wlo <= y <= whi]
                 lo, hi = min(ys) - 0.2, max(ys) + 0.2
                 if hi - lo < 0.8:
                     lo, hi = (lo + hi) / 2 - 0.4, (lo + hi) / 2 + 0.4
                 self.rect("m3", x - TRUNK / 2, lo, x + TRUNK / 2, hi, net)
+                self.spans[(net, x)] = (lo, hi)
 
     def label(self, net, layer, x, y):
         self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=LAYER[layer][0], texttype=LAYER[layer][1]))
@@ -453,21 +459,231 @@ def top_region(b, y):
     return top + 0.3
 
 
+
+# trim arrays: rows p, q, q, p of unit gate capacitors, every group's units mirrored about the axis
+
+def trim_groups():
+    """{array node: [en net of each group]} from the comparator, and [units of each group] from trim_array."""
+    arrays = {}
+    for line in (ROOT / "cells" / "comparator.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[-1] == "trim_array":
+            arrays[words[1]] = words[2:-2]
+    counts = defaultdict(int)
+    for nets, model, p in TRIM.values():
+        counts[int(nets[1][2:])] += 1
+        unit = (model, p["w"], p["l"])
+    return arrays, [counts[k] for k in sorted(counts)], unit
+
+
+def trim_rows(groups):
+    """Two rows of group numbers for one array, centre out: the odd unit on the axis, the rest in mirrored
+    pairs spread over the pair slots in proportion, unused outer slots dropped."""
+    pairs = [c // 2 for c in groups]
+    odd = [k for k, c in enumerate(groups) if c % 2]
+    assert len(odd) <= 1, "one group only may have an odd count"
+    m = math.ceil(sum(pairs) / 2)
+    slots = [(row, k) for k in range(m) for row in (0, 1)][:sum(pairs)]
+    given = [0] * len(groups)
+    rows = [{}, {}]
+    for i, slot in enumerate(slots):
+        k = max(range(len(groups)), key=lambda g: (pairs[g] * (i + 1) / len(slots) - given[g], pairs[g]))
+        given[k] += 1
+        rows[slot[0]][slot[1]] = k
+    out = []
+    for row, centre in ((rows[0], odd), (rows[1], [])):
+        half = [row[k] for k in sorted(row)]
+        out.append(half[::-1] + centre + half)
+    return out
+
+
+def trim_region(b, y):
+    d = b.d
+    arrays, groups, (model, w, l) = trim_groups()
+    layout = trim_rows(groups)
+    order = [("p", 0), ("q", 0), ("q", 1), ("p", 1)]
+    node = {"p": "p", "q": "q"}
+    yr = y + RING + INSET + 0.5
+    for side, row in order:
+        ens = arrays[node[side]]
+        gates = ["tie"] + [ens[k] for k in layout[row]] + ["tie"]
+        strips = [node[side]] * (len(gates) + 1)
+        y0 = yr + 0.5
+        x0 = -width(len(gates), l, 0.35) / 2
+        gate = levels(y0 + w + 0.55 + 0.45, ens)
+        d.mos("n", x0, y0, w, l, gates, strips, {node[side]: yr}, gate, up=True, sd=0.35)
+        yr = max(gate.values()) + 0.5
+    top = yr + INSET + RING
+    b.ring("vss", y, top, "p")
+    return top
+
+
+# enable drivers: two inverters each, P row in the rail's well above the N row
+
+WMAXD = 3.36
+
+
+def drivers():
+    """[(en net, {a, b, c, d: device})] left to right: p array's drivers mirrored, then q array's."""
+    found = {}
+    for name, (nets, model, p) in DEV.items():
+        m = re.fullmatch(r"XI([a-z])(\d+)([abcd])", name)
+        if m:
+            found.setdefault((m[1], int(m[2])), {})[m[3]] = name
+    left = [found[key] for key in sorted(found, key=lambda k: -k[1]) if key[0] == "p"]
+    right = [found[key] for key in sorted(found, key=lambda k: k[1]) if key[0] == "q"]
+    return left + right
+
+
+def driver_width(parts):
+    nfa = fingers(max(DEV[parts["a"]][2]["w"], DEV[parts["b"]][2]["w"]), WMAXD)[0]
+    nfc = fingers(max(DEV[parts["c"]][2]["w"], DEV[parts["d"]][2]["w"]), WMAXD)[0]
+    l = DEV[parts["a"]][2]["l"]
+    return max(width(nfa, l) + 0.6 + width(nfc, l), 2.1), nfa, nfc
+
+
+def driver_span():
+    return sum(driver_width(parts)[0] for parts in drivers()) + 0.7 * (len(drivers()) - 1)
+
+
+def driver_regions(b, y):
+    """N row in a substrate ring, then the P row in the rail's well; trunks join them and reach the trim rows."""
+    d = b.d
+    parts_list = drivers()
+    rail = DEV[parts_list[0]["a"]][0][2]
+    hmax = WMAXD
+    # N region: levels below for vss, en_b and en; the row; gate levels above for the input and en_b
+    yb = levels(y + RING + INSET + 0.2, ["en", "en_b", "vss"])
+    yn = max(yb.values()) + 0.6          # diff bottom of the tallest
+    yg = levels(yn + hmax + 0.55 + 0.45, ["in", "en_b"])
+    ntop = max(yg.values()) + 0.3 + INSET + RING
+    b.ring("vss", y, ntop, "p")
+    # P region
+    py = ntop + GAP
+    pg = levels(py + 0.3 + RING + INSET + 0.2, ["en_b", "in"])
+    yp = max(pg.values()) + 0.45 + 0.55
+    pa = levels(yp + hmax + 0.6, [rail, "en_b", "en"])
+    ptop = max(pa.values()) + 0.3 + INSET + RING
+    b.ring(rail, py + 0.3, ptop, "n", well=True)
+    x = -driver_span() / 2
+    columns = []
+    for parts in parts_list:
+        wd, nfa, nfc = driver_width(parts)
+        en_b, inp = DEV[parts["a"]][0][:2]
+        en = DEV[parts["c"]][0][0]
+        name = {"en": en, "en_b": en_b, "in": inp, "vss": "vss", rail: rail}
+        xa = x
+        xc = x + width(nfa, DEV[parts["a"]][2]["l"]) + 0.6
+        for key, x0 in (("a", xa), ("b", xa), ("c", xc), ("d", xc)):
+            dev = parts[key]
+            nets, model, p = DEV[dev]
+            nf = nfa if key in "ab" else nfc
+            wf = p["w"] / nf
+            pmos = model.startswith("pfet")
+            strips = strips_of(nets, nf, "d")
+            kind = "p" if pmos else "n"
+            if pmos:
+                d.mos(kind, x0, yp, wf, p["l"], [nets[1]] * nf, strips, {name[k]: v for k, v in pa.items()},
+                      {name[k]: v for k, v in pg.items()}, up=False)
+            else:
+                d.mos(kind, x0, yn + hmax - wf, wf, p["l"], [nets[1]] * nf, strips,
+                      {name[k]: v for k, v in yb.items()}, {name[k]: v for k, v in yg.items()}, up=True)
+        cols = [x + 0.35 + 0.7 * k for k in range(3)]
+        # the output's trunk goes up through the trim rows, clear of the p and q trunks
+        free = [c for c in cols if all(abs(c - s) >= 0.7 for s in COLUMN["p"] + COLUMN["q"])]
+        cen = free[-1]
+        rest = [c for c in cols if c != cen]
+        d.trunk(en, cen)
+        d.trunk(en_b, rest[0])
+        d.trunk(inp, rest[1])
+        d.reach[inp].append(0.0)
+        columns.append((inp, rest[1]))
+        x += wd + 0.7
+    return ptop, columns
+
+
+# enable rail generator: XMEN, XMEL, XMED0, XMED1 and XCEN
+
+def generator_region(b, y):
+    """The rail's source, its diode stack and its MIM, each device in its own ring; the MIM above."""
+    d = b.d
+    if "XMEN" not in DEV:
+        return y
+    below = ["ven", "vdda", "el", "ed", "vss"]
+    above = ["vbias", "el", "ed"]
+    yb = levels(y + 0.3 + RING + INSET + 0.2, below)
+    y0 = max(yb.values()) + 0.6
+    wmax = 4.0
+    h = max(fingers(DEV[n][2]["w"], wmax)[1] for n in ("XMEN", "XMEL", "XMED0", "XMED1"))
+    yg = levels(y0 + h + 0.55 + 0.45, above)
+    top = max(yg.values()) + 0.3 + INSET + RING
+    blocks = [("XMEN", "vdda", "n"), ("XMEL", "ven", "n"), (("XMED0", "XMED1"), "vss", "p")]
+    widths = []
+    for names, _, _ in blocks:
+        names = names if isinstance(names, tuple) else (names,)
+        widths.append(sum(device_width(n, wmax) for n in names) + 0.9 * (len(names) - 1) + 2 * (INSET + RING))
+    x = -(sum(widths) + 2.0 * (len(blocks) - 1)) / 2
+    for (names, net, kind), wb in zip(blocks, widths):
+        names = names if isinstance(names, tuple) else (names,)
+        xd = x + RING + INSET
+        for n in names:
+            nf, wf = fingers(DEV[n][2]["w"], wmax)
+            device(d, n, xd, y0 + h - wf, wmax, yb, yg, up=True, first="d")
+            xd += device_width(n, wmax) + 0.9
+        d.ring(net, x, y + 0.3, x + wb, top, kind)
+        d.trunk(net, x + RING / 2 + 0.1, (y, top + 0.5))
+        if kind == "n":
+            d.well(x - 0.3, y, x + wb + 0.3, top + 0.3)
+        x += wb + 2.0
+    d.trunk("el", x - 2.0 - widths[-1] - 1.0)
+    d.trunk("ed", x - 2.0 - widths[-1] + RING + INSET + device_width("XMED0", wmax) + 0.45)
+    return mim(b, top + 0.3 + 1.5)
+
+
+def mim(b, y):
+    d = b.d
+    nets, model, p = DEV["XCEN"]
+    top_net, bottom_net = nets[:2]
+    w, l = p["w"], p["l"]
+    x0, x1, y0, y1 = -w / 2, w / 2, y + 0.3, y + 0.3 + l
+    d.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), *LAYER["capm"]))
+    plate = d.rect("m3", x0 - 0.3, y0 - 0.3, x1 + 0.3, y1 + 0.3, bottom_net)
+    ex = b.edge[bottom_net][0]
+    d.rect("m3", ex, y0 + l / 2 - 1.0, x0, y0 + l / 2 + 1.0, bottom_net)
+    d.reach[bottom_net].append(y0 + l / 2)
+    d.rect("m4", x0 + 0.2, y0 + 0.2, x1 - 0.2, y1 - 0.2, top_net)
+    for cx in [x0 + 1.0 + 1.0 * k for k in range(int(w - 1.5))]:
+        for cy in [y0 + 1.0 + 1.0 * k for k in range(int(l - 1.5))]:
+            d.cut("via3", cx, cy, 0.2)
+    tx = b.edge[top_net][0]
+    ty = y1 - 2.0
+    d.rect("m4", x1 - 1.0, ty - 0.5, tx + 0.2, ty + 0.5, top_net)
+    d.cut("via3", tx, ty, 0.2)
+    d.reach[top_net].append(ty)
+    return plate[3]
+
+
 def main():
-    half = 15.0
+    half = driver_span() / 2 + 2.5
     b = Block(half)
-    y = 0.0
+    y, pins = driver_regions(b, 0.0)
+    y = trim_region(b, y + GAP) + GAP
     y = nmos_region(b, y) + GAP
     y = pq_region(b, y) + GAP
     y = input_pair(b, y) + GAP
     y = top_region(b, y)
+    y = generator_region(b, y + GAP)
     for net, xs in COLUMN.items():
         for x in xs:
             b.d.trunk(net, x)
-    for net in ("vss", "vdda"):
+    for net in ("vss", "vdda", "ven"):
         for x in b.edge[net]:
             b.d.trunk(net, x)
     b.d.finish()
+    ports = re.search(r"(?ms)^\.subckt comparator (.*?)$(?!\n\+)", (ROOT / "cells" / "comparator.spice").read_text().replace("\n+", " "))[1].split()
+    for net in ports:
+        (x, (lo, hi)) = min((x, span) for (n, x), span in b.d.spans.items() if n == net)
+        b.d.label(net, "m3", x, lo + 0.3 if net.startswith("trim") else (lo + hi) / 2)
     problems = b.d.check()
     for line in problems[:40]:
         print(line)
