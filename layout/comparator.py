@@ -231,10 +231,16 @@ class Drawing:
 
     def finish(self):
         """Buses that reach their trunks, and trunks over every bus and land of their net."""
-        for net, columns in self.trunks.items():
-            for (bnet, y), xs in self.bus.items():
-                if bnet == net:
-                    xs.extend(x for x, (lo, hi) in columns if lo <= y <= hi)
+        for (net, y), xs in self.bus.items():
+            # A bus reaches the nearest trunks of its net on its own side of the axis, unless it covers one.
+            columns = [x for x, (lo, hi) in self.trunks.get(net, []) if lo <= y <= hi]
+            lo, hi = min(xs), max(xs)
+            if any(lo - 0.01 <= x <= hi + 0.01 for x in columns):
+                continue
+            if (hi < -0.01 or lo > 0.01) and any((x < 0) == (hi < 0) for x in columns):
+                columns = [x for x in columns if (x < 0) == (hi < 0)]
+            xs.extend([max(x for x in columns if x < lo)] if any(x < lo for x in columns) else [])
+            xs.extend([min(x for x in columns if x > hi)] if any(x > hi for x in columns) else [])
         for (net, y), xs in sorted(self.bus.items()):
             self.rect("m2", min(xs) - 0.2, y - BUS / 2, max(xs) + 0.2, y + BUS / 2, net)
         for net, columns in self.trunks.items():
@@ -320,9 +326,10 @@ def levels(y, nets, step=LEVEL):
     return {net: y + k * step for k, net in enumerate(nets)}
 
 
-def device(d, name, x0, y0, wmax, bus, gbus, up=True, first="d", flip=False):
+def device(d, name, x0, y0, wmax, bus, gbus, up=True, first="d", flip=False, part=1):
+    """A device of the comparator's netlist, or one of part equal parallel pieces of it."""
     nets, model, p = DEV[name]
-    nf, wf = fingers(p["w"], wmax)
+    nf, wf = fingers(p["w"] / part, wmax)
     strips = strips_of(nets, nf, first)
     if flip:
         strips = strips[::-1]
@@ -352,7 +359,8 @@ class Block:
 # core
 
 COLUMN = {"tail": [0.0], "inp": [-0.7], "inn": [0.7], "p": [-1.4], "q": [1.4], "x": [-2.1], "y": [2.1],
-          "outn": [-2.8], "outp": [2.8], "clkb": [-3.5, 3.5], "clk": [-4.2], "vbias": [4.2], "ts": [-4.9, 4.9]}
+          "outn": [-2.8], "outp": [2.8], "clkb": [-3.5, 3.5], "clk": [-4.2, 4.2], "ts": [-4.9, 4.9],
+          "vbias": [-6.3, 6.3]}
 
 
 def nmos_region(b, y):
@@ -361,13 +369,15 @@ def nmos_region(b, y):
     order = [("XMONN", "d", False), ("XMRP", "d", False), ("XMRX", "d", False), ("XM5", "s", False),
              ("XMCN", "s", False), ("XM6", "s", True), ("XMRY", "d", True), ("XMRQ", "d", True), ("XMOPN", "d", True)]
     wmax = 1.0
-    below = ["vss", "outn", "p", "x", "clkb", "y", "q", "outp"]
-    above = ["clkb", "x", "y", "clk"]
-    y_bus = levels(y + RING + INSET + 0.2, below[::-1])
+    # pairs share a level, one on each side of the axis; x and y sit between clk and clkb alike
+    y_bus = levels(y + RING + INSET + 0.2, ["clkb", "x", "p", "outn", "vss"])
+    y_bus.update({"y": y_bus["x"], "q": y_bus["p"], "outp": y_bus["outn"]})
+    above = ["clk", "x", "clkb", "y", "clk2"]
     y0 = max(y_bus.values()) + 0.6
     height = max(DEV[n][2]["w"] for n, _, _ in order if fingers(DEV[n][2]["w"], wmax)[0] == 1)
     height = max(height, wmax)
     gate = levels(y0 + height + 0.55 + 0.45, above)
+    d.bus[("clk", snap(gate.pop("clk2")))] = list(COLUMN["clk"])
     gap = 0.9
     widths = [device_width(n, wmax) for n, _, _ in order]
     x = -(sum(widths) + gap * (len(order) - 1)) / 2
@@ -376,7 +386,7 @@ def nmos_region(b, y):
         nf, wf = fingers(p["w"], wmax)
         device(d, name, x, y0 + height - wf, wmax, y_bus, gate, up=True, first=first, flip=flip)
         x += w + gap
-    top = max(gate.values()) + 0.3 + INSET + RING
+    top = max(gate.values()) + LEVEL + 0.3 + INSET + RING
     b.ring("vss", y, top, "p")
     return top
 
@@ -441,16 +451,19 @@ def top_region(b, y):
     _, _, pt = DEV["XMT"]
     nf, wf = fingers(pt["w"], 6.0)
     bus = {"tail": y0 + wf * 0.25, "ts": y0 + wf * 0.75}
-    gate = levels(y0 + wf + 0.55 + 0.45, ["vbias", "clkb", "clk", "x", "y"])
+    gate = levels(y0 + wf + 0.55 + 0.45, ["vbias", "clk", "clkb", "x"])
+    gate["y"] = gate["x"]
     device(d, "XMT", -width(nf, pt["l"]) / 2, y0, 6.0, bus, gate, up=True, first="s")
-    # the upper row, gates down
+    # the upper row, gates down; the clock inverter's PMOS in two mirrored halves
     wmax = 2.0
     y1 = max(gate.values()) + 0.45 + 0.55
-    above = levels(y1 + wmax + 0.6, ["vdda", "ts", "clkb", "outn", "outp"])
+    above = levels(y1 + wmax + 0.6, ["vdda", "ts", "clkb", "outn"])
+    above["outp"] = above["outn"]
     ws = device_width("XMS", wmax)
     device(d, "XMS", -ws / 2, y1, wmax, above, gate, up=False, first="s")
-    wc = device_width("XMCP", wmax)
-    device(d, "XMCP", -ws / 2 - 0.9 - wc, y1, wmax, above, gate, up=False, first="s")
+    wc = width(fingers(DEV["XMCP"][2]["w"] / 2, wmax)[0], DEV["XMCP"][2]["l"])
+    device(d, "XMCP", -ws / 2 - 0.9 - wc, y1, wmax, above, gate, up=False, first="s", part=2)
+    device(d, "XMCP", ws / 2 + 0.9, y1, wmax, above, gate, up=False, first="s", flip=True, part=2)
     wo = device_width("XMONP", wmax)
     device(d, "XMONP", -ws / 2 - 0.9 - wc - 0.9 - wo, y1, wmax, above, gate, up=False, first="d")
     device(d, "XMOPP", ws / 2 + 0.9 + wc + 0.9, y1, wmax, above, gate, up=False, first="s")
@@ -476,63 +489,69 @@ def trim_groups():
     return arrays, [counts[k] for k in sorted(counts)], unit
 
 
-def trim_rows(groups):
-    """Two rows of group numbers for one array, centre out: the odd unit on the axis, the rest in mirrored
-    pairs spread over the pair slots in proportion, unused outer slots dropped."""
-    pairs = [c // 2 for c in groups]
+def trim_halves(groups, rows=2):
+    """Group numbers of each half-row, from the axis outwards, and the odd group that sits on the axis.
+    Half of every group's units go into the half-rows, spread in proportion over the slots."""
+    half = [c // 2 for c in groups]
     odd = [k for k, c in enumerate(groups) if c % 2]
-    assert len(odd) <= 1, "one group only may have an odd count"
-    m = math.ceil(sum(pairs) / 2)
-    slots = [(row, k) for k in range(m) for row in (0, 1)][:sum(pairs)]
-    given = [0] * len(groups)
-    rows = [{}, {}]
-    for i, slot in enumerate(slots):
-        k = max(range(len(groups)), key=lambda g: (pairs[g] * (i + 1) / len(slots) - given[g], pairs[g]))
+    assert len(odd) <= 1 and all(c % 4 in (0, 1) or c == 2 for c in groups), "groups must split evenly"
+    slots = sum(half)
+    given, out = [0] * len(groups), [[] for _ in range(rows)]
+    for i in range(slots):
+        k = max(range(len(groups)), key=lambda g: (half[g] * (i + 1) / slots - given[g], half[g]))
         given[k] += 1
-        rows[slot[0]][slot[1]] = k
-    out = []
-    for row, centre in ((rows[0], odd), (rows[1], [])):
-        half = [row[k] for k in sorted(row)]
-        out.append(half[::-1] + centre + half)
-    return out
+        out[i % rows].append(k)
+    return out, odd
 
 
 def trim_region(b, y):
+    """Rows A and B in turn: in A the p array's units fill the left half-row and the q array's the right,
+    in B the other way round, on the same groups, so both arrays have every group centred on the axis and
+    see the same surroundings. The odd unit of each array sits on the axis, p's in A0 and q's in B0."""
     d = b.d
     arrays, groups, (model, w, l) = trim_groups()
-    layout = trim_rows(groups)
-    order = [("p", 0), ("q", 0), ("q", 1), ("p", 1)]
-    node = {"p": "p", "q": "q"}
+    halves, odd = trim_halves(groups)
+    sd, gap = 0.35, 1.0
+    wc = width(3, l, sd)
+    wh = width(max(map(len, halves)) + 2, l, sd)
     yr = y + RING + INSET + 0.5
-    for side, row in order:
-        ens = arrays[node[side]]
-        gates = ["tie"] + [ens[k] for k in layout[row]] + ["tie"]
-        strips = [node[side]] * (len(gates) + 1)
-        y0 = yr + 0.5
-        x0 = -width(len(gates), l, 0.35) / 2
-        gate = levels(y0 + w + 0.55 + 0.45, ens)
-        d.mos("n", x0, y0, w, l, gates, strips, {node[side]: yr}, gate, up=True, sd=0.35)
-        yr = max(gate.values()) + 0.5
+    for r, half in enumerate(halves):
+        for left, right in (("p", "q"), ("q", "p")):
+            y0 = yr + 0.5
+            gate = levels(y0 + w + 0.55 + 0.45, range(len(groups)))
+            islands = [(left, half[::-1], -wc / 2 - gap - width(len(half) + 2, l, sd)),
+                       (right, half, wc / 2 + gap)]
+            if r == 0 and odd:
+                islands.append((left, odd, -wc / 2))
+            for node, units, x0 in islands:
+                ens = arrays[node]
+                gates = ["tie"] + [ens[k] for k in units] + ["tie"]
+                d.mos("n", x0, y0, w, l, gates, [node] * (len(gates) + 1), {node: yr},
+                      {ens[k]: v for k, v in gate.items()}, up=True, sd=sd)
+            yr = max(gate.values()) + 0.5
     top = yr + INSET + RING
     b.ring("vss", y, top, "p")
+    # the half-rows of one array on the two sides meet over a level of their own above the ring
+    for k, net in enumerate(("p", "q")):
+        d.trunk(net, -COLUMN[net][0] * 1.5, (y, top + 1.0))
+        d.bus[(net, snap(top + 0.5 + k * LEVEL))] = [COLUMN[net][0], -COLUMN[net][0] * 1.5]
     return top
 
 
-# enable drivers: two inverters each, P row in the rail's well above the N row
+# enable drivers: two inverters each, P row in the rail's well above the N row; the p array's
+# drivers on the left mirror the q array's on the right
 
 WMAXD = 3.36
 
 
 def drivers():
-    """[(en net, {a, b, c, d: device})] left to right: p array's drivers mirrored, then q array's."""
+    """[(p array's driver, q array's driver)] from the axis outwards, each {a, b, c, d: device}."""
     found = {}
     for name, (nets, model, p) in DEV.items():
         m = re.fullmatch(r"XI([a-z])(\d+)([abcd])", name)
         if m:
             found.setdefault((m[1], int(m[2])), {})[m[3]] = name
-    left = [found[key] for key in sorted(found, key=lambda k: -k[1]) if key[0] == "p"]
-    right = [found[key] for key in sorted(found, key=lambda k: k[1]) if key[0] == "q"]
-    return left + right
+    return [(found[("p", k)], found[("q", k)]) for k in sorted({k for _, k in found})]
 
 
 def driver_width(parts):
@@ -543,14 +562,13 @@ def driver_width(parts):
 
 
 def driver_span():
-    return sum(driver_width(parts)[0] for parts in drivers()) + 0.7 * (len(drivers()) - 1)
+    return 2 * sum(driver_width(q)[0] + 0.7 for _, q in drivers()) + 4.2
 
 
 def driver_regions(b, y):
     """N row in a substrate ring, then the P row in the rail's well; trunks join them and reach the trim rows."""
     d = b.d
-    parts_list = drivers()
-    rail = DEV[parts_list[0]["a"]][0][2]
+    rail = DEV[drivers()[0][1]["a"]][0][2]
     hmax = WMAXD
     # N region: levels below for vss, en_b and en; the row; gate levels above for the input and en_b
     yb = levels(y + RING + INSET + 0.2, ["en", "en_b", "vss"])
@@ -565,41 +583,42 @@ def driver_regions(b, y):
     pa = levels(yp + hmax + 0.6, [rail, "en_b", "en"])
     ptop = max(pa.values()) + 0.3 + INSET + RING
     b.ring(rail, py + 0.3, ptop, "n", well=True)
-    x = -driver_span() / 2
-    columns = []
-    for parts in parts_list:
-        wd, nfa, nfc = driver_width(parts)
-        en_b, inp = DEV[parts["a"]][0][:2]
-        en = DEV[parts["c"]][0][0]
-        name = {"en": en, "en_b": en_b, "in": inp, "vss": "vss", rail: rail}
-        xa = x
-        xc = x + width(nfa, DEV[parts["a"]][2]["l"]) + 0.6
-        for key, x0 in (("a", xa), ("b", xa), ("c", xc), ("d", xc)):
-            dev = parts[key]
-            nets, model, p = DEV[dev]
-            nf = nfa if key in "ab" else nfc
-            wf = p["w"] / nf
-            pmos = model.startswith("pfet")
-            strips = strips_of(nets, nf, "d")
-            kind = "p" if pmos else "n"
-            if pmos:
-                d.mos(kind, x0, yp, wf, p["l"], [nets[1]] * nf, strips, {name[k]: v for k, v in pa.items()},
-                      {name[k]: v for k, v in pg.items()}, up=False)
-            else:
-                d.mos(kind, x0, yn + hmax - wf, wf, p["l"], [nets[1]] * nf, strips,
-                      {name[k]: v for k, v in yb.items()}, {name[k]: v for k, v in yg.items()}, up=True)
+    x, crossing = 2.45, []              # the p and q trunks of the trim rows stand within 2.1 of the axis
+    for pair in drivers():
+        wd, nfa, nfc = driver_width(pair[1])
+        xa, xc = x, x + width(nfa, DEV[pair[1]["a"]][2]["l"]) + 0.6
         cols = [x + 0.35 + 0.7 * k for k in range(3)]
         # the output's trunk goes up through the trim rows, clear of the p and q trunks
-        free = [c for c in cols if all(abs(c - s) >= 0.7 for s in COLUMN["p"] + COLUMN["q"])]
-        cen = free[-1]
-        rest = [c for c in cols if c != cen]
-        d.trunk(en, cen)
-        d.trunk(en_b, rest[0])
-        d.trunk(inp, rest[1])
-        d.reach[inp].append(0.0)
-        columns.append((inp, rest[1]))
+        cen, rest = cols[-1], cols[:-1]
+        for sign, parts in ((-1, pair[0]), (1, pair[1])):
+            en_b, inp = DEV[parts["a"]][0][:2]
+            en = DEV[parts["c"]][0][0]
+            name = {"en": en, "en_b": en_b, "in": inp, "vss": "vss", rail: rail}
+            for key, x0 in (("a", xa), ("b", xa), ("c", xc), ("d", xc)):
+                nets, model, p = DEV[parts[key]]
+                nf = nfa if key in "ab" else nfc
+                wf = p["w"] / nf
+                strips = strips_of(nets, nf, "d")
+                if sign < 0:
+                    x0, strips = -(x0 + width(nf, p["l"])), strips[::-1]
+                if model.startswith("pfet"):
+                    d.mos("p", x0, yp, wf, p["l"], [nets[1]] * nf, strips, {name[k]: v for k, v in pa.items()},
+                          {name[k]: v for k, v in pg.items()}, up=False)
+                else:
+                    d.mos("n", x0, yn + hmax - wf, wf, p["l"], [nets[1]] * nf, strips,
+                          {name[k]: v for k, v in yb.items()}, {name[k]: v for k, v in yg.items()}, up=True)
+            d.trunk(en, sign * cen)
+            d.trunk(en_b, sign * rest[0], (0, ptop))
+            d.trunk(inp, sign * rest[1], (0, ptop))
+            d.reach[inp].append(0.0)
+            crossing.append((en, sign * cen, -sign * rest[0]))
         x += wd + 0.7
-    return ptop, columns
+    # each enable also reaches the half-rows on the other side, over a level of its own
+    yc = ptop + 0.6
+    for k, (en, here, there) in enumerate(crossing):
+        d.bus[(en, snap(yc + k * LEVEL))] = [here, there]
+        d.trunk(en, there, (yc - 0.1, 1e9))
+    return yc + len(crossing) * LEVEL + 0.1, []
 
 
 # enable rail generator: XMEN, XMEL, XMED0, XMED1 and XCEN
@@ -617,6 +636,8 @@ def generator_region(b, y):
     h = max(fingers(DEV[n][2]["w"], wmax)[1] for n in ("XMEN", "XMEL", "XMED0", "XMED1"))
     yg = levels(y0 + h + 0.55 + 0.45, above)
     top = max(yg.values()) + 0.3 + INSET + RING
+    for net in ("vdda", "ven", "vss"):
+        d.bus[(net, snap(yb[net]))].extend(b.edge[net])
     blocks = [("XMEN", "vdda", "n"), ("XMEL", "ven", "n"), (("XMED0", "XMED1"), "vss", "p")]
     widths = []
     for names, _, _ in blocks:
@@ -666,7 +687,7 @@ def mim(b, y):
 def main():
     half = driver_span() / 2 + 2.5
     b = Block(half)
-    y, pins = driver_regions(b, 0.0)
+    y, _ = driver_regions(b, 0.0)
     y = trim_region(b, y + GAP) + GAP
     y = nmos_region(b, y) + GAP
     y = pq_region(b, y) + GAP
