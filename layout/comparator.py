@@ -145,12 +145,17 @@ class Drawing:
             lo, hi = self.cuts("licon", 0.17, 0.17, cx, y0 + w / 2 - (n_licon * 0.34 - 0.17) / 2,
                                y0 + w / 2 + (n_licon * 0.34 - 0.17) / 2)
             self.rect("li", cx - 0.085, lo - 0.085, cx + 0.085, hi + 0.085, net)
-            self.cuts("mcon", 0.17, 0.19, cx, lo, hi)
-            top, bottom = y0 + w, y0
             if net in bus:
-                top, bottom = max(top, bus[net] + 0.16), min(bottom, bus[net] - 0.16)
-                self.via1(net, cx, bus[net])
-            self.rect("m1", cx - 0.13, bottom, cx + 0.13, top, net)
+                # metal 1 only where the strip meets its bus: li carries the strip, and neighbouring
+                # strips of other nets see no metal 1 beside them
+                by = bus[net]
+                near = min(max(by, lo + 0.3), hi - 0.3) if hi - lo > 0.6 else (lo + hi) / 2
+                mlo, mhi = self.cuts("mcon", 0.17, 0.19, cx, max(lo, near - 0.3), min(hi, near + 0.3))
+                self.rect("m1", cx - 0.13, min(mlo - 0.06, by - 0.16), cx + 0.13, max(mhi + 0.06, by + 0.16), net)
+                self.via1(net, cx, by)
+            else:
+                mlo, mhi = self.cuts("mcon", 0.17, 0.19, cx, lo, hi)
+                self.rect("m1", cx - 0.13, mlo - 0.06, cx + 0.13, mhi + 0.06, net)
         # gates, joined into one bar per run of fingers on one net
         gy0 = y0 + w + 0.22 if up else y0 - 0.22 - 0.33
         gy1 = gy0 + 0.33
@@ -187,7 +192,14 @@ class Drawing:
                 self.rect("m1", min(mlo - 0.06, cx - 0.13), cy - 0.145, max(mhi + 0.06, cx + 0.13), cy + 0.145, net)
                 if net in gbus:
                     by = gbus[net]
-                    sx = cx if stub == 0 else max(cx, mhi - 0.07) if stub > 0 else min(cx, mlo + 0.07)
+                    # stub: 0 at the pad's centre, 1 at its end away from the axis, -1 at the end towards it
+                    outward = cx > 0
+                    if stub == 0 or bx0 < 0 < bx1:
+                        sx = cx
+                    elif (stub > 0) == outward:
+                        sx = bx1 - 0.13
+                    else:
+                        sx = bx0 + 0.13
                     self.rect("m1", sx - 0.13, min(cy, by - 0.16), sx + 0.13, max(cy, by + 0.16), net)
                     self.via1(net, sx, by)
                 pads.append((net, cx, cy))
@@ -219,6 +231,18 @@ class Drawing:
                 self.cuts("mcon", 0.17, 0.33, cx, by0 + 0.5, by1 - 0.5)
                 self.rect("li", cx - 0.165, by0 + 0.04, cx + 0.165, by1 - 0.04, net)
                 self.rect("m1", cx - 0.165, by0 + 0.04, cx + 0.165, by1 - 0.04, net)
+
+    def tap(self, net, cx, y0, length, kind):
+        """A short horizontal strip of tap centred on cx, from y0 up: a well's or the substrate's contact
+        where a guard ring's diffusion would load a signal node."""
+        x0, x1 = cx - length / 2, cx + length / 2
+        self.rect("tap", x0, y0, x1, y0 + RING, net)
+        self.rect("psdm" if kind == "p" else "nsdm", x0 - 0.13, y0 - 0.13, x1 + 0.13, y0 + RING + 0.13)
+        cy = y0 + RING / 2
+        self.row_cuts("licon", 0.17, 0.33, x0 + 0.2, x1 - 0.2, cy)
+        self.row_cuts("mcon", 0.17, 0.33, x0 + 0.2, x1 - 0.2, cy)
+        self.rect("li", x0 + 0.04, cy - 0.165, x1 - 0.04, cy + 0.165, net)
+        self.lands[net].append(self.rect("m1", x0 + 0.04, cy - 0.165, x1 - 0.04, cy + 0.165, net))
 
     def well(self, x0, y0, x1, y1):
         self.rect("nwell", x0, y0, x1, y1)
@@ -358,9 +382,10 @@ class Block:
 
 # core
 
-COLUMN = {"tail": [0.0], "inp": [-0.7], "inn": [0.7], "p": [-1.4], "q": [1.4], "x": [-2.1], "y": [2.1],
-          "outn": [-2.8], "outp": [2.8], "clkb": [-3.5, 3.5], "clk": [-4.2, 4.2], "ts": [-4.9, 4.9],
-          "vbias": [-6.3, 6.3]}
+# Trunk columns, 1.4 apart so that long parallel runs couple little
+COLUMN = {"tail": [0.0], "inp": [-0.7], "inn": [0.7], "p": [-1.4], "q": [1.4], "x": [-2.8], "y": [2.8],
+          "outn": [-4.2], "outp": [4.2], "clkb": [-5.6, 5.6], "clk": [-7.0, 7.0], "ts": [-8.4, 8.4],
+          "vbias": [-9.8, 9.8]}
 
 
 def nmos_region(b, y):
@@ -370,14 +395,15 @@ def nmos_region(b, y):
              ("XMCN", "s", False), ("XM6", "s", True), ("XMRY", "d", True), ("XMRQ", "d", True), ("XMOPN", "d", True)]
     wmax = 1.0
     # pairs share a level, one on each side of the axis; x and y sit between clk and clkb alike
-    y_bus = levels(y + RING + INSET + 0.2, ["clkb", "x", "p", "outn", "vss"])
+    y_bus = levels(y + RING + INSET + 0.2, ["clkb", "x", "p", "outn", "vss"], 2 * LEVEL)
     y_bus.update({"y": y_bus["x"], "q": y_bus["p"], "outp": y_bus["outn"]})
     above = ["clk", "x", "clkb", "y", "clk2"]
     y0 = max(y_bus.values()) + 0.6
     height = max(DEV[n][2]["w"] for n, _, _ in order if fingers(DEV[n][2]["w"], wmax)[0] == 1)
     height = max(height, wmax)
-    gate = levels(y0 + height + 0.55 + 0.45, above)
+    gate = levels(y0 + height + 0.55 + 0.45, above, 2 * LEVEL)
     d.bus[("clk", snap(gate.pop("clk2")))] = list(COLUMN["clk"])
+    b.nmos_bottom, b.nmos_gate = y, gate
     gap = 0.9
     widths = [device_width(n, wmax) for n, _, _ in order]
     x = -(sum(widths) + gap * (len(order) - 1)) / 2
@@ -386,13 +412,15 @@ def nmos_region(b, y):
         nf, wf = fingers(p["w"], wmax)
         device(d, name, x, y0 + height - wf, wmax, y_bus, gate, up=True, first=first, flip=flip)
         x += w + gap
-    top = max(gate.values()) + LEVEL + 0.3 + INSET + RING
+    top = max(gate.values()) + 2 * LEVEL + 0.3 + INSET + RING
     b.ring("vss", y, top, "p")
     return top
 
 
 def pq_region(b, y):
-    """The cross-coupled PMOS, each in its own well with its body on its source."""
+    """The cross-coupled PMOS, each in its own well with its body on its source, and beside them in VDDA
+    wells the output inverters' PMOS and the two halves of the clock inverter's PMOS, so that x, y, the
+    outputs and the clock stay short."""
     d = b.d
     wmax = 2.0
     _, _, p3 = DEV["XM3"]
@@ -402,13 +430,41 @@ def pq_region(b, y):
     centre = ring / 2 + 0.3 + 0.7        # wells 1.4 apart about the axis
     y0 = y + 0.3 + RING + INSET
     bus = {"p": y0 + wf * 0.25, "x": y0 + wf * 0.75, "q": y0 + wf * 0.25, "y": y0 + wf * 0.75}
-    gate = levels(y0 + wf + 0.55 + 0.45, ["y", "x"])
-    top = max(gate.values()) + 0.3 + INSET + RING
+    # Two gate levels, each holding x on one side of the axis and y on the other, mirrored: the latch's
+    # gates (XM3 takes y, XM4 x) on the inner level to trunks beside them, the inverters' on the outer.
+    ga, gb, gc = (y0 + wf + 0.55 + 0.45 + k * 2 * LEVEL for k in range(3))
+    gate = {"clk": gc}
+    top = gc + 0.3 + INSET + RING
+    gates_of = {"XM3": {"y": ga}, "XM4": {"x": ga}, "XMONP": {"x": gb, "clk": gc}, "XMOPP": {"y": gb, "clk": gc},
+             "XMCP": gate}
+    for net, x in (("y", COLUMN["x"][0] * 0.75), ("x", COLUMN["y"][0] * 0.75)):
+        d.trunk(net, x, (b.nmos_bottom, top))
+        d.bus[(net, snap(b.nmos_gate[net]))].append(x)
     for name, sign, net in (("XM3", -1, "p"), ("XM4", 1, "q")):
         cx = sign * centre
-        device(d, name, cx - w / 2, y0, wmax, bus, gate, up=True, first="s")
-        d.ring(net, cx - ring / 2, y + 0.3, cx + ring / 2, top, "n")
+        device(d, name, cx - w / 2, y0, wmax, bus, gates_of[name], up=True, first="s")
+        d.tap(net, COLUMN[net][0] + sign * 0.1, y + 0.3, 0.9, "n")
         d.well(cx - ring / 2 - 0.3, y, cx + ring / 2 + 0.3, top + 0.3)
+    # VDDA wells: output inverter PMOS, then half of the clock inverter's PMOS
+    outer = {"vdda": y0 + 0.25, "outn": y0 + 1.0, "outp": y0 + 1.0, "clkb": y0 + 1.75}
+    wo, wc = device_width("XMONP", wmax), width(fingers(DEV["XMCP"][2]["w"] / 2, wmax)[0], DEV["XMCP"][2]["l"])
+    inner = centre + ring / 2 + 0.3 + 1.4 + 0.3      # ring's inner side, a well spacing past the latch's well
+    span = wo + 0.9 + wc + 2 * (INSET + RING)
+    for sign, inv in ((-1, "XMONP"), (1, "XMOPP")):
+        # each side's vdda and clkb are buses of their own, 5 nm apart in height
+        side = {k: v + (0.005 if sign > 0 and k in ("vdda", "clkb") else 0) for k, v in outer.items()}
+        d.bus[("vdda", snap(side["vdda"]))] = [b.edge["vdda"][sign > 0]]
+        x0 = inner + INSET + RING
+        xs = [(inv, x0, wo), ("XMCP", x0 + wo + 0.9, wc)]
+        for name, xd, wd in xs:
+            first = ("d" if sign < 0 else "s") if name != "XMCP" else ("s" if sign < 0 else "d")
+            x_left = -(xd + wd) if sign < 0 else xd
+            device(d, name, x_left, y0, wmax, side, gates_of[name], up=True, first=first,
+                   part=2 if name == "XMCP" else 1)
+        lo, hi = sorted((sign * inner, sign * (inner + span)))
+        d.ring("vdda", lo, y + 0.3, hi, top, "n")
+        d.well(lo - 0.3, y, hi + 0.3, top + 0.3)
+        d.trunk("vdda", lo + RING / 2 + 0.1 if sign < 0 else hi - RING / 2 - 0.1, (y, top + 0.5))
     return top + 0.3
 
 
@@ -424,7 +480,7 @@ def input_pair(b, y):
     y0 = y + RING + INSET + 0.3
     inside = levels(y0 + wf / 6, [s1, d1, d2], wf / 3)
     rows = []
-    gate = levels(y0 + wf + 0.55 + 0.45, [g1, g2])
+    gate = levels(y0 + wf + 0.55 + 0.45, [g2, g1])    # row ABBA's centre (B) on the nearer level
     y1 = max(gate.values()) + 0.45 + 0.55
     for row, (ya, pattern) in enumerate(((y0, "ABBA"), (y1, "BAAB"))):
         seq = "".join(pattern[k % 4] for k in range(units))
@@ -436,41 +492,36 @@ def input_pair(b, y):
         gates.append("tie")
         strips.append(s1)
         x0 = -width(len(gates), pa["l"]) / 2
-        bus = {k: v - y0 + ya for k, v in inside.items()}
+        # the drains' buses change places in the second row, so p and q each have a row nearer the other
+        bus = {k: inside[{d1: d2, d2: d1}.get(k, k) if row else k] - y0 + ya for k in inside}
         rows.append(d.mos("plvt", x0, ya, wf, pa["l"], gates, strips, bus, gate, up=(row == 0),
-                           stub=-1 if row == 0 else 1))
+                           stub=1 if row == 0 else -1))
+    # The well is the tail's own node, so it is kept to the quad: its junction loads the tail.
     top = y1 + wf + INSET + RING + 0.3
-    b.ring(s1, y + 0.3, top, "n", well=True)
+    edge = -rows[0]["x0"] + INSET + RING
+    d.tap(s1, COLUMN[s1][0], y + 0.3, 2.0, "n")
+    d.well(-edge - 0.3, y, edge + 0.3, top + 0.3)
     return top + 0.3
 
 
 def top_region(b, y):
-    """Tail source and switch, clock inverter PMOS and output inverters' PMOS, in the VDDA well."""
+    """Tail source and tail switch in the VDDA well."""
     d = b.d
     y0 = y + 0.3 + RING + INSET + 0.3
     _, _, pt = DEV["XMT"]
     nf, wf = fingers(pt["w"], 6.0)
     bus = {"tail": y0 + wf * 0.25, "ts": y0 + wf * 0.75}
-    gate = levels(y0 + wf + 0.55 + 0.45, ["vbias", "clk", "clkb", "x"])
-    gate["y"] = gate["x"]
+    gate = levels(y0 + wf + 0.55 + 0.45, ["vbias", "clkb"])
     device(d, "XMT", -width(nf, pt["l"]) / 2, y0, 6.0, bus, gate, up=True, first="s")
-    # the upper row, gates down; the clock inverter's PMOS in two mirrored halves
+    # the switch above, gate down
     wmax = 2.0
     y1 = max(gate.values()) + 0.45 + 0.55
-    above = levels(y1 + wmax + 0.6, ["vdda", "ts", "clkb", "outn"])
-    above["outp"] = above["outn"]
+    above = levels(y1 + wmax + 0.6, ["vdda", "ts"])
     ws = device_width("XMS", wmax)
     device(d, "XMS", -ws / 2, y1, wmax, above, gate, up=False, first="s")
-    wc = width(fingers(DEV["XMCP"][2]["w"] / 2, wmax)[0], DEV["XMCP"][2]["l"])
-    device(d, "XMCP", -ws / 2 - 0.9 - wc, y1, wmax, above, gate, up=False, first="s", part=2)
-    device(d, "XMCP", ws / 2 + 0.9, y1, wmax, above, gate, up=False, first="s", flip=True, part=2)
-    wo = device_width("XMONP", wmax)
-    device(d, "XMONP", -ws / 2 - 0.9 - wc - 0.9 - wo, y1, wmax, above, gate, up=False, first="d")
-    device(d, "XMOPP", ws / 2 + 0.9 + wc + 0.9, y1, wmax, above, gate, up=False, first="s")
     top = max(above.values()) + 0.3 + INSET + RING + 0.3
     b.ring("vdda", y + 0.3, top, "n", well=True)
     return top + 0.3
-
 
 
 # trim arrays: rows p, q, q, p of unit gate capacitors, every group's units mirrored about the axis
@@ -512,20 +563,19 @@ def trim_region(b, y):
     arrays, groups, (model, w, l) = trim_groups()
     halves, odd = trim_halves(groups)
     sd, gap = 0.35, 1.0
-    wc = width(3, l, sd)
-    wh = width(max(map(len, halves)) + 2, l, sd)
+    wc = width(1, l, sd)
     yr = y + RING + INSET + 0.5
     for r, half in enumerate(halves):
         for left, right in (("p", "q"), ("q", "p")):
             y0 = yr + 0.5
             gate = levels(y0 + w + 0.55 + 0.45, range(len(groups)))
-            islands = [(left, half[::-1], -wc / 2 - gap - width(len(half) + 2, l, sd)),
+            islands = [(left, half[::-1], -wc / 2 - gap - width(len(half), l, sd)),
                        (right, half, wc / 2 + gap)]
             if r == 0 and odd:
                 islands.append((left, odd, -wc / 2))
             for node, units, x0 in islands:
                 ens = arrays[node]
-                gates = ["tie"] + [ens[k] for k in units] + ["tie"]
+                gates = [ens[k] for k in units]
                 d.mos("n", x0, y0, w, l, gates, [node] * (len(gates) + 1), {node: yr},
                       {ens[k]: v for k, v in gate.items()}, up=True, sd=sd)
             yr = max(gate.values()) + 0.5
@@ -533,8 +583,8 @@ def trim_region(b, y):
     b.ring("vss", y, top, "p")
     # the half-rows of one array on the two sides meet over a level of their own above the ring
     for k, net in enumerate(("p", "q")):
-        d.trunk(net, -COLUMN[net][0] * 1.5, (y, top + 1.0))
-        d.bus[(net, snap(top + 0.5 + k * LEVEL))] = [COLUMN[net][0], -COLUMN[net][0] * 1.5]
+        d.trunk(net, -COLUMN[net][0] * 3, (y, top + 1.5))
+        d.bus[(net, snap(top + 0.5 + k * 1.0))] = [COLUMN[net][0], -COLUMN[net][0] * 3]
     return top
 
 
@@ -562,7 +612,7 @@ def driver_width(parts):
 
 
 def driver_span():
-    return 2 * sum(driver_width(q)[0] + 0.7 for _, q in drivers()) + 4.2
+    return 2 * sum(driver_width(q)[0] + 0.7 for _, q in drivers()) + 8.4
 
 
 def driver_regions(b, y):
@@ -583,7 +633,7 @@ def driver_regions(b, y):
     pa = levels(yp + hmax + 0.6, [rail, "en_b", "en"])
     ptop = max(pa.values()) + 0.3 + INSET + RING
     b.ring(rail, py + 0.3, ptop, "n", well=True)
-    x, crossing = 2.45, []              # the p and q trunks of the trim rows stand within 2.1 of the axis
+    x, crossing = 4.55, []              # the p and q trunks of the trim rows stand within 4.2 of the axis
     for pair in drivers():
         wd, nfa, nfc = driver_width(pair[1])
         xa, xc = x, x + width(nfa, DEV[pair[1]["a"]][2]["l"]) + 0.6
@@ -652,7 +702,10 @@ def generator_region(b, y):
             device(d, n, xd, y0 + h - wf, wmax, yb, yg, up=True, first="d")
             xd += device_width(n, wmax) + 0.9
         d.ring(net, x, y + 0.3, x + wb, top, kind)
-        d.trunk(net, x + RING / 2 + 0.1, (y, top + 0.5))
+        taken = COLUMN["vbias"] + [c for cs in b.edge.values() for c in cs]   # the trunks that reach this high
+        side = [c for c in (x + RING / 2 + 0.1 + 0.05 * k for k in range(int((wb - 0.6) / 0.05)))
+                if all(abs(c - o) >= 0.7 for o in taken)]
+        d.trunk(net, side[0], (y, top + 0.5))
         if kind == "n":
             d.well(x - 0.3, y, x + wb + 0.3, top + 0.3)
         x += wb + 2.0
