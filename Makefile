@@ -10,7 +10,7 @@ CONVERT_LOG := build/signoff/cinsar.sim.convert/spec/convert/tt
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl cdac generated sizing rtl-test pytest convert signoff test
+.PHONY: all deps rtl cdac generated sizing layout layout-plot rtl-test pytest convert signoff test
 
 all: rtl generated
 
@@ -35,6 +35,13 @@ generated:
 
 sizing:
 	$(PYTHON) sizing/sweep.py
+
+# Comparator layout (gdstk), and its picture (KLayout's Python)
+layout:
+	$(PYTHON) layout/comparator.py
+
+layout-plot: layout
+	$${PYTHON_EXE:-python3} layout/plot.py
 
 # Logic testbench and co-simulation bit order
 rtl-test: rtl

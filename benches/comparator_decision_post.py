@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from cinsar.measure import crossing_time  # noqa: E402
+from cinsar.measure import MeasureError, crossing_time  # noqa: E402
 
 SKIP = 2  # the first decisions start from the bias's and the latch's initial state
 
@@ -32,7 +32,10 @@ def main():
         sign = np.interp(start, time, vdiff) > 0
         end = crossing_time(time, clock, half, "fall", after=start)
         edge = "rise" if sign else "fall"
-        crossed = crossing_time(time, q, half, edge, after=start)
+        try:
+            crossed = crossing_time(time, q, half, edge, after=start)
+        except MeasureError:
+            crossed = np.inf       # q never moved the right way
         if crossed > end or (np.interp(end, time, q) > half) != sign:
             wrong += 1
             continue

@@ -27,13 +27,13 @@ def main():
     for (layer, datatype), (fill, frame, dither) in STYLE.items():
         props = lay.LayerPropertiesNode()
         props.source = f"{layer}/{datatype}@1"
-        props.fill_color, props.frame_color, props.dither_pattern = fill, frame, dither
-        props.transparent = True
+        props.fill_color, props.frame_color, props.dither_pattern = 0xff000000 | fill, 0xff000000 | frame, dither
+        props.width = 1
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
     PNG.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image_with_options(str(PNG), 700, 1100, 0, 0, 0, db.DBox(), True)
+    view.save_image_with_options(str(PNG), 700, 1100, 0, 0, 0, db.DBox(), False)
     print(f"wrote {PNG.relative_to(ROOT)}, {PNG.stat().st_size // 1024} kB")
 
 
