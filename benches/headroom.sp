@@ -17,8 +17,8 @@ Xbclk high_src 0 0 vdda vdda cmp_clk sky130_fd_sc_hd__buf_2
 Xbtrim high_src 0 0 vdda vdda trim_on sky130_fd_sc_hd__buf_2
 
 * DUT
-Xbias vref vbias vdda 0 tail_bias
-Xcmp vinp vinn cmp_clk outp outn vbias trim_on trim_on trim_on trim_on trim_on trim_on
+Xbias vref vbias vload vdda 0 tail_bias
+Xcmp vinp vinn cmp_clk outp outn vbias vload trim_on trim_on trim_on trim_on trim_on trim_on
 + trim_on trim_on trim_on trim_on trim_on trim_on vdda 0 comparator
 
 * We tie x to y so that the latch stays at its balanced point, where both cross-coupled pairs carry
@@ -59,7 +59,7 @@ let vtail_settled = v(xcmp.tail)[length(v(xcmp.tail)) - 1]
 let settle_error = abs(vtail_settled - $vtail)
 
 let tail_drop_v = $vsupply - $vtail
-let switch_drop_v = $vsupply - $vswitch
+let switch_drop_v = $vswitch - $vtail
 let tail_sat_margin_v = $tail_vsd - $tail_vdsat
 let headroom_v = $vsupply - tail_drop_v - $vthn - $vthp
 * the same sum with the tail source at the edge of saturation

@@ -1,5 +1,5 @@
 * Cinsar comparator: PMOS-input StrongARM with load-capacitor trim, evaluates while clk is high
-.subckt comparator inp inn clk outp outn vbias trim_p0 trim_p1 trim_p2 trim_p3 trim_p4 trim_p5
+.subckt comparator inp inn clk outp outn vbias vload trim_p0 trim_p1 trim_p2 trim_p3 trim_p4 trim_p5
 + trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 trim_n5 vdda vss
 
 * clock inverter, drives the tail switch and 4 resets
@@ -7,12 +7,12 @@ XMCP clkb clk vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 XMCN clkb clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tail
-* The current source gate stays on vbias and the clock switches its source instead. A gate switched
-* between vbias and VDDA dumps about 4 uA of average charge into the bias line at the converter's rate.
-XMS ts clkb vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.6 ps=64.6
-XMT tail vbias ts vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.8 as=27.8 pd=193 ps=193
-* XMS: 25 mV drop at 300 uA, ss_cold
+* The clock switches the current source's drain, so its VGS never collapses in reset and its gate
+* charge stays off the bias line.
+XMT ts vbias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.8 as=27.8 pd=193 ps=193
+XMS tail clkb ts vdda sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.6 ps=64.6
 * XMT: 24x the bias diode, 280 uA at ss_cold; L = 1 holds the current within 1.3 over corners
+* XMS: 25 mV drop at 300 uA, ss_cold
 
 * input pair, 14 um2 each, 8 fingers
 XM1 p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=5.8 as=5.8 pd=41.5 ps=41.5
@@ -33,68 +33,64 @@ XMRQ q clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XMRX x clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMRY y clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* trim enable rail
-* The enables swing to ven rather than VDDA. ven follows two nfet_01v8 thresholds plus one of
-* pfet_01v8_lvt (1.54 V at ss_cold, 1.26 V at tt, 0.96 V at ff_hot), so an enabled unit drops its
-* channel earlier at the fast and hot corners, where the trim is otherwise strongest.
-XMEN ven vbias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMEL el el ven ven sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XMED0 el el ed vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 ad=9.28 as=9.28 pd=64.6 ps=64.6
-XMED1 ed ed vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 ad=9.28 as=9.28 pd=64.6 ps=64.6
-XCEN ven vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* XMEN: 2 uA, 1/8 of the bias diode; XMED: weak inversion, near VTH; XCEN: 0.84 pF
+* corner load
+* One large MOS capacitor per node, gate on vload (VREF less a pfet_01v8_lvt VSG). It is off at
+* ss_cold and loads p and q most at the fast and hot corners, where the pair's ID/gm and so the trim
+* step are largest. Its own mismatch is a fixed offset that the trim takes out.
+XMLP p vload p vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMLQ q vload q vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.6 ps=24.6
 
-* enable drivers on ven, two inverters a line
+* enable drivers, two inverters a line
 * The output stage is 0.42 um per unit in both directions, so every unit's gate sees the same
 * impedance. A gate that is held softer follows its node and changes how much it loads it, and
 * unequal drivers put up to 3 steps of error on the major carry at ff_hot.
-XIq0a enq0_b trim_p0 ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIq0a enq0_b trim_p0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XIq0b enq0_b trim_p0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIq0c enq0 enq0_b ven ven sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIq0c enq0 enq0_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIq0d enq0 enq0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIq1a enq1_b trim_p1 ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIq1a enq1_b trim_p1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XIq1b enq1_b trim_p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIq1c enq1 enq1_b ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIq1c enq1 enq1_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XIq1d enq1 enq1_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIq2a enq2_b trim_p2 ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIq2a enq2_b trim_p2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XIq2b enq2_b trim_p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIq2c enq2 enq2_b ven ven sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XIq2c enq2 enq2_b vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XIq2d enq2 enq2_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XIq3a enq3_b trim_p3 ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIq3a enq3_b trim_p3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XIq3b enq3_b trim_p3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIq3c enq3 enq3_b ven ven sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XIq3c enq3 enq3_b vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 XIq3d enq3 enq3_b vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-XIq4a enq4_b trim_p4 ven ven sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XIq4a enq4_b trim_p4 vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XIq4b enq4_b trim_p4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIq4c enq4 enq4_b ven ven sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14 ps=14
+XIq4c enq4 enq4_b vdda vdda sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14 ps=14
 XIq4d enq4 enq4_b vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14 ps=14
-XIq5a enq5_b trim_p5 ven ven sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XIq5a enq5_b trim_p5 vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 XIq5b enq5_b trim_p5 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XIq5c enq5 enq5_b ven ven sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.5 ps=27.5
+XIq5c enq5 enq5_b vdda vdda sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.5 ps=27.5
 XIq5d enq5 enq5_b vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.5 ps=27.5
-XIp0a enp0_b trim_n0 ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIp0a enp0_b trim_n0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XIp0b enp0_b trim_n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIp0c enp0 enp0_b ven ven sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIp0c enp0 enp0_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIp0d enp0 enp0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIp1a enp1_b trim_n1 ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIp1a enp1_b trim_n1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XIp1b enp1_b trim_n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIp1c enp1 enp1_b ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIp1c enp1 enp1_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XIp1d enp1 enp1_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIp2a enp2_b trim_n2 ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIp2a enp2_b trim_n2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XIp2b enp2_b trim_n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIp2c enp2 enp2_b ven ven sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XIp2c enp2 enp2_b vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XIp2d enp2 enp2_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XIp3a enp3_b trim_n3 ven ven sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIp3a enp3_b trim_n3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XIp3b enp3_b trim_n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIp3c enp3 enp3_b ven ven sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XIp3c enp3 enp3_b vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 XIp3d enp3 enp3_b vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-XIp4a enp4_b trim_n4 ven ven sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XIp4a enp4_b trim_n4 vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XIp4b enp4_b trim_n4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIp4c enp4 enp4_b ven ven sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14 ps=14
+XIp4c enp4 enp4_b vdda vdda sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14 ps=14
 XIp4d enp4 enp4_b vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14 ps=14
-XIp5a enp5_b trim_n5 ven ven sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XIp5a enp5_b trim_n5 vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 XIp5b enp5_b trim_n5 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XIp5c enp5 enp5_b ven ven sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.5 ps=27.5
+XIp5c enp5 enp5_b vdda vdda sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.5 ps=27.5
 XIp5d enp5 enp5_b vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.5 ps=27.5
 
 * trim arrays on q and p, 63 unit gate capacitors each, every unit its own device

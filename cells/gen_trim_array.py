@@ -5,7 +5,7 @@ from pathlib import Path
 
 GROUPS = 6
 UNIT_W = 0.42
-UNIT_L = 0.15
+UNIT_L = 0.2
 
 
 def netlist():
