@@ -39,8 +39,8 @@ Xbclk clk_src 0 0 vdda vdda cmp_clk sky130_fd_sc_hd__buf_2
 Xbhigh high_src 0 0 vdda vdda trim_on sky130_fd_sc_hd__buf_2
 
 * DUT: comparator on the tail bias from VREF, loaded by the SR latch and the logic's input
-Xbias vref vbias vload vdda 0 tail_bias
-Xcmp top_p top_n cmp_clk set_n reset_n vbias vload trim_on trim_on trim_on trim_on trim_on trim_on
+Xbias vref vbias vload vtrim vdda 0 tail_bias
+Xcmp top_p top_n cmp_clk set_n reset_n vbias vload vtrim trim_on trim_on trim_on trim_on trim_on trim_on
 + trim_on trim_on trim_on trim_on trim_on trim_on vdda 0 comparator
 Xlatch set_n reset_n q qb vdda 0 sr_latch
 Cq q 0 5f

@@ -33,8 +33,8 @@ Xswp vinp top_p sample vdda 0 bootstrap_switch
 Xswn vinn top_n sample vdda 0 bootstrap_switch
 Xdacp top_p dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off vref 0 cdac
 Xdacn top_n dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off vref 0 cdac
-Xbias vref vbias vload vdda 0 tail_bias
-Xcmp top_p top_n cmp_clk set_n reset_n vbias vload trim_on trim_on trim_on trim_on trim_on trim_on
+Xbias vref vbias vload vtrim vdda 0 tail_bias
+Xcmp top_p top_n cmp_clk set_n reset_n vbias vload vtrim trim_on trim_on trim_on trim_on trim_on trim_on
 + trim_on trim_on trim_on trim_on trim_on trim_on vdda 0 comparator
 Xlatch set_n reset_n q qb vdda 0 sr_latch
 Cq q 0 5f

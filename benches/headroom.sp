@@ -17,8 +17,8 @@ Xbclk high_src 0 0 vdda vdda cmp_clk sky130_fd_sc_hd__buf_2
 Xbtrim high_src 0 0 vdda vdda trim_on sky130_fd_sc_hd__buf_2
 
 * DUT
-Xbias vref vbias vload vdda 0 tail_bias
-Xcmp vinp vinn cmp_clk outp outn vbias vload trim_on trim_on trim_on trim_on trim_on trim_on
+Xbias vref vbias vload vtrim vdda 0 tail_bias
+Xcmp vinp vinn cmp_clk outp outn vbias vload vtrim trim_on trim_on trim_on trim_on trim_on trim_on
 + trim_on trim_on trim_on trim_on trim_on trim_on vdda 0 comparator
 
 * We tie x to y so that the latch stays at its balanced point, where both cross-coupled pairs carry

@@ -28,8 +28,8 @@ Xblow low_src 0 0 vdda vdda trim_off sky130_fd_sc_hd__buf_2
 Xbhigh high_src 0 0 vdda vdda trim_on sky130_fd_sc_hd__buf_2
 
 * DUT
-Xbias vref vbias vload vdda 0 tail_bias
-Xcmp top_p top_n cmp_clk outp outn vbias vload trim_off trim_off trim_off trim_off trim_off trim_on
+Xbias vref vbias vload vtrim vdda 0 tail_bias
+Xcmp top_p top_n cmp_clk outp outn vbias vload vtrim trim_off trim_off trim_off trim_off trim_off trim_on
 + trim_on trim_on trim_on trim_on trim_on trim_off vdda 0 comparator
 Cop outp 0 2f
 Con outn 0 2f

@@ -1,6 +1,6 @@
 * Cinsar tail bias: current from VREF through poly, mirrored onto the comparator's PMOS gate line,
 * and the comparator's corner-load rail
-.subckt tail_bias vref vbias vload vdda vss
+.subckt tail_bias vref vbias vload vtrim vdda vss
 
 * reference, 3.8 uA at tt: (VREF - VGS) / 111 kohm
 XR1 vref r1 vss sky130_fd_pr__res_high_po_0p35 l=40
@@ -35,6 +35,13 @@ XMV1 vload nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58
 * decoupling sits under the MIM.
 XCV0 vload vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XMCV vss vload vss vss sky130_fd_pr__nfet_01v8 w=400 l=4 ad=58 as=58 pd=400 ps=400
+
+* trim driver supply, VDDA through 111 kohm into 10 pF (1.1 us)
+* It carries no DC current, so the enabled trim units still see the whole supply.
+XRT0 vdda rt1 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRT1 rt1 rt2 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRT2 rt2 vtrim vss sky130_fd_pr__res_high_po_0p35 l=40
+XMCT vss vtrim vss vss sky130_fd_pr__nfet_01v8 w=300 l=4 ad=43.5 as=43.5 pd=300 ps=300
 
 * wire estimates
 Cw vbias vss 5f

@@ -109,7 +109,8 @@ def run_trim(write_trim: Callable[[int], None], read_msb: Callable[[], int], n: 
         code = search.next_code()
         write_trim(code)
 
-        # TRIM loads only at cycle 0, so the first DVALID after a write can still carry the previous code.
+        # TRIM loads once per conversion, at the edge into cycle 2, so the first DVALID after a write can
+        # still carry the previous code.
         _read(read_msb, code, "discarded read")
 
         for index in range(n):
