@@ -10,7 +10,7 @@ CONVERT_LOG := build/signoff/cinsar.sim.convert/spec/convert/tt
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl cdac generated sizing layout layout-plot rtl-test pytest convert signoff test
+.PHONY: all deps rtl cdac generated sizing layout layout-plot trim-shift rtl-test pytest convert signoff test
 
 all: rtl generated
 
@@ -32,6 +32,7 @@ cdac:
 
 generated:
 	$(PYTHON) cells/gen_cdac.py build/generated/cdac.spice
+	$(PYTHON) cells/gen_trim_array.py build/generated/trim_array.spice
 
 sizing:
 	$(PYTHON) sizing/sweep.py
@@ -57,11 +58,16 @@ convert: deps rtl
 	@grep -q "^code_error_lsb = " $(CONVERT_LOG)/post.log
 	@cat $(CONVERT_LOG)/post.log
 
-signoff: rtl generated
+# TRIM = 0, +31 and -32 through the whole converter against the trim trials, outside CI
+# Each corner takes about 20 CPU minutes.
+trim-shift: rtl generated layout
+	$(SIGNOFF) sim records/trim_shift.toml trim_shift --corner ss_cold,ff_hot -j 2 --out build/trim_shift
+
+signoff: rtl generated layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # Everything CI runs
-test: deps rtl generated
+test: deps rtl generated layout
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \

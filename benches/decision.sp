@@ -53,6 +53,7 @@ let tconv = 200n
 
 * decision time is read from these waveforms by the post script
 wrdata decision.txt v(cmp_clk) v(q) v(qb)
+wrdata rails.txt v(vload) v(vbias)
 
 * q must keep its value through every comparator reset
 let errors = 0

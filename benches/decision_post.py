@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from cinsar.measure import crossing_time, decision_time  # noqa: E402
+from cinsar.measure import crossing_time, decision_time, rail_drift  # noqa: E402
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -33,6 +33,15 @@ def main():
     print("decision times to q (ns): " + " ".join(f"{1e9 * t:.3f}" for t in times))
     print(f"t_dec_ns = {1e9 * max(times):.4f}")
     print(f"t_first_edge_ns = {1e9 * max(first_edges):.4f}")
+
+    # Rails just before each of the ten decisions of conversions 2 and 3, against the first decision
+    rails = np.loadtxt(folder / "rails.txt")
+    for name, column in (("vload", 1), ("vbias", 3)):
+        drifts = [rail_drift(rails[:, 0], rails[:, column],
+                             [k * tconv + (4.5 + j) * tclk - 0.05e-9 for j in range(10)])
+                  for k in (1, 2)]
+        worst = max(drifts, key=abs)
+        print(f"{name}_drift_mv = {1e3 * worst:.3f}")
 
 
 if __name__ == "__main__":

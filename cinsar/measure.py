@@ -130,6 +130,19 @@ def decision_time(t, clk, out_p, out_n, vdd, after: float = 0.0) -> float:
     return min(crossings) - start
 
 
+def rail_drift(t, v, times) -> float:
+    """Largest move of v at the given times away from its value at the first of them, signed."""
+    time, wave = _waveform(t, v, "v")
+    points = _samples(times, "times")
+    if points.size < 2:
+        raise MeasureError(f"a drift needs at least 2 times, got {points.size}")
+    if points.min() < time[0] or points.max() > time[-1]:
+        raise MeasureError(f"times run from {points.min():g} to {points.max():g} s, outside the waveform")
+    values = np.interp(points, time, wave)
+    moves = values - values[0]
+    return float(moves[np.argmax(np.abs(moves))])
+
+
 def _decide(decide: Callable[[float], int], value: float) -> int:
     decision = decide(value)
     integral = isinstance(decision, (int, np.integer, np.bool_))

@@ -139,3 +139,153 @@ Second review
      - trim, trim_range and decision benches, whose trials run the comparator at two decisions in
        three clocks, against the converter's ten in sixteen; headroom bench at ss_cold.
      - fixed
+
+Review of the first landing
+---------------------------
+
+The first landing was read as netlists and waveforms and its CI run was repeated. Each row below
+is a fault seen in a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 14
+     - Trimmed offset missed in 3 of 160 samples (-2.93 mV at ff_hot, -2.15 and -1.60 mV at
+       ss_hot). The residual is one local step, and units that lose their channel part-way through
+       integration take their capacitance from their own threshold, so the major carry stepped by
+       up to 3.1 mV. The range at the weakest corner over the step at the strongest must be at
+       least 25 over 1.5 with room for mismatch, which bounds the strongest over weakest ratio.
+     - serious
+     - Units held in strong inversion by drivers on a filtered VDDA (spread of one unit's charge
+       0.09% against 3.5% at ff_hot), and corner tracking from one matched MOS load per node on a
+       VREF-referred rail. Strongest over weakest range 1.31 (schematic). See the trim redesign
+       note.
+     - trimmed_offset (40 samples at every corner); trim_range_up and trim_range_down; the trim
+       transfer of six samples at ff_hot and ss_hot (make trim-transfer); one more seed outside CI.
+     - STATE14
+   * - 15
+     - Halving the trials' time step moved trip points by up to 0.43 mV, against 0.2 mV of margin
+       at ff_hot.
+     - serious
+     - The trials run with reltol 1e-4 and trtol 1 and a 200 ps cap on the step. Halving the step
+       or tightening reltol ten times then moves no trip point by more than 0.05 mV.
+     - make convergence, eight samples at ff_hot, recorded in the bench convergence note.
+     - STATE15
+   * - 16
+     - At ss_cold with every unit on, ven fell from 1.567 to 1.551 V over a conversion and rose
+       25 to 35 mV in each decision, and vbias fell from 0.668 to 0.659 V, so the trim's strength
+       and the tail current differed between the MSB and the LSB and between the trials and a
+       conversion.
+     - serious
+     - ven is gone. The tail's clock switch moved below the current source, whose VGS no longer
+       collapses in reset. vload and vbias each have a MIM over a MOS decoupling capacitor.
+     - vload_drift and vbias_drift (project rows, every corner, decision bench): STATE16A.
+       TRIM = -32 and +31 through the real 16-cycle sequence (make trim-shift): STATE16B.
+     - STATE16
+   * - 17
+     - The whole run took about 140 CPU minutes. A later machine may have two cores, and the
+       layout, the model and the flow were still to come, against a CI limit of 120 minutes.
+     - moderate
+     - Faults aim at short rows (trim sign at trim_range, dropped via at LVS). The CPU total is
+       printed by .ci/run and recorded with each run.
+     - the CPU total of the last clean-clone run.
+     - STATE17
+
+Review of the trim redesign
+---------------------------
+
+The redesign (enables on VDDA, the corner load and its rail, the tail switch moved) was given with
+the specification alone to a reviewer who had no part in it. The rows are its findings, with the
+cases it worked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 18
+     - With the corner load and longer units, the schematic decided in 2.77 ns at ss_hot, and the
+       drawn first cut had added 0.8 ns of wiring, which projects to 3.6 ns extracted against
+       2.5 ns.
+     - serious
+     - The tail's clock switch below the current source (a precharged drain gives the pair a fast
+       start), 1.5 times the tail current, a wider clock switch, and a second pass of the layout
+       that cuts the wiring on the fast nets. Units were not shortened below what the range needs.
+     - decision_time on the extracted comparator at ss_cold and ss_hot (signoff/comparator.toml)
+       and in the converter's decision bench.
+     - STATE18
+   * - 19
+     - With the enable drivers on VDDA, a 50 mV supply step during integration pushes charge
+       through every enabled gate into p and q, in proportion to the trim code. At tt that moves
+       the offset by about 8% of the sample's trim correction (2 to 3 mV at full code).
+     - moderate
+     - The drivers run from vtrim, VDDA through 111 kohm into 10 pF in tail_bias. It carries no DC
+       current, so the units still see the whole supply.
+     - supply_ripple (stretch, ripple bench at TRIM = 0, which does not reach this case); not
+       measured at a large code.
+     - fixed in the schematic, not measured
+   * - 20
+     - At ff, 1.62 V, 85 C vload is as at ff_hot but the pair's trim is weaker, projected 26.9 mV
+       of range on the schematic before wiring.
+     - moderate
+     - Run the crossing and keep it listed.
+     - make crossings, recorded in the crossings note.
+     - STATE20
+   * - 21
+     - At ff, 1.98 V, -40 C the corner load may be nearly off while the pair is strong, so the
+       mean step could reach 1.24 to 1.37 mV.
+     - moderate
+     - Run the crossing and measure its step.
+     - make crossings.
+     - STATE21
+   * - 22
+     - One decision per code leaves the residual exposed to comparator noise. With 0.3 mV rms and
+       a 1.16 mV step, 1.8% of parts end outside 1.5 mV (a Monte Carlo of the search).
+     - moderate
+     - The procedure already takes n conversions per code with a majority and keeps the nearer
+       code by its counts. The datasheet will ask for n of at least 9 on the tester. CI's
+       transients are noiseless and run n = 1.
+     - tests/test_trim.py (counts and the nearer code); the noise estimate of the noise bench.
+     - open for the datasheet
+   * - 23
+     - The vload decoupling must hold the rail within 2 mV through the load's gate kicks. With
+       1.8 pF and a 2 uA diode it sagged 12 mV over a conversion.
+     - moderate
+     - A 40 x 40 um MIM over 400/4 um of NMOS gate.
+     - vload_drift (project row, every corner).
+     - STATE23
+   * - 24
+     - vload holds still with supply only if the diode's well sits on VREF. With the well on VDDA
+       it falls 57 to 66 mV from 1.62 to 1.98 V.
+     - minor
+     - The diode (XMV0) has its body on VREF in the netlist. tail_bias is not drawn yet, so the
+       separate well is a note for its layout.
+     - supply_shift (40 samples at tt).
+     - fixed in the schematic
+   * - 25
+     - The first overdrive table (-0.15 V at ss_cold to +0.6 V at ff_hot) does not match the kit,
+       which gives a spread of 0.52 to 0.55 V at a fixed current.
+     - minor
+     - The load was sized from trim_range runs at every corner, not from the table.
+     - trim_range at every corner.
+     - fixed
+   * - 26
+     - The note said that u units load q while trim_p = u, which reads as if trim_p drove p. Built
+       that way, the search would run the wrong way.
+     - minor
+     - trim_p drives the q-side array, as the netlist comments say. A planted fault swaps the two
+       arrays' enables.
+     - fault trim_sign (caught by trim_range_up); trim_range's signs at every corner.
+     - STATE26

@@ -12,6 +12,7 @@ from cinsar.measure import (
     crossing_time,
     decision_time,
     peak_to_peak,
+    rail_drift,
     spread_lsb,
 )
 
@@ -170,6 +171,39 @@ def test_decision_time_after():
 def test_decision_time_rejects(clk, out_p, out_n, vdd):
     with pytest.raises(MeasureError):
         decision_time(T, clk, out_p, out_n, vdd)
+
+
+
+# rail drift between decisions
+RAIL_T = np.linspace(0.0, 100.0, 1001) * NS
+SAG = 0.8 - 2e-3 * RAIL_T / (100 * NS)
+
+
+def test_rail_drift_known_sag():
+    # 2 mV over 100 ns, read at 10 and 90 ns
+    assert rail_drift(RAIL_T, SAG, [10 * NS, 50 * NS, 90 * NS]) == pytest.approx(-1.6e-3, abs=1e-6)
+    assert rail_drift(RAIL_T, SAG[::-1], [10 * NS, 50 * NS, 90 * NS]) == pytest.approx(1.6e-3, abs=1e-6)
+
+
+def test_rail_drift_picks_largest_move():
+    bump = 0.8 + np.where(np.abs(RAIL_T - 40 * NS) < 5 * NS, 3e-3, 0.0) - np.where(RAIL_T > 80 * NS, 1e-3, 0.0)
+    assert rail_drift(RAIL_T, bump, [10 * NS, 40 * NS, 90 * NS]) == pytest.approx(3e-3, abs=1e-6)
+    assert rail_drift(RAIL_T, bump, [10 * NS, 90 * NS, 40 * NS]) == pytest.approx(3e-3, abs=1e-6)
+
+
+@pytest.mark.parametrize(
+    "v, times",
+    [
+        (SAG, [10 * NS]),
+        (SAG, [10 * NS, 120 * NS]),
+        (SAG[:-1], [10 * NS, 50 * NS]),
+        (np.where(RAIL_T > 30 * NS, math.nan, SAG), [10 * NS, 50 * NS]),
+        (SAG, ["a", "b"]),
+    ],
+)
+def test_rail_drift_rejects(v, times):
+    with pytest.raises(MeasureError):
+        rail_drift(RAIL_T, v, times)
 
 
 # trip point by bisection
