@@ -95,7 +95,8 @@ Findings on the first plan
      - Sampling device and its bottom-plate follower in deep n-well with the body on the boosted
        bottom plate; late release of the bottom-plate reset.
      - bootstrap_switch bench at ff_hot, vpair_max_v (switch_stress, a project row).
-     - open: 2.04 V at ff_hot from 50 to 60 mV of overshoot at the sample edges
+     - open: 1.997 V at ff_hot from 10 to 17 mV of overshoot at the sample edges and under the
+       input step, see doc/failures/bootstrap_switch.rst; boosted pairs 1.82 V at most
 
 Second review
 -------------

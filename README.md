@@ -52,9 +52,14 @@ signoff/pending with their reasons.
 | Output spread, 50 mV square ripple (LSB) | at most 2 (stretch) | 0 | 0 | 0 | 0 | stretch |
 | Model agreement, SNDR, logic bench, flow | | | | | | not built |
 
+The sampling switch was changed after that run to slow its sample edges (doc/failures/bootstrap_switch.rst).
+On the changed switch, `signoff sim signoff/cinsar.toml convert` gives a code error of 0.46 LSB at tt
+(end codes 27 and 995) and 0.408 LSB at ff_hot, and 132.9 uW at tt. The other rows were not rerun
+on it.
+
 The project also holds its own rows from the design review (doc/design_review.rst): decisions kept
 by the SR latch through every comparator reset (hold_errors, 0 at ss_cold and ss_hot), the largest
-terminal-pair voltage of the sampling switch at ff_hot (2.043 V against 1.98 V) and the
+terminal-pair voltage of the sampling switch at ff_hot (1.997 V against 1.98 V) and the
 latch headroom at ss_cold (0.116 V against 0.2 V).
 
 ## Quick start
@@ -67,14 +72,18 @@ make test        # unit tests, then signoff on every configuration, then the pen
 ```
 
 `make convert` takes about three CPU minutes and ends with the codes and the code error. `make test`
-is what CI runs (`.ci/run`). Its last clean-clone run took 1,158 s on 8 cores and about 140 CPU
+is what CI runs (`.ci/run`), which prints the run's wall time and the CPU time of every process it
+waited for. Its last clean-clone run took 1,158 s on 8 cores and about 140 CPU
 minutes, most of it in the trim bench's 160 mismatch samples.
 
 ## Requirements
 
 The project needs these tools, which machines of this kind carry: `signoff` (the sign-off command),
-ngspice 45 with its shared library libngspice, Icarus Verilog 13, GNU make, Python 3.11 with NumPy
-and pytest (`make deps` installs the two packages), and the sky130A PDK under $PDK_ROOT.
+ngspice 45 with its shared library libngspice, Icarus Verilog 13, GNU make, Python 3.11 with NumPy,
+pytest and gdstk (`make deps` installs the three), and the sky130A PDK under $PDK_ROOT. Where make or
+Icarus is missing, `.ci/run` installs Debian's packages (make, iverilog) first. Note that Debian's
+iverilog is 12.0, which compiles the logic, but ngspice's d_cosim runs it through libvvp 13 and
+refuses a .vvp file from 12.0, so the co-simulated benches need Icarus 13 all the same.
 
 ## Sign-off
 
@@ -87,7 +96,7 @@ failing item is on the pending list, which is the state of this revision.
 
 | Block | File | Notes |
 |---|---|---|
-| bootstrap_switch | cells/bootstrap_switch.spice | 24/0.15 um sampling device in deep n-well, 0.81 pF boost capacitor |
+| bootstrap_switch | cells/bootstrap_switch.spice | 24/0.15 um sampling device in deep n-well, 0.81 pF boost capacitor, 150 fF load on sample to slow its edges |
 | cdac | cells/cdac.spice | typed out by cells/gen_cdac.py, 512 units of 2 x 2 um, drivers per bit |
 | dac_driver | cells/dac_driver.spice | inverter between VREF and VSS, lvt pull-up |
 | tail_bias | cells/tail_bias.spice | 3.8 uA at tt (operating point, schematic) from VREF through res_high_po, mirrored to a PMOS diode |
