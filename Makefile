@@ -14,9 +14,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: rtl generated
 
-# Python packages the benches and tests import; the cinsar package itself runs from the checkout
+# Python packages the benches, tests and layout scripts import; the cinsar package itself runs from the checkout
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest gdstk
 
 # Logic for d_cosim
 rtl: $(RTL_BUILD)/cinsar_logic.vvp
