@@ -10,7 +10,7 @@ CONVERT_LOG := build/signoff/cinsar.sim.convert/spec/convert/tt
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl cdac generated sizing rtl-test pytest convert signoff test
+.PHONY: all deps rtl cdac generated sizing rtl-test pytest convert crossings signoff test
 
 all: rtl generated
 
@@ -49,6 +49,11 @@ convert: deps rtl
 	-$(SIGNOFF) sim signoff/cinsar.toml convert --corner tt
 	@grep -q "^code_error_lsb = " $(CONVERT_LOG)/post.log
 	@cat $(CONVERT_LOG)/post.log
+
+# Shortest bench of each block at the crossings of the specification's ranges, outside CI
+# It takes about 30 CPU minutes on two cores and writes build/crossings/crossings.md.
+crossings: rtl generated
+	$(PYTHON) records/crossings.py
 
 signoff: rtl generated
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status

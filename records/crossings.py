@@ -1,0 +1,190 @@
+#!/usr/bin/env python3
+"""Each block's shortest bench at the crossings of the specification's ranges, outside CI."""
+import argparse
+import re
+import resource
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "crossings"
+LOCKED = "signoff/cinsar.toml"
+EXTRA = "records/crossings.toml"
+
+# name, conditions, configuration, corner, --at
+# Supply and temperature crossings move a locked corner with --at. The passives crossings need
+# corners of their own, which only records/crossings.toml adds.
+CROSSINGS = [
+    ("ss_cold", "ss, 1.62 V, -40 C", LOCKED, "ss_cold", None),
+    ("ff_low_supply", "ff, 1.62 V, 85 C", LOCKED, "ff_hot", "vdd=1.62"),
+    ("ff_cold", "ff, 1.98 V, -40 C", LOCKED, "ff_hot", "temp=-40"),
+    ("ff_passives_high", "ff, res and cap high, 1.8 V, 27 C", EXTRA, "ff_passives_high", None),
+    ("ss_passives_low", "ss, res and cap low, 1.8 V, 27 C", EXTRA, "ss_passives_low", None),
+]
+
+# convert goes first, because it is the longest run
+BENCHES = ["convert", "trim_range", "decision", "bootstrap_switch", "headroom", "noise"]
+
+FIGURES = [
+    ("bootstrap_switch", "vpair_max_v", "V"),
+    ("bootstrap_switch", "ron_ohm", "ohm"),
+    ("bootstrap_switch", "ron_max_ohm", "ohm"),
+    ("headroom", "headroom_saturated_v", "V"),
+    ("noise", "noise_est_mv", "mV"),
+    ("decision", "t_dec_ns", "ns"),
+    ("decision", "hold_errors", ""),
+    ("trim_range", "up_mv", "mV"),
+    ("trim_range", "down_mv", "mV"),
+    ("convert", "code_error_lsb", "LSB"),
+]
+
+# Ron has no row, so the architecture's budget is shown beside it.
+BUDGETS = {"ron_ohm": "budget: under 100 ohm", "ron_max_ohm": "budget: under 100 ohm"}
+
+PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+ROW_LINE = re.compile(r"^row (\w+), ([^:]+)")
+
+
+def rows_by_figure():
+    limits = tomllib.loads((ROOT / "signoff/cinsar.limits.toml").read_text())
+    project = tomllib.loads((ROOT / LOCKED).read_text())
+    found = {}
+    for spec in limits.get("spec", []) + project.get("spec", []):
+        found.setdefault(spec["figure"], []).append(spec)
+    return found
+
+
+def simulate(crossing, benches):
+    name, _, config, corner, at = crossing
+    command = ["signoff", "sim", config, *benches, "--corner", corner, "--samples", "0",
+               "-j", "1", "--out", str(OUT / name)]
+    if at:
+        command += ["--at", at]
+    log = OUT / f"{name}.log"
+    with log.open("w") as stream:
+        stream.write(" ".join(command) + "\n")
+        stream.flush()
+        subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT, check=False)
+    return log
+
+
+def read_figures(name, bench):
+    figures = {}
+    for folder in sorted((OUT / name / "spec" / bench).glob("*")):
+        for log in ("run.log", "post.log"):
+            path = folder / log
+            if path.exists():
+                for line in path.read_text(errors="replace").splitlines():
+                    match = PRINTED.match(line)
+                    if match:
+                        figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def read_row_states(log):
+    states = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = ROW_LINE.match(line)
+        if match:
+            states[match.group(1)] = match.group(2).strip()
+    return states
+
+
+def limit_text(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f"at least {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"at most {spec['max']:g}")
+    text = f"{spec['name']}, " + " and ".join(parts)
+    if spec.get("stretch"):
+        text += " (stretch)"
+    if "corners" in spec:
+        text += f" (set at {', '.join(spec['corners'])})"
+    return text
+
+
+def cell(value, specs, states):
+    if value is None:
+        return "no value"
+    text = f"{value:.4g}"
+    missed = [spec["name"] for spec in specs
+              if states.get(spec["name"], "").startswith("missed") and not spec.get("stretch")]
+    if missed:
+        text += " missed" if len(specs) == 1 else f" missed ({', '.join(missed)})"
+    return text
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                          capture_output=True, text=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "rtl", "signoff"],
+                             cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    return head + (" with uncommitted changes to the design" if changed else "")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=2, help="crossings simulated at once")
+    parser.add_argument("--benches", nargs="+", default=BENCHES, choices=BENCHES)
+    args = parser.parse_args()
+
+    OUT.mkdir(parents=True, exist_ok=True)
+    start = time.time()
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        logs = list(pool.map(lambda crossing: simulate(crossing, args.benches), CROSSINGS))
+    wall = time.time() - start
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_minutes = (usage.ru_utime + usage.ru_stime) / 60
+
+    # figures and signoff's verdict on each row, per crossing
+    specs = rows_by_figure()
+    states = [read_row_states(log) for log in logs]
+    lines = [
+        f"Crossings on commit {commit()}, schematic, from `make crossings` "
+        f"({cpu_minutes:.1f} CPU minutes, {wall / 60:.1f} minutes wall).",
+        "",
+        "| Figure | Row | " + " | ".join(crossing[1] for crossing in CROSSINGS) + " |",
+        "|---|---|" + "---|" * len(CROSSINGS),
+    ]
+    missing = []
+    for bench, figure, unit in FIGURES:
+        if bench not in args.benches:
+            continue
+        figure_specs = specs.get(f"{bench}.{figure}", [])
+        row = "; ".join(limit_text(spec) for spec in figure_specs) or BUDGETS.get(figure, "")
+        values = []
+        for crossing, crossing_states in zip(CROSSINGS, states):
+            value = read_figures(crossing[0], bench).get(figure)
+            if value is None:
+                missing.append(f"{bench}.{figure} at {crossing[1]}")
+            values.append(cell(value, figure_specs, crossing_states))
+        label = f"{bench}.{figure}" + (f" ({unit})" if unit else "")
+        lines.append(f"| {label} | {row} | " + " | ".join(values) + " |")
+
+    # mean trim step over the 63 steps from code -32 to +31
+    if "trim_range" in args.benches:
+        steps = []
+        for crossing in CROSSINGS:
+            figures = read_figures(crossing[0], "trim_range")
+            if "up_mv" in figures and "down_mv" in figures:
+                steps.append(f"{(figures['up_mv'] + figures['down_mv']) / 63:.3f}")
+            else:
+                steps.append("no value")
+        lines.append("| trim step, mean of 63 (mV) | | " + " | ".join(steps) + " |")
+
+    table = "\n".join(lines) + "\n"
+    (OUT / "crossings.md").write_text(table)
+    print(table)
+    if missing:
+        print("no value for: " + ", ".join(missing))
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
