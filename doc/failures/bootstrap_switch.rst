@@ -31,9 +31,10 @@ the hold edge, because the discharge device emptied the cascode node faster than
 bring the boosted gate down.
 
 The table gives vpair_max_v (V) on the schematic. The first and last lines are from `signoff sim
-signoff/cinsar.toml bootstrap_switch --corner ...`. Attempts 1 to 4 ran the deck that signoff wrote
-for that bench in ngspice directly, with the cell edited and the pair list extended to every new
-device. Attempt 2 was run at ff_hot and ss_cold only.
+signoff/cinsar.toml bootstrap_switch --corner ...`, before on commit 47f89d4 and after on the commit
+that brought this note. Attempts 1 to 4 ran the deck that signoff wrote for that bench in ngspice
+directly, with the cell edited and the pair list extended to every new device. Attempt 2 was run at
+ff_hot and ss_cold only.
 
 .. list-table::
    :header-rows: 1
