@@ -51,7 +51,7 @@ convert: deps rtl
 	@cat $(CONVERT_LOG)/post.log
 
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI
-# It takes about 30 CPU minutes on two cores and writes build/crossings/crossings.md.
+# It takes about 34 CPU minutes, two crossings at a time, and writes build/crossings/crossings.md.
 crossings: rtl generated
 	$(PYTHON) records/crossings.py
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Each block's shortest bench at the crossings of the specification's ranges, outside CI."""
 import argparse
+import json
 import re
 import resource
 import subprocess
@@ -75,7 +76,7 @@ def simulate(crossing, benches):
 def read_figures(name, bench):
     figures = {}
     for folder in sorted((OUT / name / "spec" / bench).glob("*")):
-        for log in ("run.log", "post.log"):
+        for log in ("run.log", "post.log", "command.log"):
             path = folder / log
             if path.exists():
                 for line in path.read_text(errors="replace").splitlines():
@@ -131,29 +132,41 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=2, help="crossings simulated at once")
     parser.add_argument("--benches", nargs="+", default=BENCHES, choices=BENCHES)
+    parser.add_argument("--table-only", action="store_true",
+                        help="write the table again from the last run's folders")
     args = parser.parse_args()
 
+    # The commit is taken before the runs, because the tree may move while they go on.
     OUT.mkdir(parents=True, exist_ok=True)
-    start = time.time()
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        logs = list(pool.map(lambda crossing: simulate(crossing, args.benches), CROSSINGS))
-    wall = time.time() - start
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_minutes = (usage.ru_utime + usage.ru_stime) / 60
+    record = OUT / "run.json"
+    if args.table_only:
+        if not record.exists():
+            raise SystemExit(f"no run to tabulate: {record} is missing")
+        run = json.loads(record.read_text())
+    else:
+        run = {"commit": commit(), "benches": args.benches}
+        start = time.time()
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            list(pool.map(lambda crossing: simulate(crossing, args.benches), CROSSINGS))
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        run["cpu_minutes"] = (usage.ru_utime + usage.ru_stime) / 60
+        run["wall_minutes"] = (time.time() - start) / 60
+        record.write_text(json.dumps(run, indent=1) + "\n")
+    benches = run["benches"]
 
     # figures and signoff's verdict on each row, per crossing
     specs = rows_by_figure()
-    states = [read_row_states(log) for log in logs]
+    states = [read_row_states(OUT / f"{crossing[0]}.log") for crossing in CROSSINGS]
     lines = [
-        f"Crossings on commit {commit()}, schematic, from `make crossings` "
-        f"({cpu_minutes:.1f} CPU minutes, {wall / 60:.1f} minutes wall).",
+        f"Crossings on commit {run['commit']}, schematic, from `make crossings` "
+        f"({run['cpu_minutes']:.1f} CPU minutes, {run['wall_minutes']:.1f} minutes wall).",
         "",
         "| Figure | Row | " + " | ".join(crossing[1] for crossing in CROSSINGS) + " |",
         "|---|---|" + "---|" * len(CROSSINGS),
     ]
     missing = []
     for bench, figure, unit in FIGURES:
-        if bench not in args.benches:
+        if bench not in benches:
             continue
         figure_specs = specs.get(f"{bench}.{figure}", [])
         row = "; ".join(limit_text(spec) for spec in figure_specs) or BUDGETS.get(figure, "")
@@ -167,7 +180,7 @@ def main():
         lines.append(f"| {label} | {row} | " + " | ".join(values) + " |")
 
     # mean trim step over the 63 steps from code -32 to +31
-    if "trim_range" in args.benches:
+    if "trim_range" in benches:
         steps = []
         for crossing in CROSSINGS:
             figures = read_figures(crossing[0], "trim_range")

@@ -149,3 +149,5 @@ result = run_trim(write_trim=tester.set_trim, read_msb=tester.next_msb, n=1)
 
 doc/design_review.rst holds the review table with each finding, its fix and the run that covers
 it. doc/failures/ holds a short note on each design failure met so far, with its cause and fix.
+doc/crossings.rst holds the shortest benches at the crossings of the supply, temperature and
+passives ranges, which `make crossings` runs outside CI.
