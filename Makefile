@@ -10,13 +10,13 @@ CONVERT_LOG := build/signoff/cinsar.sim.convert/spec/convert/tt
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl cdac generated sizing layout layout-plot trim-shift rtl-test pytest convert signoff test
+.PHONY: all deps rtl cdac generated sizing layout layout-plot trim-shift crossings rtl-test pytest convert signoff test
 
 all: rtl generated
 
-# Python packages the benches and tests import; the cinsar package itself runs from the checkout
+# Python packages the benches, tests and layout scripts import; the cinsar package itself runs from the checkout
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest gdstk
 
 # Logic for d_cosim
 rtl: $(RTL_BUILD)/cinsar_logic.vvp
@@ -62,6 +62,11 @@ convert: deps rtl
 # Each corner takes about 20 CPU minutes.
 trim-shift: rtl generated layout
 	$(SIGNOFF) sim records/trim_shift.toml trim_shift --corner ss_cold,ff_hot -j 2 --out build/trim_shift
+
+# Shortest bench of each block at the crossings of the specification's ranges, outside CI
+# It takes about 34 CPU minutes, two crossings at a time, and writes build/crossings/crossings.md.
+crossings: rtl generated layout
+	$(PYTHON) records/crossings.py
 
 signoff: rtl generated layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
