@@ -10,7 +10,7 @@ CONVERT_LOG := build/signoff/cinsar.sim.convert/spec/convert/tt
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl cdac generated sizing rtl-test pytest convert signoff test
+.PHONY: all deps rtl cdac generated sizing rtl-test pytest convert signoff test convergence
 
 all: rtl generated
 
@@ -49,6 +49,10 @@ convert: deps rtl
 	-$(SIGNOFF) sim signoff/cinsar.toml convert --corner tt
 	@grep -q "^code_error_lsb = " $(CONVERT_LOG)/post.log
 	@cat $(CONVERT_LOG)/post.log
+
+# Trim trials against half their step and a tenth of their reltol, eight ff_hot samples (not in CI)
+convergence: deps
+	$(PYTHON) benches/convergence.py
 
 signoff: rtl generated
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status

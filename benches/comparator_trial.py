@@ -12,6 +12,11 @@ CELLS = ["comparator", "trim_array", "sr_latch", "tail_bias", "bootstrap_switch"
 KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__and2_2"]
 KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
+# Transient settings of every trial, chosen in Convergence of the trim trials. The step is held by
+# the truncation-error control (reltol times trtol), and MAX_STEP only caps it in quiet stretches.
+MAX_STEP = 200e-12
+OPTIONS = "reltol=1e-4 trtol=1"
+
 
 def kit_cells(names):
     text = KIT_LIBRARY.read_text()
@@ -51,7 +56,7 @@ class ComparatorTrials:
     the converter's ten in sixteen.
     """
 
-    def __init__(self, env, log_name="ngspice.log"):
+    def __init__(self, env, log_name="ngspice.log", max_step=MAX_STEP, options=OPTIONS):
         self.env = env
         self.tclk = 1.0 / env.fclk
         self.ttrial = 3 * self.tclk
@@ -63,6 +68,9 @@ class ComparatorTrials:
         deck = (ROOT / "benches/comparator_trial.sp").read_text()
         deck = deck.replace("$HEADER", env.header).replace("$NETLIST", env.netlist)
         deck += f".include {kit}\n"
+        if options:
+            deck += f".options {options}\n"
+        self.max_step = max_step
         self.spice = Ngspice(env.folder / log_name)
         self.spice.load(deck)
         self.spice.command("save v(q) v(qb)")
@@ -108,7 +116,7 @@ class ComparatorTrials:
             self.spice.command("delete all")
         self.spice.command(f"stop when time > {self.trials * self.ttrial:.6e}")
         if not self.started:
-            self.spice.command(f"tran 50p {10000 * self.ttrial:.6e}")
+            self.spice.command(f"tran {self.max_step:.4e} {10000 * self.ttrial:.6e} 0 {self.max_step:.4e}")
             self.started = True
         else:
             self.spice.command("resume")

@@ -23,11 +23,7 @@ def trip_point(trials, centre, bracket):
         return bisect_trip(trials.decide, centre - WIDE_V, centre + WIDE_V, TOLERANCE_V)
 
 
-def main():
-    started = time.process_time()
-    env = Environment()
-    trials = ComparatorTrials(env)
-
+def trim_and_residual(trials):
     # The procedure runs as a tester runs it, discarding the first decision after each write. Here
     # that trial also lets the enable rail settle after the groups switch.
     result = run_trim(trials.set_trim, lambda: trials.decide(0.0), n=1)
@@ -36,7 +32,14 @@ def main():
     trials.decide(0.0)
 
     # the search leaves the trip up to one step below zero
-    offset = trip_point(trials, 0.0, RESIDUAL_V)
+    return code, trip_point(trials, 0.0, RESIDUAL_V)
+
+
+def main():
+    started = time.process_time()
+    env = Environment()
+    trials = ComparatorTrials(env)
+    code, offset = trim_and_residual(trials)
     print(f"code = {code}")
     print(f"offset_mv = {1e3 * offset:.3f}")
 

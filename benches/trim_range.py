@@ -16,10 +16,14 @@ def trip_point(trials, code):
     return bisect_trip(trials.decide, -BRACKET_V, BRACKET_V, TOLERANCE_V)
 
 
+def range_trips(trials):
+    return {code: trip_point(trials, code) for code in (0, 31, -32)}
+
+
 def main():
     env = Environment()
     trials = ComparatorTrials(env)
-    trips = {code: trip_point(trials, code) for code in (0, 31, -32)}
+    trips = range_trips(trials)
     for name, code in (("zero", 0), ("top", 31), ("bottom", -32)):
         print(f"trip_{name}_mv = {1e3 * trips[code]:.3f}")
     print(f"up_mv = {1e3 * (trips[31] - trips[0]):.3f}")

@@ -20,4 +20,5 @@ What is left is the units' own mismatch, which the enable rail makes more visibl
 now drop out during integration at every corner. A 40-sample run at ff_hot had one sample at -2.95 mV
 (step of 3.1 mV at its major carry), and one at ss_hot had -2.14 mV. Repeating eight ff_hot samples
 with a 25 ps instead of a 50 ps time step moved trip points by up to 0.43 mV, so the bench's
-numerical error is of that order.
+numerical error is of that order. The trials now run with reltol 1e-4 and trtol 1, which brings that
+error below 0.05 mV (Convergence of the trim trials).

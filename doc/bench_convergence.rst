@@ -1,0 +1,363 @@
+Convergence of the trim trials
+==============================
+
+The trim and trim_range benches run their comparator trials with these transient settings, set in
+benches/comparator_trial.py (MAX_STEP and OPTIONS) and used by nothing else:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Before
+   * - Integration method
+     - trap (default)
+     - trap
+   * - reltol
+     - 1e-4
+     - 1e-3 (default)
+   * - trtol
+     - 1
+     - 7 (default)
+   * - Maximum step
+     - 200 ps
+     - 50 ps
+   * - Trim sample, CPU
+     - about 40 s
+     - about 33 s
+
+With these settings, halving the maximum step moves no trip point, and tightening reltol to 1e-5
+moves none by more than one step of the benches' own bisection (0.049 mV), on eight ff_hot samples.
+
+Why the trip points moved
+-------------------------
+
+ngspice sizes each time step so that the local truncation error of every charge stays below trtol
+times reltol of that charge (or its current). With the defaults that tolerance is 7e-3, which is
+large against the 0.05 mV that the benches resolve on a 0.6 V common mode, so the truncation
+control hardly ever acted and the 50 ps cap set the step almost everywhere. The trip points then
+carried an error that shrank with the cap: on sample 1, going from 50 ps to 25 ps moved them by up
+to 0.34 mV, and from 25 ps to 12.5 ps by up to 0.05 mV.
+
+The other suspects were ruled out on the same sample:
+
+- Newton tolerance. reltol = 1e-3 with trtol = 0.1 gives exactly the trip points of reltol = 1e-4
+  with trtol = 1, so the product of the two (the truncation tolerance) is what counts, not the
+  Newton tolerance that reltol sets alone.
+- Breakpoints. Every clock and sample edge falls on a time point in every trial, also after the
+  pause and resume between trials.
+- Integration method. Gear at 50 ps moved the residual by 0.35 mV against trap at 12.5 ps, more
+  than trap at 50 ps did.
+- Missing [spice] options. The settings were kept out of signoff/cinsar.toml because they would
+  apply to the convert and ripple benches too, which are the longest in CI and do not resolve
+  fractions of a millivolt.
+
+With the truncation control doing its job, the step is small only where the circuit moves (clock
+edges, the hold edge and the decision), and the cap hardly matters: 200 ps, 500 ps and 1 ns give
+the same trip points and the same CPU time. We keep 200 ps as the cap.
+
+Mismatch samples outside signoff
+--------------------------------
+
+signoff numbers the mismatch samples of a row from 1, and sample N is drawn with
+``.option seed=N`` in its header.spice, after the corner's _mm section of the kit's library
+(MC_MM_SWITCH=1), with the corner's res and cap corners swapped in. benches/sample_run.py writes the
+same header and netlist into a run folder and sets the SIGNOFF_* variables, so a trim sample can be
+rerun alone. Its header for ff_hot sample 1 is identical to the one signoff wrote, and with the
+old settings it reproduced signoff's ff_hot samples 1 and 2 (codes 8 and -11, residuals -0.387 and
+-0.270 mV). The settings take no random draws, so a sample keeps its identity across them.
+
+Convergence table
+-----------------
+
+``make convergence`` runs benches/convergence.py. It repeats the trim bench's search and residual
+and the trim_range bench's trips at codes 0, +31 and -32 for ff_hot samples 1 to 8, each in its own
+ngspice, once with the CI settings, once with half the maximum step and once with reltol at a
+tenth. The table below comes from that run on this revision, on the schematic (build/convergence).
+Trip points are in mV, and the moves are against the CI settings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Code 0
+     - Code +31
+     - Code -32
+     - Residual
+     - Code kept
+     - Half step, largest move
+     - Tenth reltol, largest move
+   * - 1
+     - -10.962
+     - 28.979
+     - -53.003
+     - -0.348
+     - 8
+     - 0
+     - 0.049
+   * - 2
+     - 13.550
+     - 55.200
+     - -28.345
+     - -1.402
+     - -12
+     - 0
+     - 0 (search kept -11)
+   * - 3
+     - -5.200
+     - 35.474
+     - -46.362
+     - -0.074
+     - 4
+     - 0
+     - 0.049
+   * - 4
+     - -2.466
+     - 38.745
+     - -45.776
+     - -1.285
+     - 1
+     - 0
+     - 0.049
+   * - 5
+     - -0.415
+     - 38.989
+     - -42.065
+     - -0.426
+     - 0
+     - 0
+     - 0
+   * - 6
+     - -18.140
+     - 24.146
+     - -60.620
+     - -0.074
+     - 13
+     - 0
+     - 0.049
+   * - 7
+     - 4.614
+     - 44.019
+     - -37.183
+     - -0.152
+     - -3
+     - 0
+     - 0
+   * - 8
+     - -4.321
+     - 35.327
+     - -46.802
+     - -0.504
+     - 3
+     - 0
+     - 0.049
+
+Every move under a tenth of reltol is upward and is one bisection step or none, so the CI settings
+still read a few hundredths of a millivolt low. The full table, with each figure, is printed by the target.
+
+In sample 2 the search kept code -12 with the CI settings and -11 with reltol at a tenth, because
+the trip at code -11 lies within 0.12 mV of zero. To see how far that trip moved, the search's
+codes (0, -16, -8, -12, -10, -11) were bisected to 0.01 mV in one ngspice for each setting
+(build/explore runs, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - 0
+     - -16
+     - -8
+     - -12
+     - -10
+     - -11
+     - CPU s a trial
+   * - reltol 1e-4, trtol 1 (CI)
+     - 13.565
+     - -7.017
+     - 3.659
+     - -1.385
+     - 1.308
+     - -0.067
+     - 1.75
+   * - reltol 1e-5, trtol 1
+     - 13.535
+     - -7.069
+     - 3.618
+     - -1.397
+     - 1.256
+     - -0.120
+     - 3.53
+   * - reltol 1e-4, trtol 0.5
+     - 13.547
+     - -7.052
+     - 3.636
+     - -1.397
+     - 1.273
+     - -0.103
+     - 2.37
+
+At this finer resolution the CI settings move by 0.03 to 0.053 mV when reltol is tightened, so
+their margin is nil. trtol = 0.5 cuts those moves to 0.02 mV or less at 35% more CPU. We did not
+adopt it because of the CI budget, but it is the next step if more accuracy is needed.
+
+Note that with the CI settings the search's read at code -11 (the second trial after the write)
+came back as a trip above zero, while the bisection there, over the trials that follow, gives
+-0.067 mV. The trip still drifts by some hundredths of a millivolt after a code is written, so the
+code that the search keeps can flip for a sample whose trip lies that close to zero at some code,
+whatever the settings.
+
+CPU time
+--------
+
+The make convergence run gave these mean CPU seconds per sample (two runs at a time on a shared
+machine, so figures vary by about 15% from run to run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Trim sample (22 trials)
+     - trim_range sample (48 trials)
+   * - CI: 200 ps, reltol 1e-4, trtol 1
+     - 43.8
+     - 90.6
+   * - 100 ps, reltol 1e-4, trtol 1
+     - 49.8
+     - 103.9
+   * - 200 ps, reltol 1e-5, trtol 1
+     - 80.7
+     - 177.0
+
+Every setting tried on the way is listed below, run on ff_hot sample 1 from a fresh start: code 0
+and then code -32, each bisected to 0.01 mV, 24 trials in all (build/explore runs, schematic). The
+trim sample column is 22 times the CPU per trial. Taking the reltol = 1e-5 row as the nearest to
+the true trip points, the chosen settings are within 0.03 mV of it and the old ones were 0.13 and
+0.39 mV off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step
+     - Options
+     - Code 0
+     - Code -32
+     - CPU s a trial
+     - Trim sample, CPU s
+   * - 50 ps
+     - none (before)
+     - -11.047
+     - -53.366
+     - 1.60
+     - 35
+   * - 12.5 ps
+     - none
+     - -10.929
+     - -52.997
+     - 4.66
+     - 103
+   * - 50 ps, breakpoints every 12.5 ps over the hold edge
+     - none
+     - -11.129
+     - -53.448
+     - 2.29
+     - 50
+   * - 50 ps, breakpoints every 12.5 ps over the first decision
+     - none
+     - -10.842
+     - -52.968
+     - 2.66
+     - 58
+   * - 200 ps
+     - reltol=1e-4
+     - -11.222
+     - -53.173
+     - 1.33
+     - 29
+   * - 50 ps
+     - trtol=1
+     - -11.041
+     - -52.997
+     - 1.71
+     - 38
+   * - 25 ps
+     - trtol=1
+     - -10.947
+     - -52.997
+     - 3.10
+     - 68
+   * - 12.5 ps
+     - trtol=1
+     - -10.935
+     - -52.997
+     - 5.49
+     - 121
+   * - 100 ps
+     - trtol=1
+     - -11.076
+     - -52.997
+     - 1.24
+     - 27
+   * - 200 ps
+     - trtol=1
+     - -11.076
+     - -52.997
+     - 1.05
+     - 23
+   * - 200 ps
+     - trtol=1 reltol=3e-4
+     - -11.041
+     - -52.997
+     - 1.34
+     - 30
+   * - 200 ps
+     - trtol=0.1
+     - -10.947
+     - -52.997
+     - 2.08
+     - 46
+   * - 100 ps
+     - trtol=1 reltol=1e-4
+     - -10.947
+     - -52.997
+     - 2.34
+     - 51
+   * - 100 ps
+     - trtol=1 reltol=1e-4 klu
+     - -10.947
+     - -52.997
+     - 2.00
+     - 44
+   * - 200 ps (chosen)
+     - trtol=1 reltol=1e-4
+     - -10.947
+     - -52.997
+     - 1.83
+     - 40
+   * - 500 ps
+     - trtol=1 reltol=1e-4
+     - -10.947
+     - -52.997
+     - 1.82
+     - 40
+   * - 1 ns
+     - trtol=1 reltol=1e-4
+     - -10.947
+     - -52.997
+     - 1.82
+     - 40
+   * - 200 ps
+     - trtol=1 reltol=1e-5
+     - -10.918
+     - -52.979
+     - 3.88
+     - 85
+
+The breakpoint rows used a dummy PWL source whose corners force the step over one window. ngspice
+restarts at first order after every breakpoint, so these rows mix two effects and only showed that
+no single window holds the whole error. Gear was tried in the benches' own sequences on the same
+sample, and its trim sample CPU was 32 s at 50 ps, 53 s at 25 ps and 44 s at 50 ps with
+reltol=1e-4, with residuals 0.08 to 0.35 mV off the converged one. KLU gave no gain beyond the
+machine's spread.
+
+The new settings cost 15 to 20% more CPU than the old ones, about 20 CPU minutes over CI's 160
+trim samples, which brings the last CI total of about 140 CPU minutes close to the 160-minute budget.

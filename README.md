@@ -37,8 +37,9 @@ is drawn yet, so every figure below comes from the schematic.
 ## Results
 
 All figures are from `signoff run signoff/cinsar.toml` on this revision, on the schematic (no
-extracted layout, no model). The limits are the specification's. Rows still open are listed in
-signoff/pending with their reasons.
+extracted layout, no model). The limits are the specification's. The trim and trim_range figures
+predate the trials' present transient settings, which move trip points by up to about 0.4 mV. Rows
+still open are listed in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | State |
 |---|---|---|---|---|---|---|
@@ -104,7 +105,7 @@ regenerates.
 
 | Bench | File | Figures | Wall per run in CI |
 |---|---|---|---|
-| trim | benches/trim.py | offset_mv, shift_mv (tt) | 33 s CPU a sample, 64 s at tt with the supply points |
+| trim | benches/trim.py | offset_mv, shift_mv (tt) | 33 s CPU a sample, 64 s at tt with the supply points (about 40 s a sample with the present trial settings, not yet run in CI) |
 | trim_range | benches/trim_range.py | up_mv, down_mv | 68 s |
 | decision | benches/decision.sp | t_dec_ns, hold_errors | 25 s |
 | convert | benches/convert.sp | code_error_lsb, power_uw | 166 s |
@@ -121,7 +122,9 @@ The trim and trim_range benches keep one ngspice alive through its shared librar
 transient between trials. Each trial samples the input for one clock and makes a decision in each
 of the next two, and the first decision is read, as the converter's MSB is. The production search
 (cinsar/trim.py) runs on those trials as a tester runs it, then the residual offset is found by
-bisection to 0.05 mV.
+bisection to 0.05 mV. The trials' transient settings (reltol 1e-4, trtol 1, steps of at most
+200 ps) and the check that they converge are in Convergence of the trim trials, which `make
+convergence` reruns.
 
 ## Trim procedure
 
