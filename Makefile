@@ -10,7 +10,7 @@ CONVERT_LOG := build/signoff/cinsar.sim.convert/spec/convert/tt
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl cdac generated sizing layout layout-plot trim-shift crossings rtl-test pytest convert signoff test
+.PHONY: all deps rtl cdac generated sizing layout layout-plot trim-shift crossings convergence rtl-test pytest convert signoff test
 
 all: rtl generated
 
@@ -67,6 +67,10 @@ trim-shift: rtl generated layout
 # It takes about 34 CPU minutes, two crossings at a time, and writes build/crossings/crossings.md.
 crossings: rtl generated layout
 	$(PYTHON) records/crossings.py
+
+# Trim trials against half their step and a tenth of their reltol, eight ff_hot samples (not in CI)
+convergence: deps
+	$(PYTHON) benches/convergence.py
 
 signoff: rtl generated layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
