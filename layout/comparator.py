@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Draws build/gds/comparator.gds: the Cinsar comparator and its two trim arrays, by hand in gdstk.
-
-Every W, L and unit count comes from cells/comparator.spice and cells/trim_array.spice. The drawing
-is in rows of fingers: source and drain strips go up or down in metal 1 to horizontal metal-2 buses
-(one level per net in each band), and each net has vertical metal-3 trunks at fixed columns that drop
-a via onto every bus of its net that they cross. x = 0 is the comparator's axis of symmetry.
-"""
+"""The Cinsar comparator and its trim arrays, drawn in gdstk into build/gds/comparator.gds."""
 import math
 import re
 import sys
@@ -81,6 +75,8 @@ class Drawing:
         self.reach = defaultdict(list)    # net -> heights that its trunks must reach beyond its buses
         self.spans = {}                   # (net, x) -> (y0, y1) of each trunk drawn
         self.implant = defaultdict(list)  # nsdm/psdm/lvtn/npc boxes, closed before writing
+        self.fixed = set()                # (net, y) of buses that keep their length
+        self.joined = []                  # (net, y0, y1): two buses of one net drawn as one wide bus
 
     def rect(self, layer, x0, y0, x1, y1, net=None):
         box = tuple(map(snap, (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))))
@@ -125,10 +121,11 @@ class Drawing:
 
     # devices
 
-    def mos(self, kind, x0, y0, w, l, gates, strips, bus, gbus, up=True, sd=SD, stub=0):
+    def mos(self, kind, x0, y0, w, l, gates, strips, bus, gbus, up=True, sd=SD, stub=0, pads="centre"):
         """Fingers from x0 with diff from y0 to y0 + w. gates: a net per finger ("tie" ties an end finger
         to its outer strip); strips: a net per strip. bus and gbus: net -> y of its metal-2 bus, which a
-        strip's metal 1 or a gate's stub reaches. up: the gate bar is above the diff. Returns the gate pads."""
+        strip's metal 1 or a gate's stub reaches. up: the gate bar is above the diff. pads "ends" or
+        "outer" contacts a single gate net beyond the diff only, so strips can cross the bar in metal 1."""
         tied = [(strips[0] if k == 0 else strips[-1]) if g == "tie" else g for k, g in enumerate(gates)]
         nf = len(gates)
         assert len(strips) == nf + 1
@@ -165,11 +162,39 @@ class Drawing:
                 self.rect("poly", gx, y0 - 0.13, gx + l, gy0, tied[k])
             else:
                 self.rect("poly", gx, gy1, gx + l, y0 + w + 0.13, tied[k])
-        pads = []
-        k = 0
+        found = []
+        if pads != "centre":
+            assert len(set(tied)) == 1
+            net = tied[0]
+            ends = [x0 - 0.35, x1 + 0.35]
+            if pads == "outer":
+                ends = [ends[0]] if x0 + x1 < 0 else [ends[1]]
+            bx0, bx1 = min(ends + [x0 + sd]) - 0.2, max(ends + [x1 - sd]) + 0.2
+            self.rect("poly", bx0, gy0, bx1, gy1, net)
+            cy = (gy0 + gy1) / 2
+            for ex in ends:
+                self.cut("licon", ex, cy, 0.17)
+                self.rect("npc", ex - 0.185, cy - 0.185, ex + 0.185, cy + 0.185)
+                self.rect("li", ex - 0.085, cy - 0.165, ex + 0.085, cy + 0.165, net)
+                self.cut("mcon", ex, cy, 0.17)
+                self.rect("m1", ex - 0.145, cy - 0.145, ex + 0.145, cy + 0.145, net)
+                if net in gbus:
+                    by = gbus[net]
+                    self.rect("m1", ex - 0.13, min(cy, by - 0.16), ex + 0.13, max(cy, by + 0.16), net)
+                    self.via1(net, ex, by)
+                found.append((net, ex, cy))
+            nf_done = nf
+        else:
+            nf_done = 0
+        def crosses(strip):
+            # a strip whose metal 1 passes the bar splits the run there
+            by = bus.get(strips[strip])
+            return by is not None and (by > y0 + w if up else by < y0)
+
+        k = nf_done
         while k < nf:
             j = k
-            while j + 1 < nf and gates[j + 1] == gates[k] and gates[k] != "tie":
+            while j + 1 < nf and gates[j + 1] == gates[k] and gates[k] != "tie" and not crosses(j + 1):
                 j += 1
             bx0, bx1 = x0 + sd + k * pitch, x0 + sd + j * pitch + l
             cx = (bx0 + bx1) / 2
@@ -202,9 +227,9 @@ class Drawing:
                         sx = bx0 + 0.13
                     self.rect("m1", sx - 0.13, min(cy, by - 0.16), sx + 0.13, max(cy, by + 0.16), net)
                     self.via1(net, sx, by)
-                pads.append((net, cx, cy))
+                found.append((net, cx, cy))
             k = j + 1
-        return {"x0": x0, "x1": x1, "y0": y0, "y1": y0 + w, "gy0": gy0, "gy1": gy1, "pads": pads,
+        return {"x0": x0, "x1": x1, "y0": y0, "y1": y0 + w, "gy0": gy0, "gy1": gy1, "pads": found,
                 "strip": [x0 + k * pitch + sd / 2 for k in range(nf + 1)]}
 
     def ring(self, net, x0, y0, x1, y1, kind):
@@ -256,6 +281,8 @@ class Drawing:
     def finish(self):
         """Buses that reach their trunks, and trunks over every bus and land of their net."""
         for (net, y), xs in self.bus.items():
+            if (net, y) in self.fixed:
+                continue
             # A bus reaches the nearest trunks of its net on its own side of the axis, unless it covers one.
             columns = [x for x, (lo, hi) in self.trunks.get(net, []) if lo <= y <= hi]
             lo, hi = min(xs), max(xs)
@@ -265,8 +292,14 @@ class Drawing:
                 columns = [x for x in columns if (x < 0) == (hi < 0)]
             xs.extend([max(x for x in columns if x < lo)] if any(x < lo for x in columns) else [])
             xs.extend([min(x for x in columns if x > hi)] if any(x > hi for x in columns) else [])
+        for net, y0, y1 in self.joined:
+            xs = self.bus[(net, snap(y0))] + self.bus[(net, snap(y1))]
+            self.bus[(net, snap(y0))] = self.bus[(net, snap(y1))] = xs
         for (net, y), xs in sorted(self.bus.items()):
             self.rect("m2", min(xs) - 0.2, y - BUS / 2, max(xs) + 0.2, y + BUS / 2, net)
+        for net, y0, y1 in self.joined:
+            xs = self.bus[(net, snap(y0))]
+            self.rect("m2", min(xs) - 0.2, y0, max(xs) + 0.2, y1, net)
         for net, columns in self.trunks.items():
             for x, (wlo, whi) in columns:
                 ys = [y for (bnet, y) in self.bus if bnet == net and wlo <= y <= whi
@@ -328,10 +361,11 @@ class Drawing:
         lib.write_gds(path)
 
 
-# the block: rows from the bottom up, each region in its own guard ring spanning the block's width
+# the block, from the bottom up
 
 GAP = 2.0       # between the outer edges of two regions' rings (wells 1.27 apart)
 INSET = 0.45    # ring's inner edge to the nearest diffusion or strip
+WELL = 0.2      # n-well past the diffusion and taps it holds
 
 
 def width(nf, l, sd=SD):
@@ -350,28 +384,71 @@ def levels(y, nets, step=LEVEL):
     return {net: y + k * step for k, net in enumerate(nets)}
 
 
-def device(d, name, x0, y0, wmax, bus, gbus, up=True, first="d", flip=False, part=1):
-    """A device of the comparator's netlist, or one of part equal parallel pieces of it."""
-    nets, model, p = DEV[name]
-    nf, wf = fingers(p["w"] / part, wmax)
-    strips = strips_of(nets, nf, first)
-    if flip:
-        strips = strips[::-1]
-    kind = ("p" if model.startswith("pfet") else "n") + ("lvt" if "lvt" in model else "")
-    return d.mos(kind, x0, y0, wf, p["l"], [nets[1]] * nf, strips, bus, gbus, up)
+def kind_of(model):
+    return ("p" if model.startswith("pfet") else "n") + ("lvt" if "lvt" in model else "")
 
 
-def device_width(name, wmax):
+def device_width(name, wmax, part=1):
     _, _, p = DEV[name]
-    return width(fingers(p["w"], wmax)[0], p["l"])
+    return width(fingers(p["w"] / part, wmax)[0], p["l"])
+
+
+def pair(d, left, right, x0, y0, wmax, bus, gbus, up=True, first="d", part=1, align="bottom", pads="centre"):
+    """Two devices that mirror each other: left drawn from x0 (< 0), right as its image about the axis.
+    gbus: (left's, right's) gate levels. align: the edge of the diff kept at y0 when a finger is shorter
+    than wmax."""
+    found = []
+    for sign, name in ((-1, left), (1, right)):
+        nets, model, p = DEV[name]
+        nf, wf = fingers(p["w"] / part, wmax)
+        strips = strips_of(nets, nf, first)
+        xs = x0
+        if sign > 0:
+            strips = strips[::-1]
+            xs = -(x0 + width(nf, p["l"]))
+        yb = y0 if align == "bottom" else y0 + wmax - wf
+        found.append(d.mos(kind_of(model), xs, yb, wf, p["l"], [nets[1]] * nf, strips, bus,
+                           gbus[sign > 0], up, pads=pads))
+    return found
+
+
+def twist(d, over, under, low, high, e=0.5):
+    """Two nets change levels at the axis: on the left over is on low and under on high, on the right
+    the other way round. over crosses in metal 3."""
+    low, high = snap(low), snap(high)
+    d.bus[(over, low)].append(-e)
+    d.bus[(over, high)].append(e)
+    d.bus[(under, high)].append(-0.05)
+    d.bus[(under, low)].append(0.05)
+    d.fixed.update({(over, low), (over, high), (under, low), (under, high)})
+    d.rect("m2", -0.15, low - BUS / 2, 0.15, high + BUS / 2, under)
+    d.cut("via2", -e, low, 0.2)
+    d.cut("via2", e, high, 0.2)
+    d.rect("m3", -e - 0.17, low - 0.17, e + 0.17, low + 0.17, over)
+    d.rect("m3", e - 0.17, low - 0.17, e + 0.17, high + 0.17, over)
+
+
+def n_tap(d, net, x0, y0, x1, y1):
+    """n+ tap in a well, with li only; the caller joins the li to a strip of its net."""
+    d.rect("tap", x0, y0, x1, y1, net)
+    d.rect("nsdm", x0 - 0.13, y0 - 0.13, x1 + 0.13, y1 + 0.13)
+    if x1 - x0 >= y1 - y0:
+        cy = (y0 + y1) / 2
+        lo, hi = d.row_cuts("licon", 0.17, 0.17, x0 + 0.12, x1 - 0.12, cy)
+        d.rect("li", min(lo - 0.08, x0), cy - 0.085, max(hi + 0.08, x1), cy + 0.085, net)
+    else:
+        cx = (x0 + x1) / 2
+        lo, hi = d.cuts("licon", 0.17, 0.17, cx, y0 + 0.12, y1 - 0.12)
+        d.rect("li", cx - 0.085, min(lo - 0.08, y0), cx + 0.085, max(hi + 0.08, y1), net)
 
 
 class Block:
     def __init__(self, half):
         self.d = Drawing()
         self.half = half
-        e0, e1, e2 = half - 0.3, half - 1.0, half - 1.7
-        self.edge = {"vss": [-e0, e0], "vdda": [-e1, e2], "ven": [e1]}
+        e0, e1 = half - 0.3, half - 1.0
+        self.edge = {"vss": [-e0, e0], "vdda": [-e1, e1]}
+        self.ports = {}
 
     def ring(self, net, y0, y1, kind, well=False):
         h = self.half
@@ -380,216 +457,8 @@ class Block:
             self.d.well(-h - 0.3, y0 - 0.3, h + 0.3, y1 + 0.3)
 
 
-# core
-
-# Trunk columns, 1.4 apart so that long parallel runs couple little
-COLUMN = {"tail": [0.0], "inp": [-0.7], "inn": [0.7], "p": [-1.4], "q": [1.4], "x": [-2.8], "y": [2.8],
-          "outn": [-4.2], "outp": [4.2], "clkb": [-5.6, 5.6], "clk": [-7.0, 7.0], "ts": [-8.4, 8.4],
-          "vbias": [-9.8, 9.8]}
-
-
-def nmos_region(b, y):
-    """Latch NMOS, resets, the clock inverter's NMOS and the output inverters' NMOS, one row."""
-    d = b.d
-    order = [("XMONN", "d", False), ("XMRP", "d", False), ("XMRX", "d", False), ("XM5", "s", False),
-             ("XMCN", "s", False), ("XM6", "s", True), ("XMRY", "d", True), ("XMRQ", "d", True), ("XMOPN", "d", True)]
-    wmax = 1.0
-    # pairs share a level, one on each side of the axis; x and y sit between clk and clkb alike
-    y_bus = levels(y + RING + INSET + 0.2, ["clkb", "x", "p", "outn", "vss"], 2 * LEVEL)
-    y_bus.update({"y": y_bus["x"], "q": y_bus["p"], "outp": y_bus["outn"]})
-    above = ["clk", "x", "clkb", "y", "clk2"]
-    y0 = max(y_bus.values()) + 0.6
-    height = max(DEV[n][2]["w"] for n, _, _ in order if fingers(DEV[n][2]["w"], wmax)[0] == 1)
-    height = max(height, wmax)
-    gate = levels(y0 + height + 0.55 + 0.45, above, 2 * LEVEL)
-    d.bus[("clk", snap(gate.pop("clk2")))] = list(COLUMN["clk"])
-    b.nmos_bottom, b.nmos_gate = y, gate
-    gap = 0.9
-    widths = [device_width(n, wmax) for n, _, _ in order]
-    x = -(sum(widths) + gap * (len(order) - 1)) / 2
-    for (name, first, flip), w in zip(order, widths):
-        _, _, p = DEV[name]
-        nf, wf = fingers(p["w"], wmax)
-        device(d, name, x, y0 + height - wf, wmax, y_bus, gate, up=True, first=first, flip=flip)
-        x += w + gap
-    top = max(gate.values()) + 2 * LEVEL + 0.3 + INSET + RING
-    b.ring("vss", y, top, "p")
-    return top
-
-
-def pq_region(b, y):
-    """The cross-coupled PMOS, each in its own well with its body on its source, and beside them in VDDA
-    wells the output inverters' PMOS and the two halves of the clock inverter's PMOS, so that x, y, the
-    outputs and the clock stay short."""
-    d = b.d
-    wmax = 2.0
-    _, _, p3 = DEV["XM3"]
-    nf, wf = fingers(p3["w"], wmax)
-    w = width(nf, p3["l"])
-    ring = w + 2 * (INSET + RING)
-    centre = ring / 2 + 0.3 + 0.7        # wells 1.4 apart about the axis
-    y0 = y + 0.3 + RING + INSET
-    bus = {"p": y0 + wf * 0.25, "x": y0 + wf * 0.75, "q": y0 + wf * 0.25, "y": y0 + wf * 0.75}
-    # Two gate levels, each holding x on one side of the axis and y on the other, mirrored: the latch's
-    # gates (XM3 takes y, XM4 x) on the inner level to trunks beside them, the inverters' on the outer.
-    ga, gb, gc = (y0 + wf + 0.55 + 0.45 + k * 2 * LEVEL for k in range(3))
-    gate = {"clk": gc}
-    top = gc + 0.3 + INSET + RING
-    gates_of = {"XM3": {"y": ga}, "XM4": {"x": ga}, "XMONP": {"x": gb, "clk": gc}, "XMOPP": {"y": gb, "clk": gc},
-             "XMCP": gate}
-    for net, x in (("y", COLUMN["x"][0] * 0.75), ("x", COLUMN["y"][0] * 0.75)):
-        d.trunk(net, x, (b.nmos_bottom, top))
-        d.bus[(net, snap(b.nmos_gate[net]))].append(x)
-    for name, sign, net in (("XM3", -1, "p"), ("XM4", 1, "q")):
-        cx = sign * centre
-        device(d, name, cx - w / 2, y0, wmax, bus, gates_of[name], up=True, first="s")
-        d.tap(net, COLUMN[net][0] + sign * 0.1, y + 0.3, 0.9, "n")
-        d.well(cx - ring / 2 - 0.3, y, cx + ring / 2 + 0.3, top + 0.3)
-    # VDDA wells: output inverter PMOS, then half of the clock inverter's PMOS
-    outer = {"vdda": y0 + 0.25, "outn": y0 + 1.0, "outp": y0 + 1.0, "clkb": y0 + 1.75}
-    wo, wc = device_width("XMONP", wmax), width(fingers(DEV["XMCP"][2]["w"] / 2, wmax)[0], DEV["XMCP"][2]["l"])
-    inner = centre + ring / 2 + 0.3 + 1.4 + 0.3      # ring's inner side, a well spacing past the latch's well
-    span = wo + 0.9 + wc + 2 * (INSET + RING)
-    for sign, inv in ((-1, "XMONP"), (1, "XMOPP")):
-        # each side's vdda and clkb are buses of their own, 5 nm apart in height
-        side = {k: v + (0.005 if sign > 0 and k in ("vdda", "clkb") else 0) for k, v in outer.items()}
-        d.bus[("vdda", snap(side["vdda"]))] = [b.edge["vdda"][sign > 0]]
-        x0 = inner + INSET + RING
-        xs = [(inv, x0, wo), ("XMCP", x0 + wo + 0.9, wc)]
-        for name, xd, wd in xs:
-            first = ("d" if sign < 0 else "s") if name != "XMCP" else ("s" if sign < 0 else "d")
-            x_left = -(xd + wd) if sign < 0 else xd
-            device(d, name, x_left, y0, wmax, side, gates_of[name], up=True, first=first,
-                   part=2 if name == "XMCP" else 1)
-        lo, hi = sorted((sign * inner, sign * (inner + span)))
-        d.ring("vdda", lo, y + 0.3, hi, top, "n")
-        d.well(lo - 0.3, y, hi + 0.3, top + 0.3)
-        d.trunk("vdda", lo + RING / 2 + 0.1 if sign < 0 else hi - RING / 2 - 0.1, (y, top + 0.5))
-    return top + 0.3
-
-
-def input_pair(b, y):
-    """XM1 and XM2 as a cross-coupled quad: rows ABBA and BAAB of two-finger units, a dummy at each end."""
-    d = b.d
-    pa, pb = DEV["XM1"][2], DEV["XM2"][2]
-    (d1, g1, s1, _), (d2, g2, s2, _) = DEV["XM1"][0], DEV["XM2"][0]
-    assert s1 == s2 and pa == pb
-    nf, wf = fingers(pa["w"], 5.0)
-    assert nf % 4 == 0, "the quad needs a multiple of 4 fingers"
-    units = nf // 2                      # two-finger units per device, half of them in each row
-    y0 = y + RING + INSET + 0.3
-    inside = levels(y0 + wf / 6, [s1, d1, d2], wf / 3)
-    rows = []
-    gate = levels(y0 + wf + 0.55 + 0.45, [g2, g1])    # row ABBA's centre (B) on the nearer level
-    y1 = max(gate.values()) + 0.45 + 0.55
-    for row, (ya, pattern) in enumerate(((y0, "ABBA"), (y1, "BAAB"))):
-        seq = "".join(pattern[k % 4] for k in range(units))
-        gates, strips = ["tie"], [s1, s1]
-        for unit in seq:
-            g, dn = (g1, d1) if unit == "A" else (g2, d2)
-            gates += [g, g]
-            strips += [dn, s1]
-        gates.append("tie")
-        strips.append(s1)
-        x0 = -width(len(gates), pa["l"]) / 2
-        # the drains' buses change places in the second row, so p and q each have a row nearer the other
-        bus = {k: inside[{d1: d2, d2: d1}.get(k, k) if row else k] - y0 + ya for k in inside}
-        rows.append(d.mos("plvt", x0, ya, wf, pa["l"], gates, strips, bus, gate, up=(row == 0),
-                           stub=1 if row == 0 else -1))
-    # The well is the tail's own node, so it is kept to the quad: its junction loads the tail.
-    top = y1 + wf + INSET + RING + 0.3
-    edge = -rows[0]["x0"] + INSET + RING
-    d.tap(s1, COLUMN[s1][0], y + 0.3, 2.0, "n")
-    d.well(-edge - 0.3, y, edge + 0.3, top + 0.3)
-    return top + 0.3
-
-
-def top_region(b, y):
-    """Tail source and tail switch in the VDDA well."""
-    d = b.d
-    y0 = y + 0.3 + RING + INSET + 0.3
-    _, _, pt = DEV["XMT"]
-    nf, wf = fingers(pt["w"], 6.0)
-    bus = {"tail": y0 + wf * 0.25, "ts": y0 + wf * 0.75}
-    gate = levels(y0 + wf + 0.55 + 0.45, ["vbias", "clkb"])
-    device(d, "XMT", -width(nf, pt["l"]) / 2, y0, 6.0, bus, gate, up=True, first="s")
-    # the switch above, gate down
-    wmax = 2.0
-    y1 = max(gate.values()) + 0.45 + 0.55
-    above = levels(y1 + wmax + 0.6, ["vdda", "ts"])
-    ws = device_width("XMS", wmax)
-    device(d, "XMS", -ws / 2, y1, wmax, above, gate, up=False, first="s")
-    top = max(above.values()) + 0.3 + INSET + RING + 0.3
-    b.ring("vdda", y + 0.3, top, "n", well=True)
-    return top + 0.3
-
-
-# trim arrays: rows p, q, q, p of unit gate capacitors, every group's units mirrored about the axis
-
-def trim_groups():
-    """{array node: [en net of each group]} from the comparator, and [units of each group] from trim_array."""
-    arrays = {}
-    for line in (ROOT / "cells" / "comparator.spice").read_text().splitlines():
-        words = line.split()
-        if words and words[-1] == "trim_array":
-            arrays[words[1]] = words[2:-2]
-    counts = defaultdict(int)
-    for nets, model, p in TRIM.values():
-        counts[int(nets[1][2:])] += 1
-        unit = (model, p["w"], p["l"])
-    return arrays, [counts[k] for k in sorted(counts)], unit
-
-
-def trim_halves(groups, rows=2):
-    """Group numbers of each half-row, from the axis outwards, and the odd group that sits on the axis.
-    Half of every group's units go into the half-rows, spread in proportion over the slots."""
-    half = [c // 2 for c in groups]
-    odd = [k for k, c in enumerate(groups) if c % 2]
-    assert len(odd) <= 1 and all(c % 4 in (0, 1) or c == 2 for c in groups), "groups must split evenly"
-    slots = sum(half)
-    given, out = [0] * len(groups), [[] for _ in range(rows)]
-    for i in range(slots):
-        k = max(range(len(groups)), key=lambda g: (half[g] * (i + 1) / slots - given[g], half[g]))
-        given[k] += 1
-        out[i % rows].append(k)
-    return out, odd
-
-
-def trim_region(b, y):
-    """Rows A and B in turn: in A the p array's units fill the left half-row and the q array's the right,
-    in B the other way round, on the same groups, so both arrays have every group centred on the axis and
-    see the same surroundings. The odd unit of each array sits on the axis, p's in A0 and q's in B0."""
-    d = b.d
-    arrays, groups, (model, w, l) = trim_groups()
-    halves, odd = trim_halves(groups)
-    sd, gap = 0.35, 1.0
-    wc = width(1, l, sd)
-    yr = y + RING + INSET + 0.5
-    for r, half in enumerate(halves):
-        for left, right in (("p", "q"), ("q", "p")):
-            y0 = yr + 0.5
-            gate = levels(y0 + w + 0.55 + 0.45, range(len(groups)))
-            islands = [(left, half[::-1], -wc / 2 - gap - width(len(half), l, sd)),
-                       (right, half, wc / 2 + gap)]
-            if r == 0 and odd:
-                islands.append((left, odd, -wc / 2))
-            for node, units, x0 in islands:
-                ens = arrays[node]
-                gates = [ens[k] for k in units]
-                d.mos("n", x0, y0, w, l, gates, [node] * (len(gates) + 1), {node: yr},
-                      {ens[k]: v for k, v in gate.items()}, up=True, sd=sd)
-            yr = max(gate.values()) + 0.5
-    top = yr + INSET + RING
-    b.ring("vss", y, top, "p")
-    # the half-rows of one array on the two sides meet over a level of their own above the ring
-    for k, net in enumerate(("p", "q")):
-        d.trunk(net, -COLUMN[net][0] * 3, (y, top + 1.5))
-        d.bus[(net, snap(top + 0.5 + k * 1.0))] = [COLUMN[net][0], -COLUMN[net][0] * 3]
-    return top
-
-
-# enable drivers: two inverters each, P row in the rail's well above the N row; the p array's
-# drivers on the left mirror the q array's on the right
+# enable drivers: two inverters each, P row in a VDDA well above the N row; the p array's drivers
+# on the left mirror the q array's on the right
 
 WMAXD = 3.36
 
@@ -616,31 +485,28 @@ def driver_span():
 
 
 def driver_regions(b, y):
-    """N row in a substrate ring, then the P row in the rail's well; trunks join them and reach the trim rows."""
+    """N row in a substrate ring, then the P row in a VDDA well; each enable's trunk goes on up to
+    the trim rows on its own side."""
     d = b.d
     rail = DEV[drivers()[0][1]["a"]][0][2]
     hmax = WMAXD
-    # N region: levels below for vss, en_b and en; the row; gate levels above for the input and en_b
     yb = levels(y + RING + INSET + 0.2, ["en", "en_b", "vss"])
-    yn = max(yb.values()) + 0.6          # diff bottom of the tallest
+    yn = max(yb.values()) + 0.6
     yg = levels(yn + hmax + 0.55 + 0.45, ["in", "en_b"])
     ntop = max(yg.values()) + 0.3 + INSET + RING
     b.ring("vss", y, ntop, "p")
-    # P region
     py = ntop + GAP
     pg = levels(py + 0.3 + RING + INSET + 0.2, ["en_b", "in"])
     yp = max(pg.values()) + 0.45 + 0.55
     pa = levels(yp + hmax + 0.6, [rail, "en_b", "en"])
     ptop = max(pa.values()) + 0.3 + INSET + RING
     b.ring(rail, py + 0.3, ptop, "n", well=True)
-    x, crossing = 4.55, []              # the p and q trunks of the trim rows stand within 4.2 of the axis
-    for pair in drivers():
-        wd, nfa, nfc = driver_width(pair[1])
-        xa, xc = x, x + width(nfa, DEV[pair[1]["a"]][2]["l"]) + 0.6
+    x = 4.55
+    for both in drivers():
+        wd, nfa, nfc = driver_width(both[1])
+        xa, xc = x, x + width(nfa, DEV[both[1]["a"]][2]["l"]) + 0.6
         cols = [x + 0.35 + 0.7 * k for k in range(3)]
-        # the output's trunk goes up through the trim rows, clear of the p and q trunks
-        cen, rest = cols[-1], cols[:-1]
-        for sign, parts in ((-1, pair[0]), (1, pair[1])):
+        for sign, parts in ((-1, both[0]), (1, both[1])):
             en_b, inp = DEV[parts["a"]][0][:2]
             en = DEV[parts["c"]][0][0]
             name = {"en": en, "en_b": en_b, "in": inp, "vss": "vss", rail: rail}
@@ -657,107 +523,342 @@ def driver_regions(b, y):
                 else:
                     d.mos("n", x0, yn + hmax - wf, wf, p["l"], [nets[1]] * nf, strips,
                           {name[k]: v for k, v in yb.items()}, {name[k]: v for k, v in yg.items()}, up=True)
-            d.trunk(en, sign * cen)
-            d.trunk(en_b, sign * rest[0], (0, ptop))
-            d.trunk(inp, sign * rest[1], (0, ptop))
+            d.trunk(en, sign * cols[2])
+            d.trunk(en_b, sign * cols[0], (0, ptop))
+            d.trunk(inp, sign * cols[1], (0, ptop))
             d.reach[inp].append(0.0)
-            crossing.append((en, sign * cen, -sign * rest[0]))
+            b.ports[inp] = ("m3", sign * cols[1], 0.3)
         x += wd + 0.7
-    # each enable also reaches the half-rows on the other side, over a level of its own
-    yc = ptop + 0.6
-    for k, (en, here, there) in enumerate(crossing):
-        d.bus[(en, snap(yc + k * LEVEL))] = [here, there]
-        d.trunk(en, there, (yc - 0.1, 1e9))
-    return yc + len(crossing) * LEVEL + 0.1, []
+    return ptop
 
 
-# enable rail generator: XMEN, XMEL, XMED0, XMED1 and XCEN
+# trim arrays: the p array left of the axis, the q array its mirror image on the right
 
-def generator_region(b, y):
-    """The rail's source, its diode stack and its MIM, each device in its own ring; the MIM above."""
+def trim_groups():
+    """{array node: [en net of each group]} from the comparator, [units of each group] and the unit."""
+    arrays = {}
+    for line in (ROOT / "cells" / "comparator.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[-1] == "trim_array":
+            arrays[words[1]] = words[2:-2]
+    counts = defaultdict(int)
+    for nets, model, p in TRIM.values():
+        counts[int(nets[1][2:])] += 1
+        unit = (model, p["w"], p["l"])
+    return arrays, [counts[k] for k in sorted(counts)], unit
+
+
+def trim_slots(groups, rows=3):
+    """Group of every slot of a rows x cols array. Slots pair up through the array's centre, so every
+    group has its centroid there, and the single unit of the odd group takes the centre slot."""
+    total = sum(groups)
+    cols = total // rows
+    odd = [k for k, c in enumerate(groups) if c % 2]
+    assert rows * cols == total and rows % 2 and cols % 2 and len(odd) == 1 and groups[odd[0]] == 1
+    centre = (rows // 2, cols // 2)
+    pairs = [(r, c) for r in range(rows) for c in range(cols) if (r, c) < (rows - 1 - r, cols - 1 - c)]
+    half = [c // 2 for c in groups]
+    given = [0] * len(groups)
+    slot = {centre: odd[0]}
+    for i, (r, c) in enumerate(pairs):
+        k = max(range(len(groups)), key=lambda g: (half[g] * (i + 1) / len(pairs) - given[g], half[g]))
+        given[k] += 1
+        slot[(r, c)] = slot[(rows - 1 - r, cols - 1 - c)] = k
+    return slot, rows, cols
+
+
+TRIM_SD = 0.35
+TRIM_INNER = 1.0    # the arrays' inner edges from the axis
+
+
+def trim_region(b, y):
+    """Three rows of unit gate capacitors in each array, a p bus under each row and the levels of the
+    groups in that row above it."""
     d = b.d
-    if "XMEN" not in DEV:
-        return y
-    below = ["ven", "vdda", "el", "ed", "vss"]
-    above = ["vbias", "el", "ed"]
-    yb = levels(y + 0.3 + RING + INSET + 0.2, below)
-    y0 = max(yb.values()) + 0.6
-    wmax = 4.0
-    h = max(fingers(DEV[n][2]["w"], wmax)[1] for n in ("XMEN", "XMEL", "XMED0", "XMED1"))
-    yg = levels(y0 + h + 0.55 + 0.45, above)
-    top = max(yg.values()) + 0.3 + INSET + RING
-    for net in ("vdda", "ven", "vss"):
-        d.bus[(net, snap(yb[net]))].extend(b.edge[net])
-    blocks = [("XMEN", "vdda", "n"), ("XMEL", "ven", "n"), (("XMED0", "XMED1"), "vss", "p")]
-    widths = []
-    for names, _, _ in blocks:
-        names = names if isinstance(names, tuple) else (names,)
-        widths.append(sum(device_width(n, wmax) for n in names) + 0.9 * (len(names) - 1) + 2 * (INSET + RING))
-    x = -(sum(widths) + 2.0 * (len(blocks) - 1)) / 2
-    for (names, net, kind), wb in zip(blocks, widths):
-        names = names if isinstance(names, tuple) else (names,)
-        xd = x + RING + INSET
-        for n in names:
-            nf, wf = fingers(DEV[n][2]["w"], wmax)
-            device(d, n, xd, y0 + h - wf, wmax, yb, yg, up=True, first="d")
-            xd += device_width(n, wmax) + 0.9
-        d.ring(net, x, y + 0.3, x + wb, top, kind)
-        taken = COLUMN["vbias"] + [c for cs in b.edge.values() for c in cs]   # the trunks that reach this high
-        side = [c for c in (x + RING / 2 + 0.1 + 0.05 * k for k in range(int((wb - 0.6) / 0.05)))
-                if all(abs(c - o) >= 0.7 for o in taken)]
-        d.trunk(net, side[0], (y, top + 0.5))
-        if kind == "n":
-            d.well(x - 0.3, y, x + wb + 0.3, top + 0.3)
-        x += wb + 2.0
-    d.trunk("el", x - 2.0 - widths[-1] - 1.0)
-    d.trunk("ed", x - 2.0 - widths[-1] + RING + INSET + device_width("XMED0", wmax) + 0.45)
-    return mim(b, top + 0.3 + 1.5)
+    arrays, groups, (model, w, l) = trim_groups()
+    slot, rows, cols = trim_slots(groups)
+    span = width(cols, l, TRIM_SD)
+    yr = y
+    for r in range(rows):
+        y0 = yr + 0.5
+        present = sorted({slot[(r, c)] for c in range(cols)})
+        gate = levels(y0 + w + 0.55 + 0.45, present)
+        for sign, node in ((-1, "p"), (1, "q")):
+            ens = arrays[node]
+            order = [slot[(r, c)] for c in range(cols)]
+            x0 = -TRIM_INNER - span if sign < 0 else TRIM_INNER
+            if sign > 0:
+                order = order[::-1]
+            d.mos("n", x0, y0, w, l, [ens[k] for k in order], [node] * (cols + 1), {node: yr},
+                  {ens[k]: v for k, v in gate.items()}, up=True, sd=TRIM_SD)
+        yr = max(gate.values()) + 0.5
+    return yr - 0.2
 
 
-def mim(b, y):
+# core: corner-load quad, latch NMOS with resets and output NMOS, the gate band, latch PMOS
+
+def quad(b, y):
+    """XMLP and XMLQ as a cross-coupled quad: the lower row holds XMLP's half on the left and
+    XMLQ's on the right, the upper row the other way round. Strips meet two levels between the
+    rows, where p and q change sides."""
     d = b.d
-    nets, model, p = DEV["XCEN"]
-    top_net, bottom_net = nets[:2]
-    w, l = p["w"], p["l"]
-    x0, x1, y0, y1 = -w / 2, w / 2, y + 0.3, y + 0.3 + l
-    d.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), *LAYER["capm"]))
-    plate = d.rect("m3", x0 - 0.3, y0 - 0.3, x1 + 0.3, y1 + 0.3, bottom_net)
-    ex = b.edge[bottom_net][0]
-    d.rect("m3", ex, y0 + l / 2 - 1.0, x0, y0 + l / 2 + 1.0, bottom_net)
-    d.reach[bottom_net].append(y0 + l / 2)
-    d.rect("m4", x0 + 0.2, y0 + 0.2, x1 - 0.2, y1 - 0.2, top_net)
-    for cx in [x0 + 1.0 + 1.0 * k for k in range(int(w - 1.5))]:
-        for cy in [y0 + 1.0 + 1.0 * k for k in range(int(l - 1.5))]:
-            d.cut("via3", cx, cy, 0.2)
-    tx = b.edge[top_net][0]
-    ty = y1 - 2.0
-    d.rect("m4", x1 - 1.0, ty - 0.5, tx + 0.2, ty + 0.5, top_net)
-    d.cut("via3", tx, ty, 0.2)
-    d.reach[top_net].append(ty)
-    return plate[3]
+    nets, model, p = DEV["XMLP"]
+    gate = nets[1]
+    half = p["w"] / 2
+    nf, wf = fingers(half, 2.0)
+    wu = width(nf, p["l"])
+    inner = 0.5
+    v0 = y
+    y0 = v0 + 0.45 + 0.55
+    low = y0 + wf + 0.6
+    high = low + LEVEL
+    y1 = high + 0.6
+    v1 = y1 + wf + 1.0
+    for row, yd, up, vb in ((0, y0, False, v0), (1, y1, True, v1)):
+        for sign in (-1, 1):
+            node = ("p" if sign < 0 else "q") if row == 0 else ("q" if sign < 0 else "p")
+            x0 = -inner - wu if sign < 0 else inner
+            level = low if row == 0 else high
+            d.mos(kind_of(model), x0, yd, wf, p["l"], [gate] * nf, [node] * (nf + 1), {node: level},
+                  {gate: vb}, up=up)
+    twist(d, "p", "q", low, high)
+    for sign in (-1, 1):
+        d.tap("vss", sign * (inner + wu + 2.0), (low + high) / 2 - RING / 2, 2.0, "p")
+    column = inner + wu * 0.7
+    for sign in (-1, 1):
+        d.trunk(gate, sign * column, (v0 - 0.1, v1 + 0.1))
+    b.ports[gate] = ("m3", -column, (v0 + v1) / 2)
+    return v1
+
+
+def core_region(b, y):
+    """Trim rows, the quad and the latch in one substrate ring; the latch PMOS sit in wells of their
+    own above the NMOS row, facing it across the gate band."""
+    d = b.d
+    y_trim = trim_region(b, y + RING + INSET)
+    top_quad = quad(b, y_trim + 0.6)
+
+    # latch NMOS row: strips down to four levels, gates up into the band
+    below = levels(top_quad + LEVEL, ["p", "vss", "outn", "x"])
+    below.update({"q": below["p"], "outp": below["outn"], "y": below["x"]})
+    wn = 1.0
+    yn0 = below["x"] + 0.6
+    yn1 = yn0 + wn
+    g_clk = yn1 + 0.55 + 0.45
+    g_latch = g_clk + LEVEL
+    g_out = g_latch + LEVEL
+    gates_n = ({"clkb": g_clk, "y": g_latch, "x": g_out}, {"clkb": g_clk, "x": g_latch, "y": g_out})
+
+    # latch PMOS row, gates down into the band, strips up
+    wp = 2.0
+    yp0 = g_out + 1.0
+    above = levels(yp0 + wp + 0.35 + RING + 0.45, ["x", "p", "outn", "vdda"])
+    above.update({"y": above["x"], "q": above["p"], "outp": above["outn"]})
+    gates_p = ({"y": g_latch, "x": g_out}, {"x": g_latch, "y": g_out})
+
+    # XM3 beside the axis, XM5 under it
+    w3 = device_width("XM3", wp)
+    x3 = -(1.27 / 2 + WELL + w3)
+    m3, _ = pair(d, "XM3", "XM4", x3, yp0, wp, above, gates_p, up=False, first="s")
+    w5 = device_width("XM5", wn)
+    centre = x3 + w3 / 2
+    pair(d, "XM5", "XM6", centre - w5 / 2, yn0, wn, below, gates_n, up=True, first="s", align="top")
+    x_column = min(m3["strip"], key=lambda s: abs(s - centre))
+    p_column = m3["strip"][0]
+
+    # resets and the output NMOS outwards
+    x = centre - w5 / 2
+    placed = {}
+    for left, right, first in (("XMRX", "XMRY", "s"), ("XMRP", "XMRQ", "s"), ("XMONN", "XMOPN", "d")):
+        x -= 0.45 + device_width(left, wn)
+        placed[left] = pair(d, left, right, x, yn0, wn, below, gates_n, up=True, first=first, align="top")[0]
+    out = placed["XMONN"]
+
+    # output PMOS over the output NMOS, in a VDDA well of their own
+    wo = device_width("XMONP", wp)
+    xo = min(out["x0"], x3 - WELL - 1.27 - WELL - wo)
+    mo, _ = pair(d, "XMONP", "XMOPP", xo, yp0, wp, above, gates_p, up=False, first="d")
+
+    # taps above each PMOS, joined in li to its source strips
+    for m, net in ((m3, "p"), (mo, "vdda")):
+        for sign in (-1, 1):
+            tx0, tx1 = (m["x0"], m["x1"]) if sign < 0 else (-m["x1"], -m["x0"])
+            ty0 = yp0 + wp + 0.35
+            node = net if sign < 0 or net == "vdda" else "q"
+            n_tap(d, node, tx0, ty0, tx1, ty0 + RING)
+            strips = m["strip"] if sign < 0 else [-s for s in m["strip"]]
+            nets = DEV["XM3" if m is m3 else "XMONP"][0]
+            for k, sx in enumerate(strips):
+                left_net = strips_of(nets, len(m["strip"]) - 1, "s" if m is m3 else "d")[k]
+                if left_net == net:
+                    d.rect("li", sx - 0.085, yp0 + wp - 0.3, sx + 0.085, ty0 + RING / 2 + 0.085, node)
+            d.well(tx0 - WELL, yp0 - WELL, tx1 + WELL, ty0 + RING + WELL)
+
+    # the latch's cross-coupled gates change sides in the band
+    twist(d, "y", "x", g_latch, g_out)
+
+    # trunks
+    top = max(above.values()) + 0.3 + INSET
+    for sign, (xn, pn, on, ck) in ((-1, ("x", "p", "outn", "clkb")), (1, ("y", "q", "outp", "clkb"))):
+        d.trunk(xn, sign * -x_column, (below["x"] - 0.1, above["x"] + 0.1))
+        d.trunk(pn, sign * -p_column, (y, 1e9))
+        out_strip = out["strip"][0]
+        d.trunk(on, sign * -out_strip, (below["outn"] - 0.1, above["outn"] + 0.1))
+        b.ports[on] = ("m3", sign * -out_strip, (below["outn"] + above["outn"]) / 2)
+    b.clkb_level = g_clk
+    b.p_column = -p_column
+    b.ring("vss", y, top + RING, "p")
+    return top + RING
+
+
+# input pair, tail switch, tail source and the clock inverter
+
+PATTERN = "ABBABAAB"    # two-finger units: common-centroid, and its own mirror image with A and B exchanged
+
+
+def upper_region(b, y):
+    """The input pair in the tail's well, then XMS and XMT in a VDDA well. XMS's gate bar is
+    contacted at its two ends, where each half of the clock inverter drives it."""
+    d = b.d
+    (d1, g1, s1, _), (d2, g2, s2, _) = DEV["XM1"][0], DEV["XM2"][0]
+    pa = DEV["XM1"][2]
+    assert s1 == s2 and pa == DEV["XM2"][2]
+    tail = s1
+
+    # input pair: drains down to two levels, gates up to two, sources up to the tail bus
+    wf = pa["w"] / (2 * PATTERN.count("A"))
+    low = y + 0.3
+    high = low + LEVEL
+    yd = high + 0.8
+    lc = yd + wf + 1.0
+    ld = lc + LEVEL
+    lt = ld + LEVEL
+    # the pair's sources and XMS's drains reach the tail bus from two sides, on two levels drawn as one
+    lt2 = lt + LEVEL
+    d.joined.append((tail, lt, lt2))
+    half_units = len(PATTERN) // 2
+    pitch = SD + pa["l"]
+    nf_half = 1 + 2 * half_units
+    x0 = -(nf_half * pitch + SD / 2)
+    for sign in (-1, 1):
+        units = PATTERN[:half_units] if sign < 0 else PATTERN[half_units:]
+        gates, strips = [], [tail]
+        for unit in units:
+            g, dn = (g1, d1) if unit == "A" else (g2, d2)
+            gates += [g, g]
+            strips += [dn, tail]
+        if sign < 0:
+            gates, strips = ["tie"] + gates, [tail] + strips
+        else:
+            gates, strips = gates + ["tie"], strips + [tail]
+        # left: p on the upper drain level, inp on the lower gate level; the right the other way round
+        bus = {d1: high, d2: low, tail: lt} if sign < 0 else {d1: low, d2: high, tail: lt}
+        gbus = {g1: lc, g2: ld} if sign < 0 else {g1: ld, g2: lc}
+        d.mos("plvt", x0 if sign < 0 else -SD / 2, yd, wf, pa["l"], gates, strips, bus, gbus, up=True)
+    twist(d, d2, d1, low, high)
+    twist(d, g1, g2, lc, ld)
+    b.ports[g1] = ("m2", -0.5, lc)
+    b.ports[g2] = ("m2", 0.5, lc)
+
+    # the tail's well taps at the row's ends, joined in li to the outer source strips
+    edge = -x0
+    for sign in (-1, 1):
+        tx = sign * (edge + 0.3 + RING / 2)
+        n_tap(d, tail, tx - RING / 2, yd, tx + RING / 2, yd + wf)
+        sx = sign * (edge - SD / 2)
+        d.rect("li", min(tx, sx) - 0.085, yd + wf / 2 - 0.085, max(tx, sx) + 0.085, yd + wf / 2 + 0.085, tail)
+    outer = edge + 0.3 + RING + WELL
+    d.well(-outer, yd - WELL, outer, yd + wf + WELL)
+
+    # tail switch, gates down, contacted beyond both ends of the row
+    nets_s, model_s, ps = DEV["XMS"]
+    clkb, ts = nets_s[1], nets_s[2]
+    nfs, wfs = fingers(ps["w"], 1.0)
+    wxs = width(nfs, ps["l"])
+    ys = lt2 + 1.0
+    bar = ys - 0.385
+    lts = ys + wfs + 0.6
+    lts2 = lts + LEVEL
+    lvd = lts2 + LEVEL
+    d.joined.append((ts, lts, lts2))
+    d.mos(kind_of(model_s), -wxs / 2, ys, wfs, ps["l"], [clkb] * nfs, strips_of(nets_s, nfs, "s"),
+          {tail: lt2, ts: lts}, {}, up=False, pads="ends")
+    pad = wxs / 2 + 0.35
+
+    # clock inverter halves: PMOS beside each end in the well, NMOS under it outside the well
+    nets_p, model_p, pp = DEV["XMCP"]
+    nets_n, model_n, pn = DEV["XMCN"]
+    clk = nets_p[1]
+    nfp, wfp = fingers(pp["w"] / 2, 2.0)
+    nfn, wfn = fingers(pn["w"] / 2, 1.0)
+    wcp, wcn = width(nfp, pp["l"]), width(nfn, pn["l"])
+    yn1 = ys - 0.95
+    yn0 = yn1 - wfn
+    lclk = yn0 - 1.0
+    lvss = lclk - LEVEL
+    clk_column = pad + 0.6 + wcp + 0.35 + 0.7
+    clkb_column = pad + 0.4
+    for sign in (-1, 1):
+        # each side's clkb and clk are buses of their own, 5 nm apart in height
+        kb = snap(bar + (0.005 if sign > 0 else 0))
+        kc = snap(lclk + (0.005 if sign > 0 else 0))
+        d.cut("via1", sign * pad, kb, 0.15)
+        d.bus[(clkb, kb)].append(sign * pad)
+        strips = strips_of(nets_p, nfp, "s")
+        xp = -(pad + 0.6 + wcp)
+        if sign > 0:
+            xp, strips = pad + 0.6, strips[::-1]
+        d.mos(kind_of(model_p), xp, ys, wfp, pp["l"], [clk] * nfp, strips, {clkb: kb, "vdda": lvd},
+              {clk: kc}, up=False, pads="outer")
+        strips = strips_of(nets_n, nfn, "s")
+        xn = -pad + SD / 2 - wcn
+        if sign > 0:
+            xn, strips = pad - SD / 2, strips[::-1]
+        d.mos(kind_of(model_n), xn, yn0, wfn, pn["l"], [clk] * nfn, strips, {clkb: kb, "vss": lvss},
+              {clk: kc}, up=False, pads="outer")
+        d.tap("vss", xn + wcn / 2, lvss - RING / 2, wcn + 0.8, "p")
+        d.trunk(clkb, sign * clkb_column, (b.clkb_level - 0.1, kb + 0.1))
+        d.trunk(clk, sign * clk_column, (kc - 0.1, 1e9))
+
+    # tail source, strips down to the ts and VDDA levels, gate bar up
+    nets_t, model_t, pt = DEV["XMT"]
+    nft, wft = fingers(pt["w"], 8.0)
+    wxt = width(nft, pt["l"])
+    yt = lvd + 0.6
+    lvb = yt + wft + 1.0
+    d.mos(kind_of(model_t), -wxt / 2, yt, wft, pt["l"], [nets_t[1]] * nft, strips_of(nets_t, nft, "s"),
+          {ts: lts2, "vdda": lvd}, {nets_t[1]: lvb}, up=True)
+    b.ports[nets_t[1]] = ("m2", 0.0, lvb)
+
+    # well tap along the top, and the clock's port bus above it
+    ytap = lvb + 0.6
+    d.tap("vdda", 0.0, ytap, 2 * b.half - 1.0, "n")
+    d.well(-b.half - 0.3, ys - WELL, b.half + 0.3, ytap + RING + WELL)
+    yclk = ytap + RING + 0.8
+    d.bus[(clk, snap(yclk))] = [-clk_column, clk_column]
+    b.ports[clk] = ("m2", 0.0, yclk)
+    return yclk + 0.5
 
 
 def main():
     half = driver_span() / 2 + 2.5
     b = Block(half)
-    y, _ = driver_regions(b, 0.0)
-    y = trim_region(b, y + GAP) + GAP
-    y = nmos_region(b, y) + GAP
-    y = pq_region(b, y) + GAP
-    y = input_pair(b, y) + GAP
-    y = top_region(b, y)
-    y = generator_region(b, y + GAP)
-    for net, xs in COLUMN.items():
-        for x in xs:
-            b.d.trunk(net, x)
-    for net in ("vss", "vdda", "ven"):
+    y = driver_regions(b, 0.0)
+    y = core_region(b, y + GAP)
+    upper_region(b, y + GAP)
+    for net in ("vss", "vdda"):
         for x in b.edge[net]:
             b.d.trunk(net, x)
     b.d.finish()
-    ports = re.search(r"(?ms)^\.subckt comparator (.*?)$(?!\n\+)", (ROOT / "cells" / "comparator.spice").read_text().replace("\n+", " "))[1].split()
+    text = (ROOT / "cells" / "comparator.spice").read_text().replace("\n+", " ")
+    ports = re.search(r"(?m)^\.subckt comparator (.*)$", text)[1].split()
     for net in ports:
-        (x, (lo, hi)) = min((x, span) for (n, x), span in b.d.spans.items() if n == net)
-        b.d.label(net, "m3", x, lo + 0.3 if net.startswith("trim") else (lo + hi) / 2)
+        if net in b.ports:
+            layer, x, y = b.ports[net]
+        else:
+            x, (lo, hi) = min((x, span) for (n, x), span in b.d.spans.items() if n == net)
+            layer, y = "m3", (lo + hi) / 2
+        b.d.label(net, layer, x, y)
     problems = b.d.check()
     for line in problems[:40]:
         print(line)
