@@ -567,7 +567,7 @@ def trim_slots(groups, rows=3):
     return slot, rows, cols
 
 
-TRIM_SD = 0.35
+TRIM_SD = 0.29
 TRIM_INNER = 1.0    # the arrays' inner edges from the axis
 
 
@@ -591,8 +591,8 @@ def trim_region(b, y):
                 order = order[::-1]
             d.mos("n", x0, y0, w, l, [ens[k] for k in order], [node] * (cols + 1), {node: yr},
                   {ens[k]: v for k, v in gate.items()}, up=True, sd=TRIM_SD)
-        yr = max(gate.values()) + 0.5
-    return yr - 0.2
+        yr = max(gate.values()) + 0.8
+    return yr - 0.5
 
 
 # core: corner-load quad, latch NMOS with resets and output NMOS, the gate band, latch PMOS
@@ -605,13 +605,13 @@ def quad(b, y):
     nets, model, p = DEV["XMLP"]
     gate = nets[1]
     half = p["w"] / 2
-    nf, wf = fingers(half, 2.0)
+    nf, wf = fingers(half, 1.5)
     wu = width(nf, p["l"])
     inner = 0.5
     v0 = y
     y0 = v0 + 0.45 + 0.55
     low = y0 + wf + 0.6
-    high = low + LEVEL
+    high = low + 2 * LEVEL
     y1 = high + 0.6
     v1 = y1 + wf + 1.0
     for row, yd, up, vb in ((0, y0, False, v0), (1, y1, True, v1)):
@@ -728,7 +728,7 @@ def upper_region(b, y):
     # input pair: drains down to two levels, gates up to two, sources up to the tail bus
     wf = pa["w"] / (2 * PATTERN.count("A"))
     low = y + 0.3
-    high = low + LEVEL
+    high = low + 2 * LEVEL
     yd = high + 0.8
     lc = yd + wf + 1.0
     ld = lc + LEVEL
