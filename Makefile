@@ -10,7 +10,7 @@ CONVERT_LOG := build/signoff/cinsar.sim.convert/spec/convert/tt
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl cdac generated sizing layout layout-plot rtl-test pytest convert signoff test
+.PHONY: all deps rtl cdac generated sizing layout layout-plot layout-offset rtl-test pytest convert signoff test
 
 all: rtl generated
 
@@ -42,6 +42,11 @@ layout:
 
 layout-plot: layout
 	$${PYTHON_EXE:-python3} layout/plot.py
+
+# Trip point of the extracted comparator at ss_cold and ss_hot, every trim unit on (a few minutes, not in CI)
+layout-offset: layout
+	$(SIGNOFF) extract signoff/comparator.toml comparator
+	$(PYTHON) layout/offset.py ss_cold ss_hot
 
 # Logic testbench and co-simulation bit order
 rtl-test: rtl

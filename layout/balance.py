@@ -2,8 +2,9 @@
 """Capacitance of p against q and x against y in build/extracted/comparator.spice, net by net.
 
 A StrongARM's offset follows the difference: one unit of trim, about 0.5 fF on p or q, moves the trip
-point by about 0.8 mV. Each coupling to a net is set beside its mirror image (p and q, x and y, inp and
-inn, outp and outn, enp and enq, trim_n and trim_p swapped)."""
+point by about 0.8 mV, and x and y are about six times as sensitive. A switching net counts most: 0.03 fF
+more of clkb on x than on y moved it by 0.5 mV. Each coupling to a net is set beside its mirror image
+(p and q, x and y, inp and inn, outp and outn, enp and enq, trim_n and trim_p swapped)."""
 import re
 import sys
 from collections import defaultdict
@@ -42,7 +43,7 @@ def main():
         others = sorted({o for (u, o) in pair if u == a} | {mirror(o) for (u, o) in pair if u == b})
         for o in others:
             here, there = pair.get((a, o), 0.0), pair.get((b, mirror(o)), 0.0)
-            if abs(here - there) >= 0.02:
+            if abs(here - there) >= 0.005:
                 print(f"   {a}-{o} {here:.3f}  {b}-{mirror(o)} {there:.3f}")
         worst = max(worst, abs(total[a] - total[b]))
     print(f"largest difference {worst:.3f} fF")

@@ -631,6 +631,9 @@ def quad(b, y):
     return v1
 
 
+X_EXTRA = 0.3
+
+
 def core_region(b, y):
     """Trim rows, the quad and the latch in one substrate ring; the latch PMOS sit in wells of their
     own above the NMOS row, facing it across the gate band."""
@@ -647,7 +650,8 @@ def core_region(b, y):
     g_clk = yn1 + 0.55 + 0.45
     g_latch = g_clk + LEVEL
     g_out = g_latch + LEVEL
-    gates_n = ({"clkb": g_clk, "y": g_latch, "x": g_out}, {"clkb": g_clk, "x": g_latch, "y": g_out})
+    # each side's clkb is a bus of its own, 5 nm apart in height, so none of it passes the axis
+    gates_n = ({"clkb": g_clk, "y": g_latch, "x": g_out}, {"clkb": snap(g_clk + 0.005), "x": g_latch, "y": g_out})
 
     # latch PMOS row, gates down into the band, strips up
     wp = 2.0
@@ -696,6 +700,11 @@ def core_region(b, y):
 
     # the latch's cross-coupled gates change sides in the band
     twist(d, "y", "x", g_latch, g_out)
+    # The twist leaves y with more wiring capacitance than x, because y crosses in metal 3, and a
+    # difference of 0.05 fF between x and y moves the trip point by about 0.2 mV. x's drain bus is
+    # drawn longer by the length that makes up for it in Magic's extraction, where it has only
+    # quiet nets around it: a switching net there would offset the trip point in its own way.
+    d.bus[("x", snap(below["x"]))].append(max(d.bus[("x", snap(below["x"]))]) + X_EXTRA)
 
     # trunks
     top = max(above.values()) + 0.3 + INSET
