@@ -529,6 +529,10 @@ def driver_regions(b, y):
             d.reach[inp].append(0.0)
             b.ports[inp] = ("m3", sign * cols[1], 0.3)
         x += wd + 0.7
+    if rail != "vdda":
+        # the drivers' own supply comes in on trunks of its own inside the VDDA trunks
+        for sign in (-1, 1):
+            d.trunk(rail, sign * (b.half - 1.7), (py, ptop))
     return ptop
 
 
@@ -605,7 +609,7 @@ def quad(b, y):
     nets, model, p = DEV["XMLP"]
     gate = nets[1]
     half = p["w"] / 2
-    nf, wf = fingers(half, 1.5)
+    nf, wf = fingers(half, 2.0)
     wu = width(nf, p["l"])
     inner = 0.5
     v0 = y
@@ -782,14 +786,21 @@ def upper_region(b, y):
     # tail switch, gates down, contacted beyond both ends of the row
     nets_s, model_s, ps = DEV["XMS"]
     clkb, ts = nets_s[1], nets_s[2]
-    nfs, wfs = fingers(ps["w"], 1.0)
+    # XMS is as wide as the pair's well, so the clock inverter's NMOS fits under its bar's ends
+    # outside that well; an even finger count keeps it its own mirror image
+    nfs = 2
+    while width(nfs, ps["l"]) / 2 < outer + 0.16 or ps["w"] / nfs > 2.0:
+        nfs += 2
+    wfs = ps["w"] / nfs
     wxs = width(nfs, ps["l"])
     ys = lt2 + 1.0
     bar = ys - 0.385
     lts = ys + wfs + 0.6
     lts2 = lts + LEVEL
     lvd = lts2 + LEVEL
+    lvd2 = lvd + LEVEL
     d.joined.append((ts, lts, lts2))
+    d.joined.append(("vdda", lvd, lvd2))
     d.mos(kind_of(model_s), -wxs / 2, ys, wfs, ps["l"], [clkb] * nfs, strips_of(nets_s, nfs, "s"),
           {tail: lt2, ts: lts}, {}, up=False, pads="ends")
     pad = wxs / 2 + 0.35
@@ -825,7 +836,7 @@ def upper_region(b, y):
             xn, strips = pad - SD / 2, strips[::-1]
         d.mos(kind_of(model_n), xn, yn0, wfn, pn["l"], [clk] * nfn, strips, {clkb: kb, "vss": lvss},
               {clk: kc}, up=False, pads="outer")
-        d.tap("vss", xn + wcn / 2, lvss - RING / 2, wcn + 0.8, "p")
+        d.tap("vss", xn + wcn / 2 + sign * 0.4, lvss - RING / 2, wcn + 0.8, "p")
         d.trunk(clkb, sign * clkb_column, (b.clkb_level - 0.1, kb + 0.1))
         d.trunk(clk, sign * clk_column, (kc - 0.1, 1e9))
 
@@ -833,10 +844,10 @@ def upper_region(b, y):
     nets_t, model_t, pt = DEV["XMT"]
     nft, wft = fingers(pt["w"], 8.0)
     wxt = width(nft, pt["l"])
-    yt = lvd + 0.6
+    yt = lvd2 + 0.6
     lvb = yt + wft + 1.0
     d.mos(kind_of(model_t), -wxt / 2, yt, wft, pt["l"], [nets_t[1]] * nft, strips_of(nets_t, nft, "s"),
-          {ts: lts2, "vdda": lvd}, {nets_t[1]: lvb}, up=True)
+          {ts: lts2, "vdda": lvd2}, {nets_t[1]: lvb}, up=True)
     b.ports[nets_t[1]] = ("m2", 0.0, lvb)
 
     # well tap along the top, and the clock's port bus above it

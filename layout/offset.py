@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Trip point of the extracted comparator with every trim unit on, by bisection, at the given corners."""
 import argparse
+import re
 import subprocess
 import sys
 import tomllib
@@ -45,11 +46,24 @@ def header(corner):
     return "\n".join(lines)
 
 
+def ports(path, cell):
+    text = Path(path).read_text().replace("\n+", " ")
+    return re.search(rf"(?mi)^\.subckt {cell} (.*)$", text)[1].split()
+
+
+def instance(name, path, cell, nets):
+    """An instance line whose nets follow the cell's own port names, renamed where nets says."""
+    return f"{name} " + " ".join(nets.get(port, port) for port in ports(path, cell)) + f" {cell}"
+
+
 def deck(corner, folder):
     params = corner["params"]
     kit = folder / "kit_cells.spice"
     kit.write_text(kit_cells(["sky130_fd_sc_hd__buf_2"]))
-    trims = " ".join(["trim_on"] * 12)
+    nets = {"inp": "top_p", "inn": "top_n", "clk": "cmp_clk", "outp": "set_n", "outn": "reset_n", "vss": "0"}
+    nets.update({port: "trim_on" for port in ports(EXTRACTED, "comparator") if port.startswith("trim_")})
+    comparator = instance("Xcmp", EXTRACTED, "comparator", nets)
+    bias = instance("Xbias", ROOT / "cells" / "tail_bias.spice", "tail_bias", {"vss": "0"})
     return f"""* Cinsar comparator trip point, extracted layout, every trim unit on
 {header(corner)}
 .temp {corner["temp"]}
@@ -85,8 +99,8 @@ Vhigh high_src 0 {{vdd}}
 Xbclk clk_src 0 0 vdda vdda cmp_clk sky130_fd_sc_hd__buf_2
 Xbhigh high_src 0 0 vdda vdda trim_on sky130_fd_sc_hd__buf_2
 
-Xbias vref vbias vload vdda 0 tail_bias
-Xcmp top_p top_n cmp_clk set_n reset_n vbias vload {trims} vdda 0 comparator
+{bias}
+{comparator}
 Xlatch set_n reset_n q qb vdda 0 sr_latch
 Cq q 0 5f
 Cqb qb 0 5f
