@@ -52,11 +52,6 @@ DEV = read_devices(ROOT / "cells" / "comparator.spice")
 TRIM = read_devices(ROOT / "cells" / "trim_array.spice")
 
 
-def size(name):
-    _, model, p = DEV[name]
-    return model, p["w"], p["l"]
-
-
 def fingers(w, wmax):
     """(count, finger width) for a device of width w drawn with fingers of at most wmax."""
     n = max(1, math.ceil(w / wmax - 1e-9))
@@ -388,19 +383,19 @@ def kind_of(model):
     return ("p" if model.startswith("pfet") else "n") + ("lvt" if "lvt" in model else "")
 
 
-def device_width(name, wmax, part=1):
+def device_width(name, wmax):
     _, _, p = DEV[name]
-    return width(fingers(p["w"] / part, wmax)[0], p["l"])
+    return width(fingers(p["w"], wmax)[0], p["l"])
 
 
-def pair(d, left, right, x0, y0, wmax, bus, gbus, up=True, first="d", part=1, align="bottom", pads="centre"):
+def pair(d, left, right, x0, y0, wmax, bus, gbus, up=True, first="d", align="bottom", pads="centre"):
     """Two devices that mirror each other: left drawn from x0 (< 0), right as its image about the axis.
     gbus: (left's, right's) gate levels. align: the edge of the diff kept at y0 when a finger is shorter
     than wmax."""
     found = []
     for sign, name in ((-1, left), (1, right)):
         nets, model, p = DEV[name]
-        nf, wf = fingers(p["w"] / part, wmax)
+        nf, wf = fingers(p["w"], wmax)
         strips = strips_of(nets, nf, first)
         xs = x0
         if sign > 0:
@@ -457,8 +452,8 @@ class Block:
             self.d.well(-h - 0.3, y0 - 0.3, h + 0.3, y1 + 0.3)
 
 
-# enable drivers: two inverters each, P row in a VDDA well above the N row; the p array's drivers
-# on the left mirror the q array's on the right
+# enable drivers: two inverters each, the P row in a well on the drivers' supply above the N row;
+# the p array's drivers on the left mirror the q array's on the right
 
 WMAXD = 3.36
 
@@ -485,8 +480,8 @@ def driver_span():
 
 
 def driver_regions(b, y):
-    """N row in a substrate ring, then the P row in a VDDA well; each enable's trunk goes on up to
-    the trim rows on its own side."""
+    """N row in a substrate ring, then the P row in a well on the drivers' supply; each enable's trunk
+    goes on up to the trim rows on its own side."""
     d = b.d
     rail = DEV[drivers()[0][1]["a"]][0][2]
     hmax = WMAXD
@@ -704,22 +699,21 @@ def core_region(b, y):
 
     # the latch's cross-coupled gates change sides in the band
     twist(d, "y", "x", g_latch, g_out)
-    # The twist leaves y with more wiring capacitance than x, because y crosses in metal 3, and a
-    # difference of 0.05 fF between x and y moves the trip point by about 0.2 mV. x's drain bus is
-    # drawn longer by the length that makes up for it in Magic's extraction, where it has only
-    # quiet nets around it: a switching net there would offset the trip point in its own way.
+    # The twist leaves y with more wiring capacitance than x, because y crosses in metal 3, and
+    # 0.05 fF between x and y moves the trip point by about 0.2 mV. We draw x's drain bus longer by
+    # the length that makes up for it in Magic's extraction. Only quiet nets lie along that part,
+    # because coupling to a switching net would offset the trip point again.
     d.bus[("x", snap(below["x"]))].append(max(d.bus[("x", snap(below["x"]))]) + X_EXTRA)
 
     # trunks
     top = max(above.values()) + 0.3 + INSET
-    for sign, (xn, pn, on, ck) in ((-1, ("x", "p", "outn", "clkb")), (1, ("y", "q", "outp", "clkb"))):
-        d.trunk(xn, sign * -x_column, (below["x"] - 0.1, above["x"] + 0.1))
-        d.trunk(pn, sign * -p_column, (y, 1e9))
+    for sign, (xn, pn, on) in ((-1, ("x", "p", "outn")), (1, ("y", "q", "outp"))):
+        d.trunk(xn, -sign * x_column, (below["x"] - 0.1, above["x"] + 0.1))
+        d.trunk(pn, -sign * p_column, (y, 1e9))
         out_strip = out["strip"][0]
-        d.trunk(on, sign * -out_strip, (below["outn"] - 0.1, above["outn"] + 0.1))
-        b.ports[on] = ("m3", sign * -out_strip, (below["outn"] + above["outn"]) / 2)
+        d.trunk(on, -sign * out_strip, (below["outn"] - 0.1, above["outn"] + 0.1))
+        b.ports[on] = ("m3", -sign * out_strip, (below["outn"] + above["outn"]) / 2)
     b.clkb_level = g_clk
-    b.p_column = -p_column
     b.ring("vss", y, top + RING, "p")
     return top + RING
 
