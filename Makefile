@@ -10,13 +10,13 @@ CONVERT_LOG := build/signoff/cinsar.sim.convert/spec/convert/tt
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl cdac generated sizing layout layout-plot layout-offset rtl-test pytest convert signoff test
+.PHONY: all deps rtl cdac generated sizing layout layout-plot layout-offset trim-shift crossings convergence rtl-test pytest convert signoff test
 
 all: rtl generated
 
-# Python packages the benches and tests import; the cinsar package itself runs from the checkout
+# Python packages the benches, tests and layout scripts import; the cinsar package itself runs from the checkout
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest gdstk
 
 # Logic for d_cosim
 rtl: $(RTL_BUILD)/cinsar_logic.vvp
@@ -32,6 +32,7 @@ cdac:
 
 generated:
 	$(PYTHON) cells/gen_cdac.py build/generated/cdac.spice
+	$(PYTHON) cells/gen_trim_array.py build/generated/trim_array.spice
 
 sizing:
 	$(PYTHON) sizing/sweep.py
@@ -62,11 +63,25 @@ convert: deps rtl
 	@grep -q "^code_error_lsb = " $(CONVERT_LOG)/post.log
 	@cat $(CONVERT_LOG)/post.log
 
-signoff: rtl generated
+# TRIM = 0, +31 and -32 through the whole converter against the trim trials, outside CI
+# Each corner takes about 20 CPU minutes.
+trim-shift: rtl generated layout
+	$(SIGNOFF) sim records/trim_shift.toml trim_shift --corner ss_cold,ff_hot -j 2 --out build/trim_shift
+
+# Shortest bench of each block at the crossings of the specification's ranges, outside CI
+# It takes about 34 CPU minutes, two crossings at a time, and writes build/crossings/crossings.md.
+crossings: rtl generated layout
+	$(PYTHON) records/crossings.py
+
+# Trim trials against half their step and a tenth of their reltol, eight ff_hot samples (not in CI)
+convergence: deps
+	$(PYTHON) benches/convergence.py
+
+signoff: rtl generated layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # Everything CI runs
-test: deps rtl generated
+test: deps rtl generated layout
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \

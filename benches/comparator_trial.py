@@ -12,8 +12,8 @@ CELLS = ["comparator", "trim_array", "sr_latch", "tail_bias", "bootstrap_switch"
 KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__and2_2"]
 KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-# Transient settings of every trial, from doc/bench_convergence.rst. The step is held by the
-# truncation-error control (reltol times trtol), and MAX_STEP only caps it in quiet stretches.
+# Transient settings of every trial, chosen in Convergence of the trim trials. The step is held by
+# the truncation-error control (reltol times trtol), and MAX_STEP only caps it in quiet stretches.
 MAX_STEP = 200e-12
 OPTIONS = "reltol=1e-4 trtol=1"
 

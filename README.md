@@ -37,8 +37,9 @@ is drawn yet, so every figure below comes from the schematic.
 ## Results
 
 All figures are from `signoff run signoff/cinsar.toml` on this revision, on the schematic (no
-extracted layout, no model). The limits are the specification's. Rows still open are listed in
-signoff/pending with their reasons.
+extracted layout, no model). The limits are the specification's. The trim and trim_range figures
+predate the trials' present transient settings, which move trip points by up to about 0.4 mV. Rows
+still open are listed in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | State |
 |---|---|---|---|---|---|---|
@@ -52,9 +53,14 @@ signoff/pending with their reasons.
 | Output spread, 50 mV square ripple (LSB) | at most 2 (stretch) | 0 | 0 | 0 | 0 | stretch |
 | Model agreement, SNDR, logic bench, flow | | | | | | not built |
 
+The sampling switch was changed after that run to slow its sample edges (doc/failures/bootstrap_switch.rst).
+On the changed switch, `signoff sim signoff/cinsar.toml convert` gives a code error of 0.46 LSB at tt
+(end codes 27 and 995) and 0.408 LSB at ff_hot, and 132.9 uW at tt. The other rows were not rerun
+on it.
+
 The project also holds its own rows from the design review (doc/design_review.rst): decisions kept
 by the SR latch through every comparator reset (hold_errors, 0 at ss_cold and ss_hot), the largest
-terminal-pair voltage of the sampling switch at ff_hot (2.043 V against 1.98 V) and the
+terminal-pair voltage of the sampling switch at ff_hot (1.997 V against 1.98 V) and the
 latch headroom at ss_cold (0.116 V against 0.2 V).
 
 ## Quick start
@@ -67,14 +73,18 @@ make test        # unit tests, then signoff on every configuration, then the pen
 ```
 
 `make convert` takes about three CPU minutes and ends with the codes and the code error. `make test`
-is what CI runs (`.ci/run`). Its last clean-clone run took 1,158 s on 8 cores and about 140 CPU
+is what CI runs (`.ci/run`), which prints the run's wall time and the CPU time of every process it
+waited for. Its last clean-clone run took 1,158 s on 8 cores and about 140 CPU
 minutes, most of it in the trim bench's 160 mismatch samples.
 
 ## Requirements
 
 The project needs these tools, which machines of this kind carry: `signoff` (the sign-off command),
-ngspice 45 with its shared library libngspice, Icarus Verilog 13, GNU make, Python 3.11 with NumPy
-and pytest (`make deps` installs the two packages), and the sky130A PDK under $PDK_ROOT.
+ngspice 45 with its shared library libngspice, Icarus Verilog 13, GNU make, Python 3.11 with NumPy,
+pytest and gdstk (`make deps` installs the three), and the sky130A PDK under $PDK_ROOT. Where make or
+Icarus is missing, `.ci/run` installs Debian's packages (make, iverilog) first. Note that Debian's
+iverilog is 12.0, which compiles the logic, but ngspice's d_cosim runs it through libvvp 13 and
+refuses a .vvp file from 12.0, so the co-simulated benches need Icarus 13 all the same.
 
 ## Sign-off
 
@@ -87,7 +97,7 @@ failing item is on the pending list, which is the state of this revision.
 
 | Block | File | Notes |
 |---|---|---|
-| bootstrap_switch | cells/bootstrap_switch.spice | 24/0.15 um sampling device in deep n-well, 0.81 pF boost capacitor |
+| bootstrap_switch | cells/bootstrap_switch.spice | 24/0.15 um sampling device in deep n-well, 0.81 pF boost capacitor, 150 fF load on sample to slow its edges |
 | cdac | cells/cdac.spice | typed out by cells/gen_cdac.py, 512 units of 2 x 2 um, drivers per bit |
 | dac_driver | cells/dac_driver.spice | inverter between VREF and VSS, lvt pull-up |
 | tail_bias | cells/tail_bias.spice | 3.8 uA at tt (operating point, schematic) from VREF through res_high_po, mirrored to a PMOS diode |
@@ -104,7 +114,7 @@ regenerates.
 
 | Bench | File | Figures | Wall per run in CI |
 |---|---|---|---|
-| trim | benches/trim.py | offset_mv, shift_mv (tt) | 33 s CPU a sample, 64 s at tt with the supply points |
+| trim | benches/trim.py | offset_mv, shift_mv (tt) | 33 s CPU a sample, 64 s at tt with the supply points (about 40 s a sample with the present trial settings, not yet run in CI) |
 | trim_range | benches/trim_range.py | up_mv, down_mv | 68 s |
 | decision | benches/decision.sp | t_dec_ns, hold_errors | 25 s |
 | convert | benches/convert.sp | code_error_lsb, power_uw | 166 s |
@@ -121,7 +131,9 @@ The trim and trim_range benches keep one ngspice alive through its shared librar
 transient between trials. Each trial samples the input for one clock and makes a decision in each
 of the next two, and the first decision is read, as the converter's MSB is. The production search
 (cinsar/trim.py) runs on those trials as a tester runs it, then the residual offset is found by
-bisection to 0.05 mV.
+bisection to 0.05 mV. The trials' transient settings (reltol 1e-4, trtol 1, steps of at most
+200 ps) and the check that they converge are in Convergence of the trim trials, which `make
+convergence` reruns.
 
 ## Trim procedure
 
@@ -140,3 +152,5 @@ result = run_trim(write_trim=tester.set_trim, read_msb=tester.next_msb, n=1)
 
 doc/design_review.rst holds the review table with each finding, its fix and the run that covers
 it. doc/failures/ holds a short note on each design failure met so far, with its cause and fix.
+doc/crossings.rst holds the shortest benches at the crossings of the supply, temperature and
+passives ranges, which `make crossings` runs outside CI.
