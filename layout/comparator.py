@@ -576,7 +576,9 @@ def trim_region(b, y):
     d = b.d
     arrays, groups, (model, w, l) = trim_groups()
     slot, rows, cols = trim_slots(groups)
-    span = width(cols, l, TRIM_SD)
+    # below L = 0.19 the gate pads, 0.27 wide and 0.21 apart, set the pitch rather than the strips
+    sd = max(TRIM_SD, 0.48 - l)
+    span = width(cols, l, sd)
     yr = y
     for r in range(rows):
         y0 = yr + 0.5
@@ -589,7 +591,7 @@ def trim_region(b, y):
             if sign > 0:
                 order = order[::-1]
             d.mos("n", x0, y0, w, l, [ens[k] for k in order], [node] * (cols + 1), {node: yr},
-                  {ens[k]: v for k, v in gate.items()}, up=True, sd=TRIM_SD)
+                  {ens[k]: v for k, v in gate.items()}, up=True, sd=sd)
         yr = max(gate.values()) + 0.8
     return yr - 0.5
 
@@ -638,7 +640,11 @@ def core_region(b, y):
     own above the NMOS row, facing it across the gate band."""
     d = b.d
     y_trim = trim_region(b, y + RING + INSET)
-    top_quad = quad(b, y_trim + 0.6)
+    # a substrate tap across the ring under the quad, which is too far from the ring's sides
+    d.tap("vss", 0.0, y_trim + 0.3, 2 * b.half - 2.0, "p")
+    for sign in (-1, 1):
+        d.rect("m1", sign * (b.half - 1.1), y_trim + 0.3 + 0.04, sign * (b.half - 0.1), y_trim + 0.3 + RING - 0.04, "vss")
+    top_quad = quad(b, y_trim + 0.3 + RING + 0.6)
 
     # latch NMOS row: strips down to four levels, gates up into the band
     below = levels(top_quad + LEVEL, ["p", "vss", "outn", "x"])
@@ -789,42 +795,45 @@ def upper_region(b, y):
     wxs = width(nfs, ps["l"])
     ys = lt2 + 1.0
     bar = ys - 0.385
-    lts = ys + wfs + 0.6
+    # the clock PMOS reach VDDA below the ts levels, XMT above them, so their stubs never meet
+    nets_p, model_p, pp = DEV["XMCP"]
+    nfp, wfp = fingers(pp["w"] / 2, 2.0)
+    lvd = max(ys + wfs, ys + wfp) + 0.6
+    lts = lvd + LEVEL
     lts2 = lts + LEVEL
-    lvd = lts2 + LEVEL
-    lvd2 = lvd + LEVEL
+    lvd2 = lts2 + LEVEL
     d.joined.append((ts, lts, lts2))
-    d.joined.append(("vdda", lvd, lvd2))
     d.mos(kind_of(model_s), -wxs / 2, ys, wfs, ps["l"], [clkb] * nfs, strips_of(nets_s, nfs, "s"),
           {tail: lt2, ts: lts}, {}, up=False, pads="ends")
     pad = wxs / 2 + 0.35
 
     # clock inverter halves: PMOS beside each end in the well, NMOS under it outside the well
-    nets_p, model_p, pp = DEV["XMCP"]
     nets_n, model_n, pn = DEV["XMCN"]
     clk = nets_p[1]
-    nfp, wfp = fingers(pp["w"] / 2, 2.0)
     nfn, wfn = fingers(pn["w"] / 2, 1.0)
     wcp, wcn = width(nfp, pp["l"]), width(nfn, pn["l"])
     yn1 = ys - 0.95
     yn0 = yn1 - wfn
     lclk = yn0 - 1.0
     lvss = lclk - LEVEL
-    clk_column = pad + 0.6 + wcp + 0.35 + 0.7
+    inner_p = max(pad + 0.6, pad - SD / 2 + wcn + 0.3)     # XMCP starts past XMCN's strips
+    clk_column = inner_p + wcp + 0.35 + 0.7
     clkb_column = pad + 0.4
     for sign in (-1, 1):
         # each side's clkb and clk are buses of their own, 5 nm apart in height
         kb = snap(bar + (0.005 if sign > 0 else 0))
         kc = snap(lclk + (0.005 if sign > 0 else 0))
         d.cut("via1", sign * pad, kb, 0.15)
+        d.rect("m1", sign * pad - 0.145, kb - 0.16, sign * pad + 0.145, kb + 0.16, clkb)
         d.bus[(clkb, kb)].append(sign * pad)
-        strips = strips_of(nets_p, nfp, "s")
-        xp = -(pad + 0.6 + wcp)
+        # the inverter's clkb strip is the one nearest XMS
+        strips = strips_of(nets_p, nfp, "s" if nfp % 2 else "d")
+        xp = -(inner_p + wcp)
         if sign > 0:
-            xp, strips = pad + 0.6, strips[::-1]
+            xp, strips = inner_p, strips[::-1]
         d.mos(kind_of(model_p), xp, ys, wfp, pp["l"], [clk] * nfp, strips, {clkb: kb, "vdda": lvd},
               {clk: kc}, up=False, pads="outer")
-        strips = strips_of(nets_n, nfn, "s")
+        strips = strips_of(nets_n, nfn, "s" if nfn % 2 else "d")
         xn = -pad + SD / 2 - wcn
         if sign > 0:
             xn, strips = pad - SD / 2, strips[::-1]
