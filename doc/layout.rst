@@ -8,7 +8,7 @@ size in the netlists is redrawn without touching the script.
 
 .. image:: img/comparator_layout.png
 
-The picture shows the layout as drawn at this revision (52.9 x 85.2 um). It is made by
+The picture shows the layout as drawn at this revision (52.9 x 86.3 um). It is made by
 ``layout/plot.py`` with KLayout's Python (``make layout-plot``).
 
 Rebuild and check
@@ -25,7 +25,10 @@ Rebuild and check
 ``make layout-offset`` is not part of CI. It bisects the trip point of the extracted comparator at
 ss_cold and ss_hot with every trim unit on, on the DAC's source impedance and the SR latch, one
 decision per clock. Each trial follows a decision of fixed sign, once high and once low, and the two
-results are averaged, so a memory of the last decision shows as their difference.
+results are averaged, so a memory of the last decision shows as their difference. The transient
+runs at a 10 ps step and the default tolerances. We have not checked how far the trip point moves
+with a finer step, so differences below about 0.1 mV between two runs should not be read as layout
+changes.
 
 Floorplan
 ---------
@@ -116,15 +119,15 @@ unless marked:
 Magic DRC (full rules)                      0 errors
 KLayout DRC (sky130A_mr, 1 thread)          0 errors
 LVS (netgen)                                match
-Area                                        4,503 um2 (52.9 x 85.2 um)
-Extracted wiring capacitance                562 fF (all nets)
+Area                                        4,562 um2 (52.9 x 86.3 um)
+Extracted wiring capacitance                569 fF (all nets)
 Planted fault (a dropped via2 on q)         caught by lvs
 decision_time at ss_cold                    2.04 ns (schematic 1.53 ns), limit 2.5 ns
-decision_time at ss_hot                     2.15 ns (schematic 1.70 ns), limit 2.5 ns
-p and q (``layout/balance.py``)             27.638 and 27.644 fF
+decision_time at ss_hot                     2.14 ns (schematic 1.70 ns), limit 2.5 ns
+p and q (``layout/balance.py``)             27.723 and 27.730 fF
 x and y                                     6.479 and 6.481 fF
-Offset at ss_cold, every trim unit on       +0.012 mV (+0.006 and +0.018 after each sign)
-Offset at ss_hot, every trim unit on        +0.016 mV (+0.018 and +0.014 after each sign)
+Offset at ss_cold, every trim unit on       +0.035 mV (+0.029 and +0.041 after each sign)
+Offset at ss_hot, every trim unit on        +0.098 mV (+0.100 and +0.096 after each sign)
 =========================================== ==============================================
 
 Wiring capacitance on the fast nets, from the extracted netlist. The previous layout was drawn for
@@ -134,19 +137,19 @@ the schematic before the tail was reordered, with a tail 2/3 as wide and a corne
 Net      Previous layout  This layout
 ======== ================ =============
 clkb     25.0 fF          13.0 fF
-tail     38.0 fF          26.0 fF
-ts       19.5 fF          21.4 fF
-p, q     30.8 fF          27.6 fF
+tail     38.0 fF          25.9 fF
+ts       19.5 fF          23.1 fF
+p, q     30.8 fF          27.7 fF
 x, y     12.5 fF          6.5 fF
 outp     4.1 fF           2.3 fF
 ======== ================ =============
 
-At ss_hot the extracted comparator decides in 1.80 ns with every wiring capacitor removed, so
-wiring costs 0.35 ns. Removing the wiring of one group at a time gave 0.15 ns for p and q, 0.11 ns
+These runs used the extraction of a slightly earlier revision, which decided in 2.15 ns at ss_hot.
+With every wiring capacitor removed it decided in 1.80 ns, so wiring costs 0.35 ns. Removing the wiring of one group at a time gave 0.15 ns for p and q, 0.11 ns
 for x and y, 0.06 ns for the outputs and 0.05 ns for clkb. Per femtofarad the outputs count most
 (0.012 ns/fF), then x and y (0.009 ns/fF), then p and q (0.003 ns/fF).
 
 Magic gives a device whose source and drain are one node that node's whole diffusion as a junction,
-on top of every device's own share. On p and q that is a trim unit with 16.2 um2 and 152 um, about
-twice what is drawn, and it costs 0.15 ns at ss_hot. The trim strips are drawn at the 0.29 um
+on top of every device's own share. On p and q that is a trim unit with 16.2 um2 and 152 um, so the
+netlist holds about twice the diffusion that is drawn, and it costs 0.15 ns at ss_hot. The trim strips are drawn at the 0.29 um
 minimum to keep it small.
