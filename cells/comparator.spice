@@ -37,10 +37,10 @@ XMRY y clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58
 * corner load
 * One large MOS capacitor per node, gate on vload (VREF less a pfet_01v8_lvt VSG). It is off at
 * ss_cold and loads p and q most at the fast and hot corners, where the pair's ID/gm and so the trim
-* step are largest. Its own mismatch is a fixed offset that the trim takes out. 18/2 leaves the
-* range within 1.31 over the four corners (schematic); 16/2 and 20/2 gave 1.36 and 1.35.
-XMLP p vload p vss sky130_fd_pr__nfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.6 ps=36.6
-XMLQ q vload q vss sky130_fd_pr__nfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.6 ps=36.6
+* step are largest. Its own mismatch is a fixed offset that the trim takes out. 22/2 leaves the
+* range within 1.30 over the four corners on the extracted comparator, against 1.38 with 18/2.
+XMLP p vload p vss sky130_fd_pr__nfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.6 ps=44.6
+XMLQ q vload q vss sky130_fd_pr__nfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.6 ps=44.6
 
 * enable drivers, two inverters a line, on the filtered supply vtrim
 * An enabled unit's gate couples supply steps into its node, in proportion to the trim code, so the

@@ -5,7 +5,7 @@ from pathlib import Path
 
 GROUPS = 6
 UNIT_W = 0.42
-UNIT_L = 0.2
+UNIT_L = 0.25
 
 
 def netlist():

@@ -36,12 +36,12 @@ XMV1 vload nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58
 XCV0 vload vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XMCV vss vload vss vss sky130_fd_pr__nfet_01v8 w=400 l=4 ad=58 as=58 pd=400 ps=400
 
-* trim driver supply, VDDA through 111 kohm into 10 pF (1.1 us)
-* It carries no DC current, so the enabled trim units still see the whole supply.
-XRT0 vdda rt1 vss sky130_fd_pr__res_high_po_0p35 l=40
-XRT1 rt1 rt2 vss sky130_fd_pr__res_high_po_0p35 l=40
-XRT2 rt2 vtrim vss sky130_fd_pr__res_high_po_0p35 l=40
-XMCT vss vtrim vss vss sky130_fd_pr__nfet_01v8 w=300 l=4 ad=43.5 as=43.5 pd=300 ps=300
+* trim driver supply, VDDA through 11 kohm into 40 pF (0.44 us)
+* It carries no DC current, so the enabled trim units still see the whole supply. The capacitor is
+* large because a trim write charges up to 63 gates from it (about 75 fC, 7.5 mV on 10 pF), and the
+* rail must be back before the tester's read a few hundred ns later.
+XRT0 vdda vtrim vss sky130_fd_pr__res_high_po_0p35 l=12
+XMCT vss vtrim vss vss sky130_fd_pr__nfet_01v8 w=1200 l=4 ad=174 as=174 pd=1200 ps=1200
 
 * wire estimates
 Cw vbias vss 5f
