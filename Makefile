@@ -74,7 +74,8 @@ crossings: rtl generated layout
 	$(PYTHON) records/crossings.py
 
 # Trim trials against half their step and a tenth of their reltol, eight ff_hot samples (not in CI)
-convergence: deps
+convergence: deps layout
+	$(SIGNOFF) extract signoff/cinsar.toml comparator
 	$(PYTHON) benches/convergence.py
 
 signoff: rtl generated layout

@@ -51,7 +51,20 @@ def header(corner_name, seed=None, options=None):
 
 
 def netlist(cells=TRIAL_CELLS):
-    parts = [f"* {cell}\n" + (ROOT / f"cells/{cell}.spice").read_text() for cell in cells]
+    """The trial cells, with the comparator as Magic extracted it when build/extracted holds it.
+
+    signoff simulates the drawn comparator (its trim arrays included) from its extraction, which
+    `signoff extract signoff/cinsar.toml comparator` writes to build/extracted/comparator.spice.
+    """
+    extracted = ROOT / "build/extracted/comparator.spice"
+    parts = []
+    for cell in cells:
+        if extracted.exists() and cell == "comparator":
+            parts.append("* comparator, extracted\n" + extracted.read_text())
+        elif extracted.exists() and cell == "trim_array":
+            continue
+        else:
+            parts.append(f"* {cell}\n" + (ROOT / f"cells/{cell}.spice").read_text())
     return "* The cells of the trim trials\n" + "\n".join(parts)
 
 

@@ -41,7 +41,10 @@ XMCV vss vload vss vss sky130_fd_pr__nfet_01v8 w=400 l=4 ad=58 as=58 pd=400 ps=4
 * large because a trim write charges up to 63 gates from it (about 75 fC, 7.5 mV on 10 pF), and the
 * rail must be back before the tester's read a few hundred ns later.
 XRT0 vdda vtrim vss sky130_fd_pr__res_high_po_0p35 l=12
-XMCT vss vtrim vss vss sky130_fd_pr__nfet_01v8 w=1200 l=4 ad=174 as=174 pd=1200 ps=1200
+XMCT0 vss vtrim vss vss sky130_fd_pr__nfet_01v8 w=300 l=4 ad=43.5 as=43.5 pd=300 ps=300
+XMCT1 vss vtrim vss vss sky130_fd_pr__nfet_01v8 w=300 l=4 ad=43.5 as=43.5 pd=300 ps=300
+XMCT2 vss vtrim vss vss sky130_fd_pr__nfet_01v8 w=300 l=4 ad=43.5 as=43.5 pd=300 ps=300
+XMCT3 vss vtrim vss vss sky130_fd_pr__nfet_01v8 w=300 l=4 ad=43.5 as=43.5 pd=300 ps=300
 
 * wire estimates
 Cw vbias vss 5f

@@ -22,3 +22,8 @@ now drop out during integration at every corner. A 40-sample run at ff_hot had o
 with a 25 ps instead of a 50 ps time step moved trip points by up to 0.43 mV, so the bench's
 numerical error is of that order. The trials now run with reltol 1e-4 and trtol 1, which brings that
 error below 0.05 mV (Convergence of the trim trials).
+
+The units' mismatch was then removed at its cause. The enable drivers now run from a filtered copy
+of VDDA, so an enabled unit stays in strong inversion while the latch decides and its capacitance
+is set by its geometry. The corner tracking that ven gave moved to a matched load on p and q
+(Trim that holds every sample).
