@@ -15,7 +15,7 @@ KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/s
 # Transient settings of every trial, chosen in Convergence of the trim trials. The step is held by
 # the truncation-error control (reltol times trtol), and MAX_STEP only caps it in quiet stretches.
 MAX_STEP = 200e-12
-OPTIONS = "reltol=1e-4 trtol=1"
+OPTIONS = "reltol=1e-4 trtol=1 klu"
 
 
 def kit_cells(names):
@@ -49,17 +49,17 @@ class Environment:
 
 
 class ComparatorTrials:
-    """Each trial samples the input in one clock and decides in the next two.
+    """Each trial samples the input in one clock and decides in the next, as the converter's MSB is.
 
-    The first decision of a trial is read, as the converter's MSB is. Trials follow each other
-    without a gap, so the comparator and its bias run at two decisions in three clocks, close to
-    the converter's ten in sixteen.
+    Trials follow each other without a gap, one decision in two clocks against the converter's ten
+    in sixteen. A second decision per trial, closer to the converter's activity, cost a third more
+    time. make trim-shift holds the trials' trim ranges against those of whole conversions.
     """
 
     def __init__(self, env, log_name="ngspice.log", max_step=MAX_STEP, options=OPTIONS):
         self.env = env
         self.tclk = 1.0 / env.fclk
-        self.ttrial = 3 * self.tclk
+        self.ttrial = 2 * self.tclk
         self.trials = 0
         self.vdd = env.vdd
         self.code = None

@@ -1,10 +1,10 @@
-* Cinsar comparator trial: sampled DAC arrays, one MSB-like decision every three clocks
+* Cinsar comparator trial: sampled DAC arrays, one MSB-like decision every two clocks
 .include $HEADER
 .include $NETLIST
 
-* trial timing: sample in cycle 0, decisions in the low halves of cycles 1 and 2
+* trial timing: sample in cycle 0, decision in the low half of cycle 1
 .param tclk={1/fclk}
-.param ttrial={3*tclk}
+.param ttrial={2*tclk}
 .param tedge=100p
 
 * supplies, VREF through 10 ohm
@@ -20,7 +20,7 @@ Rinn inn_src vinn 100
 
 * clocks through kit cells
 Vsample sample_src 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk-tedge} {ttrial})
-Venable enable_src 0 pulse(0 {vdd} {tclk} {tedge} {tedge} {2*tclk-tedge} {ttrial})
+Venable enable_src 0 pulse(0 {vdd} {tclk} {tedge} {tedge} {tclk-tedge} {ttrial})
 Vclk clk_src 0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
 Vlow low_src 0 0
 Xbsample sample_src 0 0 vdda vdda sample sky130_fd_sc_hd__buf_2
