@@ -25,6 +25,18 @@ Xcmp vinp vinn cmp_clk outp outn vbias vload vtrim trim_on trim_on trim_on trim_
 * the tail current as regeneration starts, instead of the regenerated state that DC would settle in.
 Rbalance xcmp.x xcmp.y 1
 
+* replicas at the comparator's own bias
+* The drawn comparator is simulated from its extraction, whose devices have lost their names, so the
+* threshold and saturation voltages are read from copies of XMT, XM3 and XM5 whose terminals follow
+* the comparator's nodes through unity-gain sources.
+Ets ts_copy 0 xcmp.ts 0 1
+Ep p_copy 0 xcmp.p 0 1
+Ex x_copy 0 xcmp.x 0 1
+Ey y_copy 0 xcmp.y 0 1
+XRT ts_copy vbias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=144 l=1 ad=20.9 as=20.9 pd=147 ps=147
+XR3 x_copy y_copy p_copy p_copy sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR5 x_copy y_copy 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 .options num_threads=1
 
 .control
@@ -36,11 +48,11 @@ let vsupply = v(vdda)
 let vtail = v(xcmp.tail)
 let vswitch = v(xcmp.ts)
 let unbalance = max(abs(v(xcmp.p) - v(xcmp.q)), abs(v(xcmp.x) - v(xcmp.y)))
-let tail_vsd = abs(@m.xcmp.xmt.msky130_fd_pr__pfet_01v8_lvt[vds])
-let tail_vdsat = abs(@m.xcmp.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let tail_current = abs(@m.xcmp.xmt.msky130_fd_pr__pfet_01v8_lvt[id])
-let vthn_v = abs(@m.xcmp.xm5.msky130_fd_pr__nfet_01v8_lvt[vth])
-let vthp_v = abs(@m.xcmp.xm3.msky130_fd_pr__pfet_01v8_lvt[vth])
+let tail_vsd = abs(@m.xrt.msky130_fd_pr__pfet_01v8_lvt[vds])
+let tail_vdsat = abs(@m.xrt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let tail_current = abs(@m.xrt.msky130_fd_pr__pfet_01v8_lvt[id])
+let vthn_v = abs(@m.xr5.msky130_fd_pr__nfet_01v8_lvt[vth])
+let vthp_v = abs(@m.xr3.msky130_fd_pr__pfet_01v8_lvt[vth])
 set vsupply = $&vsupply
 set vtail = $&vtail
 set vswitch = $&vswitch
