@@ -10,15 +10,21 @@ runs each conversion in 16 clocks of 80 MHz. Comparator offset is trimmed in pro
 ```
  VINP -[100R]- bootstrap_switch -+- top_p ---+-> comparator -> sr_latch -> cmp --+
                                  |  cdac     |      ^ cmp_clk   ^ trim_p/trim_n   |
- VINN -[100R]- bootstrap_switch -+- top_n ---+      ^ vbias <- tail_bias <- VREF  |
-                                    cdac                                          v
+ VINN -[100R]- bootstrap_switch -+- top_n ---+      ^ vbias, vload, vtrim         |
+                                    cdac            ^ tail_bias <- VREF, VDDA     v
         sample, cmp_clk, dac_p[8:0], dac_n[8:0], trim_p, trim_n  <-  cinsar_logic <- CLK, RST_N, TRIM[5:0]
                                                                                   -> DOUT[9:0], DVALID
 ```
 
-This revision is a first cut. Every analog block is a transistor-level schematic with estimated
-wire loads and junction areas, and the logic runs inside ngspice through d_cosim (Icarus). Nothing
-is drawn yet, so every figure below comes from the schematic.
+The trim units are held in strong inversion, so each one's capacitance is set by its geometry, and
+a matched MOS load on each integration node, biased from VREF, dilutes the trim at the fast and hot
+corners so that the range stays within 1.30 over the corners. Trim that holds every sample (in doc/)
+tells how we got there.
+
+The comparator with its trim arrays is drawn by a gdstk script, checked in Magic and netgen, and
+every bench simulates its extracted netlist. The other analog blocks are transistor-level schematics
+with estimated wire loads and junction areas, and the logic runs inside ngspice through d_cosim
+(Icarus).
 
 ## Pins
 
@@ -100,9 +106,9 @@ failing item is on the pending list, which is the state of this revision.
 | bootstrap_switch | cells/bootstrap_switch.spice | 24/0.15 um sampling device in deep n-well, 0.81 pF boost capacitor, 150 fF load on sample to slow its edges |
 | cdac | cells/cdac.spice | typed out by cells/gen_cdac.py, 512 units of 2 x 2 um, drivers per bit |
 | dac_driver | cells/dac_driver.spice | inverter between VREF and VSS, lvt pull-up |
-| tail_bias | cells/tail_bias.spice | 3.8 uA at tt (operating point, schematic) from VREF through res_high_po, mirrored to a PMOS diode |
-| comparator | cells/comparator.spice | StrongARM with lvt input pair, clocked switch above the tail, trim enables on a threshold-referenced rail |
-| trim_array | cells/trim_array.spice | typed out by cells/gen_trim_array.py, 63 unit nfet_01v8 gate capacitors |
+| tail_bias | cells/tail_bias.spice | 3.8 uA at tt (operating point, schematic) from VREF through res_high_po, mirrored to a PMOS diode; vload (VREF less a pfet_01v8_lvt VSG) for the corner load; vtrim, VDDA through 11 kohm into 40 pF, for the trim drivers |
+| comparator | cells/comparator.spice, layout/comparator.py | StrongARM with lvt input pair, clock switch below the tail source, trim drivers on vtrim, 22/2 corner load on p and q; drawn (4,565 um2), simulated extracted |
+| trim_array | cells/trim_array.spice | typed out by cells/gen_trim_array.py, 63 unit nfet_01v8 0.42/0.25 gate capacitors, drawn inside the comparator |
 | sr_latch | cells/sr_latch.spice | NAND latch with active-low inputs |
 | cinsar_logic | rtl/cinsar_logic.sv, rtl/cinsar_logic.spice | controller, and its d_cosim wrapper with a buf_2 on every output |
 | cinsar | cells/cinsar.spice | top netlist, included by the decks |
