@@ -171,3 +171,42 @@ The range at tt stays about 25% above ss_cold and ff_hot in every variant of the
 load, so the ratio settles near 1.3. With the range at the weakest corner held at 27.5 mV, the
 largest mean step is then about 1.16 mV, and the worst residual over 160 samples can reach that
 step. The target of 1.0 mV for the worst residual would need a ratio of 1.13 and is not met.
+
+Rails and the converter's own trim
+----------------------------------
+
+The decision bench reads vload and vbias just before each of the ten decisions of a conversion,
+with every trim unit on, and the project rows vload_drift and vbias_drift hold both within 2 mV of
+their value at the MSB decision. On the extracted comparator (signoff sim, decision bench) vload
+moved by at most 1.01 mV (ff_hot) and vbias by at most 0.66 mV. In the first cut ven had fallen by
+16 mV and vbias by 9 mV at ss_cold.
+
+make trim-shift runs the whole converter, logic included, with a held input and TRIM at 0, +31 and
+-32, and bisects the input at which DOUT[9] changes, one conversion per trial. It then runs the
+trim trials of the trim_range bench on the same corner and netlist. On the extracted comparator:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Conversions, up / down (mV)
+     - Trials, up / down (mV)
+     - Difference, up / down (mV)
+   * - ss_cold
+     - 30.18 / 31.10
+     - 30.42 / 30.13
+     - -0.24 / +0.98
+   * - ff_hot
+     - 33.11 / 34.23
+     - 32.96 / 34.08
+     - +0.15 / +0.15
+
+The ranges agree within 0.25 mV except the down range at ss_cold, which misses the 0.5 mV that we
+hold them to. Most of that miss is at code 0, where the converter's zero-input transition sits at
++0.51 mV and the trials' trip point at -0.02 mV (each to one bisection step of 0.05 mV). The same
+two values came out of an earlier schematic run with three-clock trials and a slower trim supply
+filter, so it is neither the trial length nor the filter. The conversions sample for four clocks
+and decide ten times, the trials sample for one clock and decide once, and the difference appears
+only at ss_cold. We have not yet found which of these moves the transition. The production search
+runs on the converter itself, so a tester's result carries no such error, but the trim bench's
+residual at ss_cold may be off by about 0.5 mV from what the converter would give.

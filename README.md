@@ -118,28 +118,36 @@ regenerates.
 
 ## Testbenches
 
-| Bench | File | Figures | Wall per run in CI |
+| Bench | File | Figures | CPU per run |
 |---|---|---|---|
-| trim | benches/trim.py | offset_mv, shift_mv (tt) | 33 s CPU a sample, 64 s at tt with the supply points (about 40 s a sample with the present trial settings, not yet run in CI) |
-| trim_range | benches/trim_range.py | up_mv, down_mv | 68 s |
-| decision | benches/decision.sp | t_dec_ns, hold_errors | 25 s |
-| convert | benches/convert.sp | code_error_lsb, power_uw | 166 s |
-| ripple | benches/ripple.sp | spread_lsb | 232 s |
-| noise | benches/noise.sp | noise_est_mv (.noise estimate) | 1 s |
-| headroom | benches/headroom.sp | headroom_saturated_v and its parts | 3 s |
-| bootstrap_switch | benches/bootstrap_switch.sp | vpair_max_v, ron_ohm | 10 s |
-| logic | benches/logic.py | unknown_outputs (Icarus reset test) | 1 s |
+| trim | benches/trim.py | offset_mv, shift_mv (tt) | CPU_TRIM |
+| trim_range | benches/trim_range.py | up_mv, down_mv | CPU_RANGE |
+| decision | benches/decision.sp | t_dec_ns, hold_errors, vload_drift_mv, vbias_drift_mv | about 1 min |
+| convert | benches/convert.sp | code_error_lsb, power_uw | about 5 min |
+| ripple | benches/ripple.sp | spread_lsb | about 5 min |
+| noise | benches/noise.sp | noise_est_mv (.noise estimate) | seconds |
+| headroom | benches/headroom.sp | headroom_saturated_v and its parts | seconds |
+| bootstrap_switch | benches/bootstrap_switch.sp | vpair_max_v, ron_ohm | seconds |
+| logic | benches/logic.py | unknown_outputs (Icarus reset test) | seconds |
+| decision (comparator alone) | benches/comparator_decision.sp | t_dec_ns on the extracted comparator, in signoff/comparator.toml | about 1 min |
 
-Wall times are from the last clean-clone CI run, with eight runs sharing the machine's eight cores,
-so a run alone is faster. The trim figure is the bench's own CPU count.
+Records that CI does not run are make targets:
+
+| Target | What it runs | Record |
+|---|---|---|
+| make convergence | the trim trials against half their step and a tenth of their reltol, eight ff_hot samples | doc/bench_convergence.rst |
+| make trim-transfer | the trip point at every trim code of a few samples | doc/trim_transfer.rst |
+| make trim-shift | TRIM = 0, +31 and -32 through the whole converter against the trim trials | doc/trim_redesign.rst |
+| make crossings | each block's shortest bench at the crossings of supply, temperature and passives | doc/crossings.rst |
+| make layout-offset | the extracted comparator's trip point with every trim unit on | doc/layout.rst |
 
 The trim and trim_range benches keep one ngspice alive through its shared library and pause the
-transient between trials. Each trial samples the input for one clock and makes a decision in each
-of the next two, and the first decision is read, as the converter's MSB is. The production search
-(cinsar/trim.py) runs on those trials as a tester runs it, then the residual offset is found by
-bisection to 0.05 mV. The trials' transient settings (reltol 1e-4, trtol 1, steps of at most
-200 ps) and the check that they converge are in Convergence of the trim trials, which `make
-convergence` reruns.
+transient between trials. Each trial samples the input for one clock and decides in the next, as
+the converter's MSB is. The production search (cinsar/trim.py) runs on those trials as a tester
+runs it, then the residual offset is found by bisection to 0.05 mV. At tt the offset with the kept
+code is found again at 1.62 and 1.98 V, each in a transient that starts at that supply, because the
+trim drivers' filtered supply would otherwise lag a step. The trials run with reltol 1e-4, trtol 1
+and steps of at most 200 ps, and make convergence shows that they converge.
 
 ## Trim procedure
 
