@@ -10,7 +10,7 @@ CONVERT_LOG := build/signoff/cinsar.sim.convert/spec/convert/tt
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl cdac generated sizing layout layout-plot layout-offset trim-shift crossings convergence rtl-test pytest convert signoff test
+.PHONY: all deps rtl cdac generated sizing layout layout-plot layout-offset trim-shift trim-transfer crossings convergence rtl-test pytest convert signoff test
 
 all: rtl generated
 
@@ -77,6 +77,15 @@ crossings: rtl generated layout
 convergence: deps layout
 	$(SIGNOFF) extract signoff/cinsar.toml comparator
 	$(PYTHON) benches/convergence.py
+
+# Trip point at every trim code of eight samples at ff_hot and ss_hot, on the extracted comparator (not in CI)
+# The PNGs in doc/img came from runs that doc/trim_transfer.rst names; give a new run another image.
+TRANSFER_IMAGE ?= build/trim_transfer/trim_transfer.png
+
+trim-transfer: deps layout
+	$(SIGNOFF) extract signoff/cinsar.toml comparator
+	$(PYTHON) benches/trim_transfer.py
+	$(PYTHON) benches/plot_transfer.py $(TRANSFER_IMAGE)
 
 signoff: rtl generated layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status

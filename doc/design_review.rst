@@ -232,8 +232,9 @@ cases it worked.
        through every enabled gate into p and q, in proportion to the trim code. At tt that moves
        the offset by about 8% of the sample's trim correction (2 to 3 mV at full code).
      - moderate
-     - The drivers run from vtrim, VDDA through 111 kohm into 10 pF in tail_bias. It carries no DC
-       current, so the units still see the whole supply.
+     - The drivers run from vtrim, VDDA through about 11 kohm into about 40 pF of MOS gate in
+       tail_bias (first drawn as 111 kohm into 10 pF, which lagged the trim bench's supply points).
+       It carries no DC current, so the units still see the whole supply.
      - supply_ripple (stretch, ripple bench at TRIM = 0, which does not reach this case); not
        measured at a large code.
      - fixed in the schematic, not measured
@@ -256,8 +257,8 @@ cases it worked.
        a 1.16 mV step, 1.8% of parts end outside 1.5 mV (a Monte Carlo of the search).
      - moderate
      - The procedure already takes n conversions per code with a majority and keeps the nearer
-       code by its counts. The datasheet will ask for n of at least 9 on the tester. CI's
-       transients are noiseless and run n = 1.
+       code by its counts. The n that a tester needs is left to the datasheet, which is not
+       written yet and is listed in signoff/pending. CI's transients are noiseless and run n = 1.
      - tests/test_trim.py (counts and the nearer code); the noise estimate of the noise bench.
      - open for the datasheet
    * - 23

@@ -52,13 +52,13 @@ first full run.
 The design now
 --------------
 
-The enable drivers run from vtrim, a copy of VDDA filtered in tail_bias (111 kohm into 10 pF), so
+The enable drivers run from vtrim, a copy of VDDA filtered in tail_bias (about 11 kohm into 40 pF of MOS gate), so
 an enabled unit sees the whole supply. The filter carries no DC current. It keeps supply steps off
 the enabled gates, which would otherwise couple into p and q in proportion to the trim code.
 
 Without the threshold-referenced rail the range spreads by 2.5 over the corners, so the corner
 tracking moved to a separate, matched load. Each of p and q carries one nfet_01v8 MOS capacitor
-(XMLP and XMLQ, 18/2 um) whose gate sits on vload, which tail_bias makes as VREF less the VSG of a
+(XMLP and XMLQ, 22/2 um) whose gate sits on vload, which tail_bias makes as VREF less the VSG of a
 pfet_01v8_lvt diode at about 2 uA. Both thresholds fall at the fast and hot corners, so the load is
 off at ss_cold and loads p and q most where the input pair's ID/gm, and with it the trim step, is
 largest. Being one large device per side, its own mismatch is small (0.2 to 0.3% of its charge in
