@@ -22,15 +22,117 @@ benches/comparator_trial.py (MAX_STEP and OPTIONS) and used by nothing else:
    * - Maximum step
      - 200 ps
      - 50 ps
+   * - Sparse solver
+     - KLU
+     - Sparse 1.3 (default)
+   * - Trial
+     - one clock of sampling, one decision
+     - one clock of sampling, two decisions
    * - Trim sample, CPU
-     - about 40 s
-     - about 33 s
+     - about 40 s (extracted comparator)
+     - about 33 s (schematic)
 
-With these settings, halving the maximum step moves no trip point, and tightening reltol to 1e-5
-moves none by more than one step of the benches' own bisection (0.049 mV), on eight ff_hot samples.
+With these settings, halving the maximum step or tightening reltol to 1e-5 moves no trip point by
+more than one step of the benches' own bisection (0.049 mV), on eight ff_hot samples, both on the
+redesigned comparator as extracted and on the schematic before the redesign.
+
+On the extracted comparator
+---------------------------
+
+``make convergence`` on commit d47116e (the design files are those of the CI run in the README),
+with the comparator as Magic extracted it. Trip points at trim codes 0, +31 and -32 and the
+trim bench's residual, in mV, for ff_hot samples 1 to 8, and the moves against the CI settings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Code 0
+     - Code +31
+     - Code -32
+     - Residual
+     - Code kept
+     - Half step, largest move
+     - Tenth reltol, largest move
+   * - 1
+     - 1.782
+     - 34.302
+     - -32.007
+     - -0.348
+     - -2
+     - 0
+     - 0
+   * - 2
+     - 8.618
+     - 41.528
+     - -25.415
+     - -0.934
+     - -9
+     - 0
+     - 0.049 (residual 0.039)
+   * - 3
+     - 4.028
+     - 37.134
+     - -30.200
+     - -0.191
+     - -4
+     - 0
+     - 0.049
+   * - 4
+     - 4.614
+     - 37.769
+     - -29.614
+     - -0.699
+     - -5
+     - 0
+     - 0.049
+   * - 5
+     - -2.173
+     - 31.030
+     - -36.353
+     - -0.035
+     - 2
+     - 0
+     - 0
+   * - 6
+     - -2.808
+     - 31.030
+     - -37.720
+     - -0.621
+     - 2
+     - 0
+     - 0.049
+   * - 7
+     - 1.050
+     - 34.741
+     - -33.813
+     - -0.074
+     - -1
+     - 0
+     - 0
+   * - 8
+     - 6.079
+     - 37.524
+     - -26.440
+     - -0.973
+     - -7
+     - 0.049
+     - 0.049
+
+Every search kept the same code under all three settings. The largest move is one bisection step
+(0.049 mV) for both the half step and the tenth reltol, so the CI settings meet the 0.05 mV aimed
+at, with no margin below the bisection's own resolution. Mean CPU seconds, two runs at a time on
+a machine shared with six other runs: trim sample 41.6 (CI), 51.6 (half step), 79.6 (tenth
+reltol); trim_range sample 66.0, 77.1 and 127.4.
+
+Before the redesign
+-------------------
+
+The rest of this note is the work on the schematic of the first cut, whose trials decided twice in
+three clocks.
 
 Why the trip points moved
--------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ngspice sizes each time step so that the local truncation error of every charge stays below trtol
 times reltol of that charge (or its current). With the defaults that tolerance is 7e-3, which is
@@ -57,7 +159,7 @@ edges, the hold edge and the decision), and the cap hardly matters: 200 ps, 500 
 the same trip points and the same CPU time. We keep 200 ps as the cap.
 
 Mismatch samples outside signoff
---------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 signoff numbers the mismatch samples of a row from 1, and sample N is drawn with
 ``.option seed=N`` in its header.spice, after the corner's _mm section of the kit's library
@@ -68,12 +170,13 @@ old settings it reproduced signoff's ff_hot samples 1 and 2 (codes 8 and -11, re
 -0.270 mV). The settings take no random draws, so a sample keeps its identity across them.
 
 Convergence table
------------------
+~~~~~~~~~~~~~~~~~
 
 ``make convergence`` runs benches/convergence.py. It repeats the trim bench's search and residual
 and the trim_range bench's trips at codes 0, +31 and -32 for ff_hot samples 1 to 8, each in its own
 ngspice, once with the CI settings, once with half the maximum step and once with reltol at a
-tenth. The table below comes from that run on this revision, on the schematic (build/convergence).
+tenth. The table below comes from that run on the first cut, on the schematic (build/convergence),
+before KLU and the one-decision trials.
 Trip points are in mV, and the moves are against the CI settings.
 
 .. list-table::
@@ -207,7 +310,7 @@ code that the search keeps can flip for a sample whose trip lies that close to z
 whatever the settings.
 
 CPU time
---------
+~~~~~~~~
 
 The make convergence run gave these mean CPU seconds per sample (two runs at a time on a shared
 machine, so figures vary by about 15% from run to run):

@@ -144,7 +144,10 @@ def main():
             raise SystemExit(f"no run to tabulate: {record} is missing")
         run = json.loads(record.read_text())
     else:
-        run = {"commit": commit(), "benches": args.benches}
+        # signoff simulates the comparator from its extraction when its layout is built (make layout)
+        drawn = (ROOT / "build/gds/comparator.gds").exists()
+        source = "extracted comparator, other blocks schematic" if drawn else "schematic"
+        run = {"commit": commit(), "benches": args.benches, "source": source}
         start = time.time()
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             list(pool.map(lambda crossing: simulate(crossing, args.benches), CROSSINGS))
@@ -158,7 +161,7 @@ def main():
     specs = rows_by_figure()
     states = [read_row_states(OUT / f"{crossing[0]}.log") for crossing in CROSSINGS]
     lines = [
-        f"Crossings on commit {run['commit']}, schematic, from `make crossings` "
+        f"Crossings on commit {run['commit']}, {run.get('source', 'schematic')}, from `make crossings` "
         f"({run['cpu_minutes']:.1f} CPU minutes, {run['wall_minutes']:.1f} minutes wall).",
         "",
         "| Figure | Row | " + " | ".join(crossing[1] for crossing in CROSSINGS) + " |",
