@@ -69,7 +69,7 @@ trim-shift: rtl generated layout
 	$(SIGNOFF) sim records/trim_shift.toml trim_shift --corner ss_cold,ff_hot -j 2 --out build/trim_shift
 
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI
-# It takes about 34 CPU minutes, two crossings at a time, and writes build/crossings/crossings.md.
+# It takes about 47 CPU minutes, two crossings at a time, and writes build/crossings/crossings.md.
 crossings: rtl generated layout
 	$(PYTHON) records/crossings.py
 

@@ -60,7 +60,7 @@ def supply_point(code, centre):
 
 def offset_at(vdd, code, centre, folder):
     folder.mkdir(exist_ok=True)
-    run = subprocess.run([sys.executable, __file__, "--supply-point", str(code), str(centre)], capture_output=True,
+    run = subprocess.run([sys.executable, __file__, point_argument(code, centre)], capture_output=True,
                          text=True, env={**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": f"{vdd:g}"})
     (folder / "supply_point.log").write_text(run.stdout + run.stderr)
     found = re.search(r"^trip_mv = (\S+)$", run.stdout, re.M)
@@ -93,14 +93,25 @@ def main():
     print(f"cpu_s = {time.process_time() - started + children.ru_utime + children.ru_stime:.1f}")
 
 
-def arguments():
+def point_argument(code, centre):
+    """The supply point's code and centre as one argument, so that a centre such as -3.5e-05 is not
+    read as an option."""
+    return f"--supply-point={code},{centre!r}"
+
+
+def arguments(argv=None):
+    """The supply point as (code, centre in V), or None for the whole bench."""
     parser = argparse.ArgumentParser()
-    parser.add_argument("--supply-point", nargs=2, metavar=("CODE", "CENTRE_V"))
-    return parser.parse_args()
+    parser.add_argument("--supply-point", metavar="CODE,CENTRE_V")
+    point = parser.parse_args(argv).supply_point
+    if point is None:
+        return None
+    code, centre = point.split(",")
+    return int(code), float(centre)
 
 
 if __name__ == "__main__":
-    options = arguments()
-    if options.supply_point:
-        sys.exit(supply_point(int(options.supply_point[0]), float(options.supply_point[1])))
+    point = arguments()
+    if point:
+        sys.exit(supply_point(*point))
     sys.exit(main())

@@ -464,3 +464,9 @@ machine's spread.
 
 The new settings cost 15 to 20% more CPU than the old ones, about 20 CPU minutes over CI's 160
 trim samples, which brings the last CI total of about 140 CPU minutes close to the 160-minute budget.
+
+The convert and ripple benches keep their own settings (the defaults with a 50 ps cap). With the
+trials' cheaper setting, trtol = 1 and a 200 ps cap, the convert bench on the extracted comparator
+gave ss_hot codes one lower at four of its eight inputs (30 167 305 442 579 717 854 991 against
+31 168 305 443 580 717 854 991), so that setting is not used for the converter's benches. Which of
+the two is nearer the converged codes was not run.

@@ -59,9 +59,9 @@ Running
 ``make crossings`` runs records/crossings.py. It calls ``signoff sim`` once per crossing with the
 benches below, two crossings at a time on one core each, and writes build/crossings/crossings.md.
 ``python3 records/crossings.py --table-only`` writes the table again from the last run's folders,
-and ``--benches`` runs a subset. A whole run takes about 34 CPU minutes (20.5 minutes on two cores),
-and the convert bench is about two thirds of that. The script exits non-zero when a bench gives no
-figure. A missed row does not make it fail.
+and ``--benches`` runs a subset. A whole run takes about 47 CPU minutes on the extracted
+comparator (34 on the first cut's schematic), and the convert bench is about two thirds of that.
+The script exits non-zero when a bench gives no figure. A missed row does not make it fail.
 
 .. list-table::
    :header-rows: 1
@@ -93,9 +93,13 @@ of this record and does not fail CI. Mismatch is left out (``--samples 0``).
 Results
 -------
 
-The figures below come from the schematic, from one ``make crossings`` run on commit 1561fde (the
-design files are the same at 8f4a761). The comparator, the trim array and the tail bias are being
-redesigned, so the table will be made again by ``make crossings``.
+The figures below come from one ``make crossings`` run on commit ed3b5eb (its uncommitted changes
+were the trim transfer scripts and notes, none of them in a netlist), with the comparator as Magic
+extracted it and the other blocks as schematics. Mismatch is left out, except in the last row: the
+trim bench's 40 samples at the fast, cold crossing (``signoff sim signoff/cinsar.toml trim --corner
+ff_hot --at temp=-40 --samples 40``) and 20 at slow with passives low (records/crossings.toml, the
+ss_passives_low corner), also on the extracted comparator. The run took 46.6 CPU minutes, 35.7
+minutes wall, on a machine shared with other runs.
 
 .. list-table::
    :header-rows: 1
@@ -131,25 +135,25 @@ redesigned, so the table will be made again by ``make crossings``.
      - 42.5
    * - headroom.headroom_saturated_v (V)
      - latch_headroom, at least 0.2 (set at ss_cold)
-     - 0.1156 missed
-     - 0.713
-     - 0.768
-     - 0.7833
-     - 0.4245
+     - 0.1111 missed
+     - 0.7011
+     - 0.7517
+     - 0.7701
+     - 0.4144
    * - noise.noise_est_mv (mV)
      - comparator_noise, at most 0.6 (stretch)
-     - 0.0847
-     - 0.1928
-     - 0.1063
-     - 0.144
-     - 0.117
+     - 0.07186
+     - 0.1232
+     - 0.09225
+     - 0.099
+     - 0.09595
    * - decision.t_dec_ns (ns)
      - decision_time, at most 2.5 (set at ss_cold, ss_hot)
-     - 1.938
-     - 1.478
-     - 1.24
-     - 1.476
-     - 1.638
+     - 2.171
+     - 1.718
+     - 1.282
+     - 1.775
+     - 1.721
    * - decision.hold_errors
      - latch_hold, at most 0 (set at ss_cold, ss_hot)
      - 0
@@ -159,48 +163,67 @@ redesigned, so the table will be made again by ``make crossings``.
      - 0
    * - trim_range.up_mv (mV)
      - trim_range_up, at least 25
-     - 26.95
-     - 39.5
-     - 42.82
-     - 39.7
-     - 36.82
+     - 30.42
+     - 29.69
+     - 44.04
+     - 30.18
+     - 43.02
    * - trim_range.down_mv (mV)
      - trim_range_down, at least 25
-     - 26.9
-     - 40.72
-     - 44.14
-     - 40.92
-     - 38.04
+     - 30.13
+     - 30.66
+     - 45.51
+     - 31.25
+     - 44.38
    * - convert.code_error_lsb (LSB)
      - code_error_typical, at most 1 (set at tt); code_error, at most 2
-     - 0.455
-     - 0.599
-     - 0.314
-     - 0.555
+     - 0.55
+     - 0.449
+     - 0.427
+     - 0.4
      - 0.004
    * - trim step, mean of 63 (mV)
      - 
-     - 0.855
-     - 1.273
-     - 1.380
-     - 1.280
-     - 1.188
+     - 0.961
+     - 0.958
+     - 1.421
+     - 0.975
+     - 1.387
+   * - trim.offset_mv, worst of the samples (mV)
+     - trimmed_offset, within 1.5
+     - the locked corner, in the README
+     - not run
+     - -1.441 (40 samples)
+     - not run
+     - -1.246 (20 samples)
 
 What the crossings show:
 
-* The sampling switch misses switch_stress at the fast, cold crossing with 2.002 V (pgate to vdda as
-  the gate charges at the start of tracking). This is the same overshoot as the open row at ff_hot
-  (1.997 V, signoff/pending), a little larger when cold, so the row's ff_hot corner is not its worst
-  case. Ron stays under 50 ohm over the input range everywhere.
-* The latch headroom misses at slow and cold with 0.116 V against 0.2 V. That is the known open
-  latch_headroom row, and decisions there still take 1.94 ns. Every other crossing leaves at least
-  0.42 V.
-* The trim range holds at every crossing (26.9 mV at least). The strongest crossing is fast, cold
-  and 1.98 V, where the mean step is 1.38 mV, above the architecture's 1.3 mV target for the
-  strongest corner. Strongest over weakest range is 44.1 / 26.9 = 1.64 against a budget of 1.5. The
-  trimmed offset was not run at the crossings, because that needs the 40-sample trim bench, so the
-  effect of the larger step on the residual is not measured.
+* The sampling switch misses switch_stress at the fast, cold crossing with 2.002 V, the same
+  sample-edge overshoot as the open row at ff_hot (1.997 V, signoff/pending). The switch did not
+  change in the trim redesign, so its figures are those of the earlier run.
+* The latch headroom misses at slow and cold with 0.111 V against 0.2 V, the open latch_headroom
+  row (doc/failures/latch_headroom.rst). Decisions there take 2.17 ns. Every other crossing leaves
+  at least 0.41 V.
+* The trim range holds at every crossing (29.7 mV at least). It is strongest at the fast, cold,
+  1.98 V crossing (45.5 mV, a mean step of 1.42 mV) and at slow with passives low (44.4 mV, 1.39
+  mV), against the 1.2 mV step aimed at in the redesign. The corner load's rail is VREF less a PMOS
+  VSG, and the load's own threshold rises when cold, so the load is off when cold at every process
+  and the fast, cold crossing keeps the bare trim's strength. Low resistors raise the tail bias
+  current, and with it the input pair's ID/gm and the trim. Strongest over weakest range at the
+  crossings is 45.5 / 29.7 = 1.53, against 1.30 over the locked corners.
+* The trimmed offset still meets its limit at both strong crossings: the worst of 40 samples at
+  fast, cold, 1.98 V is -1.441 mV, and the worst of 20 at slow with passives low is -1.246 mV. Both
+  exceed the 1.0 mV aimed at, which stands in signoff/pending (trim_margin, crossing_trim_step).
 * Decision time, latch hold, noise and code error meet their rows at every crossing.
 
-Not run at the crossings: the trim bench (offset_mv, shift_mv), the ripple bench, and every
-mismatch sample. The sndr and model rows have no bench yet.
+Not run at the crossings: the supply points of the trim bench (shift_mv), the ripple bench, the
+trim bench at the three other crossings, and the mismatch samples of every other bench. The sndr
+and model rows have no bench yet.
+
+Before the redesign
+~~~~~~~~~~~~~~~~~~~
+
+The first cut's run (schematic, commit 1561fde) gave trim ranges of 26.9 mV at slow and cold and
+44.1 mV at fast, cold, 1.98 V (mean step 1.38 mV), a headroom of 0.116 V and decision times of
+1.24 to 1.94 ns.

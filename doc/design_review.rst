@@ -178,7 +178,8 @@ is a fault seen in a run.
      - The trials run with reltol 1e-4 and trtol 1 and a 200 ps cap on the step. Halving the step
        or tightening reltol ten times then moves no trip point by more than 0.05 mV.
      - make convergence, eight samples at ff_hot, recorded in the bench convergence note.
-     - STATE15
+     - fixed: on the extracted comparator the largest move is one bisection step, 0.049 mV, for
+       both settings, and every search kept its code (commit d47116e)
    * - 16
      - At ss_cold with every unit on, ven fell from 1.567 to 1.551 V over a conversion and rose
        25 to 35 mV in each decision, and vbias fell from 0.668 to 0.659 V, so the trim's strength
@@ -188,7 +189,8 @@ is a fault seen in a run.
      - ven is gone. The tail's clock switch moved below the current source, whose VGS no longer
        collapses in reset. vload and vbias each have a MIM over a MOS decoupling capacitor.
      - vload_drift and vbias_drift (project rows, every corner, decision bench): STATE16A.
-       TRIM = -32 and +31 through the real 16-cycle sequence (make trim-shift): STATE16B.
+       TRIM = -32 and +31 through the real 16-cycle sequence (make trim-shift): within 0.15 mV of
+       the trials at ff_hot and up at ss_cold, 0.98 mV off for down at ss_cold.
      - STATE16
    * - 17
      - The whole run took about 140 CPU minutes. A later machine may have two cores, and the
@@ -244,14 +246,16 @@ cases it worked.
      - moderate
      - Run the crossing and keep it listed.
      - make crossings, recorded in the crossings note.
-     - STATE20
+     - no fault: 29.7 / 30.7 mV at ff, 1.62 V, 85 C on the extracted comparator, above the
+       27.5 mV aimed at (make crossings)
    * - 21
      - At ff, 1.98 V, -40 C the corner load may be nearly off while the pair is strong, so the
        mean step could reach 1.24 to 1.37 mV.
      - moderate
      - Run the crossing and measure its step.
      - make crossings.
-     - STATE21
+     - open: mean step 1.42 mV at ff, 1.98 V, -40 C (1.39 mV at ss, passives low); worst
+       trimmed offset there -1.441 mV of 40 samples; listed as crossing_trim_step
    * - 22
      - One decision per code leaves the residual exposed to comparator noise. With 0.3 mV rms and
        a 1.16 mV step, 1.8% of parts end outside 1.5 mV (a Monte Carlo of the search).

@@ -42,32 +42,37 @@ with estimated wire loads and junction areas, and the logic runs inside ngspice 
 
 ## Results
 
-All figures are from `signoff run signoff/cinsar.toml` on this revision, on the schematic (no
-extracted layout, no model). The limits are the specification's. The trim and trim_range figures
-predate the trials' present transient settings, which move trip points by up to about 0.4 mV. Rows
-still open are listed in signoff/pending with their reasons.
+All figures are from `signoff run signoff/cinsar.toml` and `signoff run signoff/comparator.toml`
+in the clean-clone CI run named under Quick start. The comparator, with its trim arrays, is
+simulated from its extraction (Magic, capacitance only); the sampling switch, the DAC, the tail
+bias, the SR latch and the logic's buffers are schematics, and no figure comes from a model. The
+limits are the specification's. Rows still open are listed in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | State |
 |---|---|---|---|---|---|---|
-| Trimmed offset, 40 samples (mV) | within ±1.5 | -1.32 to 0.04 | -1.01 to 0.20 | -2.15 to 0.35 (2 outside) | -2.93 to -0.04 (1 outside) | open: 3 of 160 samples outside |
-| Trim range up / down (mV) | at least 25 | 38.7 / 39.9 | 27.1 / 27.0 | 32.4 / 32.4 | 41.0 / 42.3 | met |
-| Supply shift, 40 samples (mV) | at most 5 | 0.03 to 0.50 | | | | met |
-| Decision time, 1 mV, trim fully loaded (ns) | at most 2.5 | | 1.94 | 1.94 | | met |
-| Code error from best-fit line (LSB) | 1 at tt, 2 elsewhere | 0.00 (codes 138 apart) | 0.42 | 0.42 | 0.40 | met |
-| Analog power at 5 MS/s (uW) | at most 250 | 130 | | | | met |
-| Comparator noise, .noise estimate (mV rms) | at most 0.6 (stretch) | 0.130 | 0.085 | 0.141 | 0.189 | stretch |
-| Output spread, 50 mV square ripple (LSB) | at most 2 (stretch) | 0 | 0 | 0 | 0 | stretch |
+| Trimmed offset, 40 samples (mV) | within ±1.5 | -1.168 to 0.004 | -0.973 to -0.074 | -1.051 to -0.035 | -1.012 to 0.004 | met |
+| Trim range up / down (mV) | at least 25 | 37.1 / 38.3 | 30.4 / 30.1 | 31.7 / 31.4 | 33.0 / 34.1 | met |
+| Supply shift, 40 samples (mV) | at most 5 | 0.03 to 1.78 | | | | met |
+| Decision time, 1 mV, trim fully loaded (ns) | at most 2.5 | | 2.17 | 2.33 | | met |
+| Decision time, comparator alone (ns) | at most 2.5 | | 2.17 | 2.32 | | met |
+| Code error from best-fit line (LSB) | 1 at tt, 2 elsewhere | 0.43 | 0.55 | 0.47 | 0.45 | met |
+| Analog power at 5 MS/s (uW) | at most 250 | 162 | | | | met |
+| Comparator noise, .noise estimate (mV rms) | at most 0.6 (stretch) | 0.100 | 0.072 | 0.102 | 0.128 | stretch |
+| Output spread, 50 mV square ripple (LSB) | at most 2 (stretch) | 1 | 0 | 1 | 1 | stretch |
 | Model agreement, SNDR, logic bench, flow | | | | | | not built |
 
-The sampling switch was changed after that run to slow its sample edges (doc/failures/bootstrap_switch.rst).
-On the changed switch, `signoff sim signoff/cinsar.toml convert` gives a code error of 0.46 LSB at tt
-(end codes 27 and 995) and 0.408 LSB at ff_hot, and 132.9 uW at tt. The other rows were not rerun
-on it.
+The strongest over weakest trim range is 38.3 / 30.1 = 1.27 over the four corners. The worst
+residual, -1.168 mV at tt, is one local step of a transfer whose mean step there is 1.20 mV. One
+more mismatch seed (`signoff sim signoff/cinsar.toml trim --corner ff_hot --samples 40 --seed 2`,
+outside CI) gave -1.051 to -0.035 mV at ff_hot. The drawn comparator alone passes DRC in Magic and
+KLayout, matches its schematic in netgen and occupies 4,565 um2 (doc/layout.rst).
 
-The project also holds its own rows from the design review (doc/design_review.rst): decisions kept
-by the SR latch through every comparator reset (hold_errors, 0 at ss_cold and ss_hot), the largest
-terminal-pair voltage of the sampling switch at ff_hot (1.997 V against 1.98 V) and the
-latch headroom at ss_cold (0.116 V against 0.2 V).
+The project also holds its own rows from the design review (doc/design_review.rst), each at its
+corners: decisions kept by the SR latch through every comparator reset (hold_errors, 0 at ss_cold
+and ss_hot); vload and vbias within 2 mV from the first to the last decision of a conversion
+(at most 1.01 and 0.66 mV, ff_hot); the largest terminal-pair voltage of the sampling switch at
+ff_hot (1.997 V against 1.98 V, open); and the latch headroom at ss_cold (0.111 V against 0.2 V,
+open).
 
 ## Quick start
 
@@ -78,7 +83,7 @@ make convert     # converts the eight DC inputs at tt and prints the codes and t
 make test        # unit tests, then signoff on every configuration, then the pending list
 ```
 
-`make convert` takes about three CPU minutes and ends with the codes and the code error. `make test`
+`make convert` takes about seven CPU minutes and ends with the codes and the code error. `make test`
 is what CI runs (`.ci/run`), which prints the run's wall time and the CPU time of every process it
 waited for. Its last clean-clone run took 1,158 s on 8 cores and about 140 CPU
 minutes, most of it in the trim bench's 160 mismatch samples.
@@ -120,8 +125,8 @@ regenerates.
 
 | Bench | File | Figures | CPU per run |
 |---|---|---|---|
-| trim | benches/trim.py | offset_mv, shift_mv (tt) | CPU_TRIM |
-| trim_range | benches/trim_range.py | up_mv, down_mv | CPU_RANGE |
+| trim | benches/trim.py | offset_mv, shift_mv (tt) | about 36 s a sample, 74 s at tt with its two supply points |
+| trim_range | benches/trim_range.py | up_mv, down_mv | about 90 s |
 | decision | benches/decision.sp | t_dec_ns, hold_errors, vload_drift_mv, vbias_drift_mv | about 1 min |
 | convert | benches/convert.sp | code_error_lsb, power_uw | about 5 min |
 | ripple | benches/ripple.sp | spread_lsb | about 5 min |
