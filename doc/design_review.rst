@@ -166,11 +166,14 @@ is a fault seen in a run.
      - serious
      - Units held in strong inversion by drivers on a filtered VDDA (spread of one unit's charge
        0.09% against 3.5% at ff_hot), and corner tracking from one matched MOS load per node on a
-       VREF-referred rail. Strongest over weakest range 1.31 (schematic). See the trim redesign
+       VREF-referred rail. Strongest over weakest range 1.31 on the schematic, 1.27 extracted. See the trim redesign
        note.
      - trimmed_offset (40 samples at every corner); trim_range_up and trim_range_down; the trim
-       transfer of six samples at ff_hot and ss_hot (make trim-transfer); one more seed outside CI.
-     - STATE14
+       transfer of six samples at ff_hot and ss_hot (make trim-transfer: largest step 1.172 mV,
+       3.12 mV before); one more seed outside CI.
+     - fixed for the limit: 160 of 160 samples within ±1.5 mV on the extracted comparator (worst
+       -1.168 mV, tt), and -1.051 mV on a second seed at ff_hot; the 1.0 mV aimed at is missed
+       (trim_margin in signoff/pending)
    * - 15
      - Halving the trials' time step moved trip points by up to 0.43 mV, against 0.2 mV of margin
        at ff_hot.
@@ -188,10 +191,11 @@ is a fault seen in a run.
      - serious
      - ven is gone. The tail's clock switch moved below the current source, whose VGS no longer
        collapses in reset. vload and vbias each have a MIM over a MOS decoupling capacitor.
-     - vload_drift and vbias_drift (project rows, every corner, decision bench): STATE16A.
+     - vload_drift and vbias_drift (project rows, every corner, decision bench): met, at most
+       1.01 mV (vload) and 0.66 mV (vbias), both at ff_hot.
        TRIM = -32 and +31 through the real 16-cycle sequence (make trim-shift): within 0.15 mV of
        the trials at ff_hot and up at ss_cold, 0.98 mV off for down at ss_cold.
-     - STATE16
+     - rails fixed; the converter's trim shift at ss_cold is open (trim_shift in signoff/pending)
    * - 17
      - The whole run took about 140 CPU minutes. A later machine may have two cores, and the
        layout, the model and the flow were still to come, against a CI limit of 120 minutes.
@@ -199,7 +203,7 @@ is a fault seen in a run.
      - Faults aim at short rows (trim sign at trim_range, dropped via at LVS). The CPU total is
        printed by .ci/run and recorded with each run.
      - the CPU total of the last clean-clone run.
-     - STATE17
+     - open: 198 CPU minutes, 1,696 s on 8 cores (ci_cpu in signoff/pending)
 
 Review of the trim redesign
 ---------------------------
@@ -228,7 +232,8 @@ cases it worked.
        that cuts the wiring on the fast nets. Units were not shortened below what the range needs.
      - decision_time on the extracted comparator at ss_cold and ss_hot (signoff/comparator.toml)
        and in the converter's decision bench.
-     - STATE18
+     - fixed: 2.17 ns at ss_cold and 2.33 ns at ss_hot in the converter's decision bench, 2.17
+       and 2.32 ns for the comparator alone, extracted
    * - 19
      - With the enable drivers on VDDA, a 50 mV supply step during integration pushes charge
        through every enabled gate into p and q, in proportion to the trim code. At tt that moves
@@ -271,7 +276,7 @@ cases it worked.
      - moderate
      - A 40 x 40 um MIM over 400/4 um of NMOS gate.
      - vload_drift (project row, every corner).
-     - STATE23
+     - fixed: at most 1.01 mV at every corner (extracted comparator)
    * - 24
      - vload holds still with supply only if the diode's well sits on VREF. With the well on VDDA
        it falls 57 to 66 mV from 1.62 to 1.98 V.
@@ -294,4 +299,4 @@ cases it worked.
      - trim_p drives the q-side array, as the netlist comments say. A planted fault swaps the two
        arrays' enables.
      - fault trim_sign (caught by trim_range_up); trim_range's signs at every corner.
-     - STATE26
+     - fixed: the fault is caught by trim_range_up in the clean-clone run

@@ -112,22 +112,23 @@ Every device is redrawn from the netlists. A few parts keep a shape of their own
 Results
 -------
 
-``signoff run signoff/comparator.toml`` and ``make layout-offset`` on this revision, extracted layout
-unless marked:
+``signoff run signoff/comparator.toml`` in the clean-clone CI run named in the README, and ``make
+layout-offset`` and ``layout/balance.py`` on the same design files, all on the extracted layout
+(units 0.42/0.25, corner load 22/2):
 
 =========================================== ==============================================
 Magic DRC (full rules)                      0 errors
 KLayout DRC (sky130A_mr, 1 thread)          0 errors
 LVS (netgen)                                match
-Area                                        4,562 um2 (52.9 x 86.3 um)
-Extracted wiring capacitance                569 fF (all nets)
+Area                                        4,565 um2
+Extracted wiring capacitance                572 fF (all nets)
 Planted fault (a dropped via2 on q)         caught by lvs
-decision_time at ss_cold                    2.04 ns (schematic 1.53 ns), limit 2.5 ns
-decision_time at ss_hot                     2.14 ns (schematic 1.70 ns), limit 2.5 ns
-p and q (``layout/balance.py``)             27.723 and 27.730 fF
+decision_time at ss_cold                    2.17 ns, limit 2.5 ns
+decision_time at ss_hot                     2.32 ns, limit 2.5 ns
+p and q (``layout/balance.py``)             29.254 and 29.261 fF
 x and y                                     6.479 and 6.481 fF
-Offset at ss_cold, every trim unit on       +0.035 mV (+0.029 and +0.041 after each sign)
-Offset at ss_hot, every trim unit on        +0.098 mV (+0.100 and +0.096 after each sign)
+Offset at ss_cold, every trim unit on       +0.037 mV (+0.033 and +0.041 after each sign)
+Offset at ss_hot, every trim unit on        +0.090 mV (+0.096 and +0.084 after each sign)
 =========================================== ==============================================
 
 Wiring capacitance on the fast nets, from the extracted netlist. The previous layout was drawn for
@@ -139,7 +140,7 @@ Net      Previous layout  This layout
 clkb     25.0 fF          13.0 fF
 tail     38.0 fF          25.9 fF
 ts       19.5 fF          23.1 fF
-p, q     30.8 fF          27.7 fF
+p, q     30.8 fF          29.3 fF
 x, y     12.5 fF          6.5 fF
 outp     4.1 fF           2.3 fF
 ======== ================ =============

@@ -76,8 +76,9 @@ Attempts
 --------
 
 Ranges are the trim_range bench's up and down figures in mV at ss_cold, tt, ss_hot and ff_hot
-(schematic, no mismatch). The ratio is the largest over the smallest, and the largest step is the
-largest range over its 31 or 32 codes.
+(no mismatch): schematic runs, except the last row, which is the extracted comparator in the
+clean-clone CI run named in the README. The ratio is the largest over the smallest, and the largest
+step is the largest range over its 31 or 32 codes.
 
 .. list-table::
    :header-rows: 1
@@ -138,13 +139,20 @@ largest range over its 31 or 32 codes.
      - 29.0 / 29.9
      - 1.30
      - 1.16
-   * - Tail current 1.5x, load 18/2 (chosen)
+   * - Tail current 1.5x, load 18/2, units 0.2 (schematic, taken to layout)
      - 32.1 / 31.6
      - 40.1 / 41.3
      - 33.4 / 33.2
      - 31.4 / 32.4
      - 1.31
      - 1.29
+   * - Drawn and extracted: units 0.25, load 22/2, trim supply 11 kohm into 40 pF (built)
+     - 30.4 / 30.1
+     - 37.1 / 38.3
+     - 31.7 / 31.4
+     - 33.0 / 34.1
+     - 1.27
+     - 1.20
 
 The VDDA-referred load gave the best ratio, but at tt its range fell from 40 to 29 mV between 1.62
 and 1.98 V, which would move a sample trimmed by 15 mV by almost 5 mV. The PMOS load and the
@@ -171,6 +179,14 @@ The range at tt stays about 25% above ss_cold and ff_hot in every variant of the
 load, so the ratio settles near 1.3. With the range at the weakest corner held at 27.5 mV, the
 largest mean step is then about 1.16 mV, and the worst residual over 160 samples can reach that
 step. The target of 1.0 mV for the worst residual would need a ratio of 1.13 and is not met.
+
+As built and extracted, every one of the 160 samples ends within the limit (clean-clone CI run in
+the README): the worst residuals are -1.168 mV at tt, -0.973 mV at ss_cold, -1.051 mV at ss_hot
+and -1.012 mV at ff_hot, against a largest mean step of 1.20 mV at tt. The 40 samples of one more
+seed at ff_hot (``signoff sim signoff/cinsar.toml trim --corner ff_hot --samples 40 --seed 2``)
+end within -1.051 mV. At the crossings the trim is stronger than at any locked corner (doc/crossings.rst):
+its worst residual is -1.441 mV of 40 samples at ff, 1.98 V, -40 C, inside the limit by 0.06 mV
+(doc/failures/trim_step_cold.rst).
 
 Rails and the converter's own trim
 ----------------------------------
@@ -207,6 +223,11 @@ hold them to. Most of that miss is at code 0, where the converter's zero-input t
 two values came out of an earlier schematic run with three-clock trials and a slower trim supply
 filter, so it is neither the trial length nor the filter. The conversions sample for four clocks
 and decide ten times, the trials sample for one clock and decide once, and the difference appears
-only at ss_cold. We have not yet found which of these moves the transition. The production search
+only at ss_cold. We have not yet found which of these moves the transition. These were read and
+ruled out without a new run: the time from the sample edge to the decision (the logic raises
+cmp_clk half a clock after sample falls, as the trials do), the loads on the SR latch's outputs
+(symmetric in both), and the comparator's memory of its last decision (make layout-offset at
+ss_cold: +0.033 mV after a high decision, +0.041 mV after a low one). Not yet run: the trials with
+four clocks of sampling, and the converter with the trials' trim drivers. The production search
 runs on the converter itself, so a tester's result carries no such error, but the trim bench's
 residual at ss_cold may be off by about 0.5 mV from what the converter would give.

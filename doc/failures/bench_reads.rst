@@ -13,3 +13,12 @@ trip was +0.77 mV, and residuals above zero appeared where the search allows non
 runs run_trim as a tester does, discarding the first decision after each write, and the largest
 residual above zero fell to 0.36 mV, which is within the bench's numerical error (see
 trim_carry_error.rst).
+
+The trim bench at tt hands the kept code and the residual to a fresh run at each supply point.
+It first passed them as two arguments, and in the first clean-clone run of the extracted
+comparator three of the 40 tt samples stopped with an argparse error: a residual such as
+-3.5e-05 V, printed in exponent form, does not look like a negative number to argparse and was
+read as an option. The three samples gave no trimmed offset and no supply shift. The two values
+now travel as one argument, ``--supply-point=CODE,CENTRE`` (benches/trim.py), and
+tests/test_trim_bench.py round-trips negative exponent forms. The eight tt samples that were rerun
+with the change gave shifts of 0.08 to 1.78 mV.

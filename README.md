@@ -64,7 +64,9 @@ limits are the specification's. Rows still open are listed in signoff/pending wi
 The strongest over weakest trim range is 38.3 / 30.1 = 1.27 over the four corners. The worst
 residual, -1.168 mV at tt, is one local step of a transfer whose mean step there is 1.20 mV. One
 more mismatch seed (`signoff sim signoff/cinsar.toml trim --corner ff_hot --samples 40 --seed 2`,
-outside CI) gave -1.051 to -0.035 mV at ff_hot. The drawn comparator alone passes DRC in Magic and
+outside CI) gave -1.051 to -0.035 mV at ff_hot. Over the whole transfers of eight samples at ff_hot
+and ss_hot (make trim-transfer, doc/trim_transfer.rst) the largest local step is 1.172 mV, against
+3.12 mV in the first cut. The drawn comparator alone passes DRC in Magic and
 KLayout, matches its schematic in netgen and occupies 4,565 um2 (doc/layout.rst).
 
 The project also holds its own rows from the design review (doc/design_review.rst), each at its
@@ -85,8 +87,10 @@ make test        # unit tests, then signoff on every configuration, then the pen
 
 `make convert` takes about seven CPU minutes and ends with the codes and the code error. `make test`
 is what CI runs (`.ci/run`), which prints the run's wall time and the CPU time of every process it
-waited for. Its last clean-clone run took 1,158 s on 8 cores and about 140 CPU
-minutes, most of it in the trim bench's 160 mismatch samples.
+waited for. Its last clean-clone run, on commit 53083a8 with an empty HOME, took 1,696 s on 8
+cores and 198 CPU minutes, of which the trim bench's 160 mismatch samples took about 120 and the
+convert and ripple benches about 60. That is over the 160 CPU minutes aimed at (ci_cpu in
+signoff/pending).
 
 ## Requirements
 
