@@ -119,6 +119,11 @@ trim bench's residual, in mV, for ff_hot samples 1 to 8, and the moves against t
      - 0.049
      - 0.049
 
+The trim_range trips in this table were bisected from +/-0.2 V, as the bench did then. It now
+starts from brackets around the expected trips, because at the slow corners the trials remember
+large inputs (doc/failures/trial_memory.rst); at ff_hot that change moved no trip by more than
+0.03 mV on the corner without mismatch.
+
 Every search kept the same code under all three settings. The largest move is one bisection step
 (0.049 mV) for both the half step and the tenth reltol, so the CI settings meet the 0.05 mV aimed
 at, with no margin below the bisection's own resolution. Mean CPU seconds, two runs at a time on

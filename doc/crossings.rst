@@ -215,6 +215,10 @@ What the crossings show:
 * The trimmed offset still meets its limit at both strong crossings: the worst of 40 samples at
   fast, cold, 1.98 V is -1.441 mV, and the worst of 20 at slow with passives low is -1.246 mV. Both
   exceed the 1.0 mV aimed at, which stands in signoff/pending (trim_margin, crossing_trim_step).
+* The trim_range figures of this run were bisected from +/-0.2 V. At the slow corners that start
+  reads the trip at code 0 about 0.55 mV low (doc/failures/trial_memory.rst), so the up and down
+  ranges of the two slow crossings are each off by about that much, in opposite directions. The
+  crossings were not run again with the narrower brackets.
 * Decision time, latch hold, noise and code error meet their rows at every crossing.
 
 Not run at the crossings: the supply points of the trim bench (shift_mv), the ripple bench, the

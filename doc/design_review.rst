@@ -300,3 +300,36 @@ cases it worked.
        arrays' enables.
      - fault trim_sign (caught by trim_range_up); trim_range's signs at every corner.
      - fixed: the fault is caught by trim_range_up in the clean-clone run
+
+Found in the runs of the redesign
+---------------------------------
+
+These came out of the runs themselves rather than a reviewer's cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 27
+     - At ss_cold and ss_hot the trim trials remember large inputs over many trials. A bisection
+       that starts at +/-0.2 V read the trip at code 0 about 0.55 mV lower than one that starts at
+       +/-4 mV, and the converter agrees with the narrow start. The trim_range figures at the slow
+       corners carried that error, and the converter's trim shift at ss_cold missed by 0.98 mV.
+     - moderate
+     - trim_range bisects from brackets around the expected trips, the wide bracket only as a
+       fallback (doc/failures/trial_memory.rst). The node that remembers is not found yet.
+     - trim_range at every corner; make trim-shift at ss_cold and ff_hot.
+     - fixed in the bench, cause open
+   * - 28
+     - In the first clean-clone run three tt samples of the trim bench gave no figure: a residual
+       printed in exponent form (-3.5e-05) reached argparse as an option.
+     - moderate
+     - The supply point's code and centre travel as one argument.
+     - tests/test_trim_bench.py; the trim bench at tt in CI.
+     - fixed
