@@ -166,7 +166,7 @@ is a fault seen in a run.
      - serious
      - Units held in strong inversion by drivers on a filtered VDDA (spread of one unit's charge
        0.09% against 3.5% at ff_hot), and corner tracking from one matched MOS load per node on a
-       VREF-referred rail. Strongest over weakest range 1.31 on the schematic, 1.27 extracted. See the trim redesign
+       VREF-referred rail. Strongest over weakest range 1.31 on the schematic, 1.28 extracted. See the trim redesign
        note.
      - trimmed_offset (40 samples at every corner); trim_range_up and trim_range_down; the trim
        transfer of six samples at ff_hot and ss_hot (make trim-transfer: largest step 1.172 mV,
@@ -193,9 +193,9 @@ is a fault seen in a run.
        collapses in reset. vload and vbias each have a MIM over a MOS decoupling capacitor.
      - vload_drift and vbias_drift (project rows, every corner, decision bench): met, at most
        1.01 mV (vload) and 0.66 mV (vbias), both at ff_hot.
-       TRIM = -32 and +31 through the real 16-cycle sequence (make trim-shift): within 0.15 mV of
-       the trials at ff_hot and up at ss_cold, 0.98 mV off for down at ss_cold.
-     - rails fixed; the converter's trim shift at ss_cold is open (trim_shift in signoff/pending)
+       TRIM = -32 and +31 through the real 16-cycle sequence (make trim-shift): within 0.18 mV of
+       the trials at ff_hot and 0.44 mV at ss_cold (0.98 mV before row 27 was fixed).
+     - fixed
    * - 17
      - The whole run took about 140 CPU minutes. A later machine may have two cores, and the
        layout, the model and the flow were still to come, against a CI limit of 120 minutes.
@@ -203,7 +203,7 @@ is a fault seen in a run.
      - Faults aim at short rows (trim sign at trim_range, dropped via at LVS). The CPU total is
        printed by .ci/run and recorded with each run.
      - the CPU total of the last clean-clone run.
-     - open: 198 CPU minutes, 1,696 s on 8 cores (ci_cpu in signoff/pending)
+     - open: 189 CPU minutes, 1,608 s on 8 cores (ci_cpu in signoff/pending)
 
 Review of the trim redesign
 ---------------------------

@@ -147,11 +147,11 @@ step is the largest range over its 31 or 32 codes.
      - 1.31
      - 1.29
    * - Drawn and extracted: units 0.25, load 22/2, trim supply 11 kohm into 40 pF (built)
-     - 30.4 / 30.1
+     - 29.8 / 30.7
      - 37.1 / 38.3
-     - 31.7 / 31.4
+     - 31.1 / 32.0
      - 33.0 / 34.1
-     - 1.27
+     - 1.28
      - 1.20
 
 The VDDA-referred load gave the best ratio, but at tt its range fell from 40 to 29 mV between 1.62
@@ -199,7 +199,8 @@ moved by at most 1.01 mV (ff_hot) and vbias by at most 0.66 mV. In the first cut
 
 make trim-shift runs the whole converter, logic included, with a held input and TRIM at 0, +31 and
 -32, and bisects the input at which DOUT[9] changes, one conversion per trial. It then runs the
-trim trials of the trim_range bench on the same corner and netlist. On the extracted comparator:
+trim trials of the trim_range bench on the same corner and netlist. On the extracted comparator,
+with the trim_range bench as it is now (commit 131857f):
 
 .. list-table::
    :header-rows: 1
@@ -210,24 +211,23 @@ trim trials of the trim_range bench on the same corner and netlist. On the extra
      - Difference, up / down (mV)
    * - ss_cold
      - 30.18 / 31.10
-     - 30.42 / 30.13
-     - -0.24 / +0.98
+     - 29.83 / 30.67
+     - +0.34 / +0.44
    * - ff_hot
      - 33.11 / 34.23
-     - 32.96 / 34.08
-     - +0.15 / +0.15
+     - 32.95 / 34.05
+     - +0.15 / +0.18
 
-The ranges agree within 0.25 mV except the down range at ss_cold, which misses the 0.5 mV that we
-hold them to. Most of that miss is at code 0, where the converter's zero-input transition sits at
-+0.51 mV and the trials' trip point at -0.02 mV (each to one bisection step of 0.05 mV). The same
-two values came out of an earlier schematic run with three-clock trials and a slower trim supply
-filter, so it is neither the trial length nor the filter. The conversions sample for four clocks
-and decide ten times, the trials sample for one clock and decide once, and the difference appears
-only at ss_cold. We have not yet found which of these moves the transition. These were read and
-ruled out without a new run: the time from the sample edge to the decision (the logic raises
-cmp_clk half a clock after sample falls, as the trials do), the loads on the SR latch's outputs
-(symmetric in both), and the comparator's memory of its last decision (make layout-offset at
-ss_cold: +0.033 mV after a high decision, +0.041 mV after a low one). Not yet run: the trials with
-four clocks of sampling, and the converter with the trials' trim drivers. The production search
-runs on the converter itself, so a tester's result carries no such error, but the trim bench's
-residual at ss_cold may be off by about 0.5 mV from what the converter would give.
+Both corners hold the 0.5 mV aimed at. At TRIM = 0 the converter's zero-input transition and the
+trials' trip point are +0.513 and +0.527 mV at ss_cold and +0.708 and +0.684 mV at ff_hot.
+
+The first run missed at ss_cold: the trials gave 30.42 / 30.13 mV, a down difference of +0.98 mV,
+with their trip point at code 0 at -0.02 mV. The trial length, the trim supply filter, the time
+from the sample edge to the decision, the latch's output loads and the comparator's memory of its
+last decision (make layout-offset: +0.033 mV after a high decision, +0.041 mV after a low one) were
+ruled out. The cause was the bisection's start: trim_range then bisected every trip from +/-0.2 V,
+and at the slow corners the trials remember large inputs over many trials, so its trip at code 0
+read 0.54 mV low. trim_range now starts from brackets around the expected trips (doc/failures/
+trial_memory.rst). The trim bench searches at zero input and bisects its residual from -4 to
++1 mV, so its inputs stay within 4 mV of zero; at the memory seen here (0.54 mV after inputs of
+0.2 V) that would be about 0.01 mV, an estimate that no run has checked.

@@ -18,8 +18,8 @@ runs each conversion in 16 clocks of 80 MHz. Comparator offset is trimmed in pro
 
 The trim units are held in strong inversion, so each one's capacitance is set by its geometry, and
 a matched MOS load on each integration node, biased from VREF, dilutes the trim at the fast and hot
-corners so that the range stays within 1.30 over the corners. Trim that holds every sample (in doc/)
-tells how we got there.
+corners so that the range stays within 1.28 over the corners (extracted). Trim that holds every
+sample (in doc/) tells how we got there.
 
 The comparator with its trim arrays is drawn by a gdstk script, checked in Magic and netgen, and
 every bench simulates its extracted netlist. The other analog blocks are transistor-level schematics
@@ -51,7 +51,7 @@ limits are the specification's. Rows still open are listed in signoff/pending wi
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | State |
 |---|---|---|---|---|---|---|
 | Trimmed offset, 40 samples (mV) | within ±1.5 | -1.168 to 0.004 | -0.973 to -0.074 | -1.051 to -0.035 | -1.012 to 0.004 | met |
-| Trim range up / down (mV) | at least 25 | 37.1 / 38.3 | 30.4 / 30.1 | 31.7 / 31.4 | 33.0 / 34.1 | met |
+| Trim range up / down (mV) | at least 25 | 37.1 / 38.3 | 29.8 / 30.7 | 31.1 / 32.0 | 33.0 / 34.1 | met |
 | Supply shift, 40 samples (mV) | at most 5 | 0.03 to 1.78 | | | | met |
 | Decision time, 1 mV, trim fully loaded (ns) | at most 2.5 | | 2.17 | 2.33 | | met |
 | Decision time, comparator alone (ns) | at most 2.5 | | 2.17 | 2.32 | | met |
@@ -61,7 +61,7 @@ limits are the specification's. Rows still open are listed in signoff/pending wi
 | Output spread, 50 mV square ripple (LSB) | at most 2 (stretch) | 1 | 0 | 1 | 1 | stretch |
 | Model agreement, SNDR, logic bench, flow | | | | | | not built |
 
-The strongest over weakest trim range is 38.3 / 30.1 = 1.27 over the four corners. The worst
+The strongest over weakest trim range is 38.3 / 29.8 = 1.28 over the four corners. The worst
 residual, -1.168 mV at tt, is one local step of a transfer whose mean step there is 1.20 mV. One
 more mismatch seed (`signoff sim signoff/cinsar.toml trim --corner ff_hot --samples 40 --seed 2`,
 outside CI) gave -1.051 to -0.035 mV at ff_hot. Over the whole transfers of eight samples at ff_hot
@@ -87,8 +87,8 @@ make test        # unit tests, then signoff on every configuration, then the pen
 
 `make convert` takes about seven CPU minutes and ends with the codes and the code error. `make test`
 is what CI runs (`.ci/run`), which prints the run's wall time and the CPU time of every process it
-waited for. Its last clean-clone run, on commit 53083a8 with an empty HOME, took 1,696 s on 8
-cores and 198 CPU minutes, of which the trim bench's 160 mismatch samples took about 120 and the
+waited for. Its last clean-clone run, on commit 131857f with an empty HOME, took 1,608 s on 8
+cores and 189 CPU minutes, of which the trim bench's 160 mismatch samples took about 120 and the
 convert and ripple benches about 60. That is over the 160 CPU minutes aimed at (ci_cpu in
 signoff/pending).
 
@@ -130,7 +130,7 @@ regenerates.
 | Bench | File | Figures | CPU per run |
 |---|---|---|---|
 | trim | benches/trim.py | offset_mv, shift_mv (tt) | about 36 s a sample, 74 s at tt with its two supply points |
-| trim_range | benches/trim_range.py | up_mv, down_mv | about 90 s |
+| trim_range | benches/trim_range.py | up_mv, down_mv | about 70 s (37 trials) |
 | decision | benches/decision.sp | t_dec_ns, hold_errors, vload_drift_mv, vbias_drift_mv | about 1 min |
 | convert | benches/convert.sp | code_error_lsb, power_uw | about 5 min |
 | ripple | benches/ripple.sp | spread_lsb | about 5 min |
