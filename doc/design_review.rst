@@ -203,7 +203,7 @@ is a fault seen in a run.
      - Faults aim at short rows (trim sign at trim_range, dropped via at LVS). The CPU total is
        printed by .ci/run and recorded with each run.
      - the CPU total of the last clean-clone run.
-     - open: 189 CPU minutes, 1,608 s on 8 cores (ci_cpu in signoff/pending)
+     - open: 187 CPU minutes, 1,566 s on 8 cores (ci_cpu in signoff/pending)
 
 Review of the trim redesign
 ---------------------------

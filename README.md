@@ -87,8 +87,8 @@ make test        # unit tests, then signoff on every configuration, then the pen
 
 `make convert` takes about seven CPU minutes and ends with the codes and the code error. `make test`
 is what CI runs (`.ci/run`), which prints the run's wall time and the CPU time of every process it
-waited for. Its last clean-clone run, on commit 131857f with an empty HOME, took 1,608 s on 8
-cores and 189 CPU minutes, of which the trim bench's 160 mismatch samples took about 120 and the
+waited for. Its last clean-clone run, on commit 6073ff3 with an empty HOME, took 1,566 s on 8
+cores and 187 CPU minutes, of which the trim bench's 160 mismatch samples took about 120 and the
 convert and ripple benches about 60. That is over the 160 CPU minutes aimed at (ci_cpu in
 signoff/pending).
 
