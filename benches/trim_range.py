@@ -12,8 +12,9 @@ WIDE_V = 0.2
 # Brackets around where each trip is expected: code 0 near zero, the end codes 15 to 60 mV from it
 # (25 to 46 mV of range over the corners and crossings). At ss_cold a bisection that starts at
 # +/-0.2 V read the trip at code 0 0.54 mV lower than one that starts at +/-4 mV, because the trials
-# remember large inputs over many trials, and the converter's own transition agrees with the narrow
-# start (doc/trim_redesign.rst). A wide bracket is only the fallback when a trip lies outside.
+# remember large inputs over at least four trials, and the converter's own transition agrees with
+# the narrow start (doc/failures/trial_memory.rst). A wide bracket is only the fallback when a trip
+# lies outside.
 ZERO_V = (-5e-3, 5e-3)
 END_V = (15e-3, 60e-3)
 

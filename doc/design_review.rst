@@ -166,8 +166,8 @@ is a fault seen in a run.
      - serious
      - Units held in strong inversion by drivers on a filtered VDDA (spread of one unit's charge
        0.09% against 3.5% at ff_hot), and corner tracking from one matched MOS load per node on a
-       VREF-referred rail. Strongest over weakest range 1.31 on the schematic, 1.28 extracted. See the trim redesign
-       note.
+       VREF-referred rail. Strongest over weakest range 1.31 on the schematic, 1.28 extracted.
+       See the trim redesign note.
      - trimmed_offset (40 samples at every corner); trim_range_up and trim_range_down; the trim
        transfer of six samples at ff_hot and ss_hot (make trim-transfer: largest step 1.172 mV,
        3.12 mV before); one more seed outside CI.
@@ -317,9 +317,9 @@ These came out of the runs themselves rather than a reviewer's cases.
      - Covered by
      - State
    * - 27
-     - At ss_cold and ss_hot the trim trials remember large inputs over many trials. A bisection
-       that starts at +/-0.2 V read the trip at code 0 about 0.55 mV lower than one that starts at
-       +/-4 mV, and the converter agrees with the narrow start. The trim_range figures at the slow
+     - At ss_cold and ss_hot the trim trials remember large inputs over at least four trials. A
+       bisection that starts at +/-0.2 V read the trip at code 0 about 0.55 mV lower than one that
+       starts at +/-4 mV, and the converter agrees with the narrow start. The trim_range figures at the slow
        corners carried that error, and the converter's trim shift at ss_cold missed by 0.98 mV.
      - moderate
      - trim_range bisects from brackets around the expected trips, the wide bracket only as a

@@ -222,12 +222,14 @@ Both corners hold the 0.5 mV aimed at. At TRIM = 0 the converter's zero-input tr
 trials' trip point are +0.513 and +0.527 mV at ss_cold and +0.708 and +0.684 mV at ff_hot.
 
 The first run missed at ss_cold: the trials gave 30.42 / 30.13 mV, a down difference of +0.98 mV,
-with their trip point at code 0 at -0.02 mV. The trial length, the trim supply filter, the time
-from the sample edge to the decision, the latch's output loads and the comparator's memory of its
-last decision (make layout-offset: +0.033 mV after a high decision, +0.041 mV after a low one) were
-ruled out. The cause was the bisection's start: trim_range then bisected every trip from +/-0.2 V,
-and at the slow corners the trials remember large inputs over many trials, so its trip at code 0
-read 0.54 mV low. trim_range now starts from brackets around the expected trips (doc/failures/
-trial_memory.rst). The trim bench searches at zero input and bisects its residual from -4 to
-+1 mV, so its inputs stay within 4 mV of zero; at the memory seen here (0.54 mV after inputs of
-0.2 V) that would be about 0.01 mV, an estimate that no run has checked.
+with their trip point at code 0 at -0.02 mV. Ruled out on the way: the trial length and the trim
+supply filter (an earlier schematic run with longer trials and a slower filter gave the same two
+values), the time from the sample edge to the decision and the latch's output loads (read in the
+logic and the netlists, not run), and the comparator's memory of its last decision (make
+layout-offset: +0.033 mV after a high decision, +0.041 mV after a low one). The cause was the
+bisection's start: trim_range then bisected every trip from +/-0.2 V, and at the slow corners the
+trials remember large inputs over at least four trials, so its trip at code 0 read 0.54 mV low.
+trim_range now starts from brackets around the expected trips (doc/failures/trial_memory.rst). The
+trim bench searches at zero input and bisects its residual from -4 to +1 mV, so its inputs stay
+within 4 mV of zero; at the memory seen here (0.54 mV after inputs of 0.2 V) that would be about
+0.01 mV, an estimate that no run has checked.

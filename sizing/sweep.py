@@ -219,9 +219,10 @@ class Canvas:
         for k in range(steps + 1):
             self.dot(round(x0 + (x1 - x0) * k / steps), round(y0 + (y1 - y0) * k / steps), colour)
 
-    def text(self, x, y, string, colour=(0, 0, 0), scale=2):
+    def text(self, x, y, string, colour=(0, 0, 0), scale=2, font=None):
+        font = font or FONT
         for character in string:
-            glyph = FONT.get(character, FONT[" "])
+            glyph = font.get(character, font[" "])
             for index, bit in enumerate(glyph):
                 if bit == "1":
                     for dx in range(scale):
@@ -229,7 +230,7 @@ class Canvas:
                             self.dot(x + (index % 3) * scale + dx, y + (index // 3) * scale + dy, colour)
             x += 4 * scale
 
-    def save(self, path):
+    def save(self, path, comment=None):
         raw = b"".join(b"\x00" + bytes(self.pixels[3 * y * self.width:3 * (y + 1) * self.width])
                        for y in range(self.height))
 
@@ -240,7 +241,8 @@ class Canvas:
         with open(path, "wb") as image:
             image.write(b"\x89PNG\r\n\x1a\n")
             image.write(chunk(b"IHDR", struct.pack(">IIBBBBB", self.width, self.height, 8, 2, 0, 0, 0)))
-            image.write(chunk(b"tEXt", b"Comment\x00" + HEADER[2:].strip().encode()))
+            comment_text = comment if comment is not None else HEADER[2:].strip()
+            image.write(chunk(b"tEXt", b"Comment\x00" + comment_text.encode()))
             image.write(chunk(b"IDAT", zlib.compress(raw, 9)))
             image.write(chunk(b"IEND", b""))
 

@@ -13,7 +13,9 @@ The same trials, bisected from a bracket of +/-4 mV instead of +/-0.2 V, gave +0
 (ss_cold, no mismatch, extracted comparator; a scratch run outside the project). The CI run's
 trim_range at ss_hot moved in the same way, from -0.024 to +0.645 mV, while tt and ff_hot moved by
 less than 0.03 mV. So at the slow corners a trial's decision depends on the inputs of earlier
-trials, and a bisection whose first trials sit at +/-0.2 V carries that memory into its result.
+trials, and a bisection whose first trials sit at +/-0.2 V carries that memory into its result:
+its last four trials all lie within 1 mV of the trip, so the memory outlasts at least four trials.
+How long it lasts was not measured.
 The converter's transition agrees with the narrow start.
 
 Cause
