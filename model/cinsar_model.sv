@@ -1,0 +1,194 @@
+`timescale 1ps / 1ps
+
+// Real-number model of the Cinsar converter around its own controller (rtl/cinsar_logic.sv, unchanged). The
+// sampling switches, both capacitor arrays and the comparator are replaced by their equations, with parameters
+// from the block runs of the bench that starts the simulation. Each parameter is a plusarg, and a missing one
+// stops the run unless +nominal asks for the design's nominal values.
+module cinsar_model (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [5:0] trim,
+    input  real        vinp,
+    input  real        vinn,
+    input  real        vdd,
+    output logic [9:0] dout,
+    output logic       dvalid
+);
+
+    localparam int Bits = 9;
+    localparam real Boltzmann = 1.380649e-23;
+
+    // controller
+    logic       sample;
+    logic       cmp_clk;
+    logic       cmp;
+    logic [8:0] dac_p;
+    logic [8:0] dac_n;
+    logic [5:0] trim_p;
+    logic [5:0] trim_n;
+
+    cinsar_logic logic_core (
+        .clk(clk), .rst_n(rst_n), .cmp(cmp), .trim(trim),
+        .sample(sample), .cmp_clk(cmp_clk), .dac_p(dac_p), .dac_n(dac_n),
+        .trim_p(trim_p), .trim_n(trim_n), .dout(dout), .dvalid(dvalid)
+    );
+
+    // parameters
+    real vref;
+    real vcm;
+    real temp_c;
+    real vdd_trim;
+    real sw_a1;
+    real sw_a2;
+    real sw_a3;
+    real cap_p [0:Bits];
+    real cap_n [0:Bits];
+    real cpar_p;
+    real cpar_n;
+    real offset_cm [0:3];
+    real trim_ref;
+    real trim_step;
+    real supply_slope;
+    real noise_rms;
+    real decision_ps;
+    integer seed;
+    bit nominal;
+    bit noise_on;
+
+    // common modes of the offset points, in volts
+    real cm_point [0:3] = '{0.0, 0.15, 0.3, 0.6};
+
+    task automatic fetch(input string name, input real fallback, output real value);
+        if (!$value$plusargs({name, "=%f"}, value)) begin
+            if (!nominal)
+                $fatal(1, "missing plusarg +%s", name);
+            value = fallback;
+        end
+    endtask
+
+    initial begin
+        nominal = $test$plusargs("nominal");
+        fetch("vref", 1.2, vref);
+        fetch("vcm", 0.6, vcm);
+        fetch("temp_c", 27.0, temp_c);
+        fetch("vdd_trim", 1.8, vdd_trim);
+        fetch("sw_a1", 1.0, sw_a1);
+        fetch("sw_a2", 0.0, sw_a2);
+        fetch("sw_a3", 0.0, sw_a3);
+
+        // one unit is 9.2 fF, bit k has 2^k units and index 9 is the unswitched unit
+        for (int k = 0; k <= Bits; k++) begin
+            fetch($sformatf("cap_p%0d", k), 9.2e-15 * (k == Bits ? 1 : (1 << k)), cap_p[k]);
+            fetch($sformatf("cap_n%0d", k), 9.2e-15 * (k == Bits ? 1 : (1 << k)), cap_n[k]);
+        end
+        fetch("cpar_p", 0.3e-12, cpar_p);
+        fetch("cpar_n", 0.3e-12, cpar_n);
+
+        fetch("offset_0", 0.0, offset_cm[0]);
+        fetch("offset_015", 0.0, offset_cm[1]);
+        fetch("offset_03", 0.0, offset_cm[2]);
+        fetch("offset_06", 0.0, offset_cm[3]);
+        fetch("trim_ref", 0.0, trim_ref);
+        fetch("trim_step", 1.2e-3, trim_step);
+        fetch("supply_slope", 0.0, supply_slope);
+        fetch("noise_rms", 0.0, noise_rms);
+        fetch("decision_ps", 2000.0, decision_ps);
+        if (!$value$plusargs("seed=%d", seed))
+            seed = 1;
+        noise_on = !$test$plusargs("noiseless");
+    end
+
+    // array totals
+    function automatic real total(input bit side_n);
+        real sum = side_n ? cpar_n : cpar_p;
+        for (int k = 0; k <= Bits; k++)
+            sum += side_n ? cap_n[k] : cap_p[k];
+        return sum;
+    endfunction
+
+    function automatic real gaussian();
+        return 1.0e-6 * $dist_normal(seed, 0, 1000000);
+    endfunction
+
+    // sampling switch, one side
+    function automatic real switch_out(input real vin);
+        real x = vin - vcm;
+        return vcm + sw_a1 * x + sw_a2 * x * x + sw_a3 * x * x * x;
+    endfunction
+
+    // top plate after the switched bits moved their bottom plates from VREF to ground
+    function automatic real top_plate(input real held, input logic [8:0] switched, input bit side_n);
+        real moved = 0.0;
+        for (int k = 0; k < Bits; k++)
+            if (switched[k])
+                moved += side_n ? cap_n[k] : cap_p[k];
+        return held - vref * moved / total(side_n);
+    endfunction
+
+    // trip point against input common mode, trim code and supply
+    function automatic real trip_point(input real common_mode, input int code, input real supply);
+        real offset;
+        if (common_mode <= cm_point[0])
+            offset = offset_cm[0];
+        else if (common_mode >= cm_point[3])
+            offset = offset_cm[3];
+        else
+            for (int i = 0; i < 3; i++)
+                if (common_mode >= cm_point[i] && common_mode <= cm_point[i + 1])
+                    offset = offset_cm[i] + (offset_cm[i + 1] - offset_cm[i])
+                             * (common_mode - cm_point[i]) / (cm_point[i + 1] - cm_point[i]);
+        return offset + trim_step * (code - trim_ref) + supply_slope * (supply - vdd_trim);
+    endfunction
+
+    // Noiseless code of one conversion, the reference of the logic testbench
+    function automatic logic [9:0] ideal_code(input real vp, input real vn, input int code, input real supply);
+        logic [9:0] result = '0;
+        logic [8:0] switched_p = '0;
+        logic [8:0] switched_n = '0;
+        real held_p = switch_out(vp);
+        real held_n = switch_out(vn);
+        for (int bit_index = Bits; bit_index >= 0; bit_index--) begin
+            real top_p = top_plate(held_p, switched_p, 1'b0);
+            real top_n = top_plate(held_n, switched_n, 1'b1);
+            result[bit_index] = (top_p - top_n) > trip_point(0.5 * (top_p + top_n), code, supply);
+            if (bit_index > 0) begin
+                switched_p[bit_index - 1] = result[bit_index];
+                switched_n[bit_index - 1] = !result[bit_index];
+            end
+        end
+        return result;
+    endfunction
+
+    // sample and hold with kT/C noise on each side
+    real held_p;
+    real held_n;
+
+    always @(negedge sample) begin
+        held_p = switch_out(vinp);
+        held_n = switch_out(vinn);
+        if (noise_on) begin
+            held_p += $sqrt(Boltzmann * (temp_c + 273.15) / total(1'b0)) * gaussian();
+            held_n += $sqrt(Boltzmann * (temp_c + 273.15) / total(1'b1)) * gaussian();
+        end
+    end
+
+    // comparator and SR latch
+    // The decision lands decision_ps after cmp_clk rises and holds until the next evaluation, as the latch does.
+    real top_p;
+    real top_n;
+    real threshold;
+    logic decision;
+
+    always @(posedge cmp_clk) begin
+        top_p = top_plate(held_p, dac_p, 1'b0);
+        top_n = top_plate(held_n, dac_n, 1'b1);
+        threshold = trip_point(0.5 * (top_p + top_n), int'(trim_p) - 32, vdd);
+        if (noise_on)
+            threshold += noise_rms * gaussian();
+        decision = (top_p - top_n) > threshold;
+        cmp <= #(decision_ps) decision;
+    end
+
+    initial cmp = 1'b0;
+
+endmodule
