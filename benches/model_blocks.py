@@ -1,0 +1,336 @@
+"""Block runs that set the real-number model's parameters, and the model run itself."""
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from comparator_trial import KIT_CELLS, ROOT, kit_cells
+
+from cinsar.measure import MeasureError, bisect_trip
+
+BITS = 9
+COMMON_MODES = (0.6, 0.3, 0.15, 0.0)
+MODEL_SOURCES = [ROOT / "model/cinsar_model.sv", ROOT / "rtl/cinsar_logic.sv", ROOT / "benches/model_tb.sv"]
+
+# trip search against common mode
+TRIP_TOLERANCE_V = 0.2e-3
+NEAR_V = 10e-3
+WIDE_V = 0.12
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+@dataclass
+class ModelParameters:
+    vref: float
+    vcm: float
+    temp_c: float
+    vdd: float
+    sw_a1: float = 1.0
+    sw_a2: float = 0.0
+    sw_a3: float = 0.0
+    cap_p: list = field(default_factory=list)
+    cap_n: list = field(default_factory=list)
+    cpar_p: float = 0.0
+    cpar_n: float = 0.0
+    offsets: dict = field(default_factory=dict)
+    trim_ref: int = 0
+    trim_step: float = 1.2e-3
+    supply_slope: float = 0.0
+    noise_rms: float = 0.0
+
+    def plusargs(self):
+        args = {"vref": self.vref, "vcm": self.vcm, "temp_c": self.temp_c, "vdd_trim": self.vdd,
+                "sw_a1": self.sw_a1, "sw_a2": self.sw_a2, "sw_a3": self.sw_a3,
+                "cpar_p": self.cpar_p, "cpar_n": self.cpar_n,
+                "trim_ref": self.trim_ref, "trim_step": self.trim_step,
+                "supply_slope": self.supply_slope, "noise_rms": self.noise_rms}
+        for side, caps in (("p", self.cap_p), ("n", self.cap_n)):
+            if len(caps) != BITS + 1:
+                raise BlockError(f"array {side} has {len(caps)} capacitors, expected {BITS + 1}")
+            for k, value in enumerate(caps):
+                args[f"cap_{side}{k}"] = value
+        names = {0.0: "offset_0", 0.15: "offset_015", 0.3: "offset_03", 0.6: "offset_06"}
+        for cm, name in names.items():
+            if cm not in self.offsets:
+                raise BlockError(f"no offset at common mode {cm:g} V")
+            args[name] = self.offsets[cm]
+        return [f"+{name}={value:.9g}" for name, value in args.items()]
+
+    def full_scale(self):
+        """Differential input that the array spans, peak: VREF times the switched capacitance over the total."""
+        spans = []
+        for caps, cpar in ((self.cap_p, self.cpar_p), (self.cap_n, self.cpar_n)):
+            spans.append(self.vref * sum(caps[:BITS]) / (sum(caps) + cpar))
+        return float(np.mean(spans)) / self.sw_a1
+
+
+# Capacitors of the sample's own draw
+
+CAP_LINE = re.compile(r"^@c\.(xdac[pn])\.xc(\d|d)_?(\d*)\.c1\[capacitance\]\s*=\s*(\S+)", re.I)
+
+
+def unit_names(array):
+    """Instance paths of every unit in one array, from the committed cdac netlist."""
+    text = (ROOT / "cells/cdac.spice").read_text()
+    names = re.findall(r"^(Xc\d+_\d+|Xcd)\s", text, re.M)
+    bits = {name[2:].split("_")[0] for name in names}
+    if bits != {str(bit) for bit in range(BITS)} | {"d"}:
+        raise BlockError(f"cells/cdac.spice has units of bits {sorted(bits)}, expected 0 to {BITS - 1} and the unswitched unit")
+    return [f"@c.{array}.{name.lower()}.c1[capacitance]" for name in names]
+
+
+def read_capacitors(spice):
+    """Capacitance of every unit as ngspice drew it, summed per bit: index 9 is the unswitched unit."""
+    sums = {}
+    for array in ("xdacp", "xdacn"):
+        totals = [0.0] * (BITS + 1)
+        for path in unit_names(array):
+            start = len(spice.lines)
+            spice.command(f"print {path}")
+            found = [CAP_LINE.match(line.strip()) for line in spice.lines[start:]]
+            found = [match for match in found if match]
+            if len(found) != 1:
+                raise BlockError(f"no value printed for {path}")
+            match = found[0]
+            index = BITS if match[2].lower() == "d" else int(match[2])
+            totals[index] += float(match[4])
+        sums[array] = totals
+    return sums["xdacp"], sums["xdacn"]
+
+
+# Comparator trip point against common mode
+
+def trip_at(trials, centre, half_width):
+    try:
+        return bisect_trip(trials.decide, centre - half_width, centre + half_width, TRIP_TOLERANCE_V)
+    except MeasureError:
+        return bisect_trip(trials.decide, -WIDE_V, WIDE_V, TRIP_TOLERANCE_V)
+
+
+def offsets_against_common_mode(trials, first_centre=0.0, first_half_width=NEAR_V):
+    """Trip point at each common mode, the code already set, from 0.6 V down as a conversion runs."""
+    offsets = {}
+    centre, half_width = first_centre, first_half_width
+    for cm in COMMON_MODES:
+        trials.env.vcm = cm
+        trials.decide(centre)
+        offsets[cm] = trip_at(trials, centre, half_width)
+        centre, half_width = offsets[cm], NEAR_V
+    return offsets
+
+
+# Array steps and sampling gain
+
+@dataclass
+class ArraySteps:
+    gain: float
+    cpar_p: float
+    cpar_n: float
+    steps_p: list
+    steps_n: list
+
+
+FRAMES = (1.1, -1.1)
+FRAME_CYCLES = 10
+FITTED_BITS = 5
+MAX_STEP = 100e-12
+
+
+def _frame_order(vd):
+    """Side switched after each decision, bit 8 first, as an ideal conversion of vd would switch them.
+
+    Each frame converts near one end of the range, so that the higher side takes the five largest steps as
+    its top plate falls toward ground, as in a real conversion.
+    """
+    top = {"p": 0.6 + vd / 2, "n": 0.6 - vd / 2}
+    order = []
+    for bit in range(BITS - 1, -1, -1):
+        side = "p" if top["p"] > top["n"] else "n"
+        top[side] -= 1.2 * 0.95 * 2 ** bit / 2 ** BITS
+        order.append((side, bit))
+    return order
+
+
+def array_steps_deck(header, netlist, kit, vdd, vref, vcm, fclk):
+    tclk = 1.0 / fclk
+    frame = FRAME_CYCLES * tclk
+    lines = ["* Cinsar array steps: two sampled inputs, each followed by the five largest bit switchings",
+             f".include {header}", f".include {netlist}", f".include {kit}",
+             f"Vdda vdda 0 {vdd}", f"Vref vref_src 0 {vref}", "Rref vref_src vref 10"]
+
+    # input, one level per frame, changed while the previous frame converts
+    points = []
+    for index, vd in enumerate(FRAMES):
+        points.append(((index - 0.5) * frame if index else 0.0, vd))
+    pwl_p, pwl_n = [], []
+    for time, vd in points:
+        if time > 0:
+            pwl_p.append(f"{time - 1e-9:.6e} {vcm + prev / 2:.6f}")
+            pwl_n.append(f"{time - 1e-9:.6e} {vcm - prev / 2:.6f}")
+        pwl_p.append(f"{time:.6e} {vcm + vd / 2:.6f}")
+        pwl_n.append(f"{time:.6e} {vcm - vd / 2:.6f}")
+        prev = vd
+    lines += [f"Vinp inp_src 0 pwl({' '.join(pwl_p)})", f"Vinn inn_src 0 pwl({' '.join(pwl_n)})",
+              "Rinp inp_src vinp 100", "Rinn inn_src vinn 100"]
+
+    # sample for cycles 0 to 3, comparator clock in the low half of cycles 4 to 8
+    lines.append(f"Vsample sample_src 0 pulse(0 {vdd} 0 100p 100p {4 * tclk - 100e-12:.6e} {frame:.6e})")
+    lines.append(f"Venable enable_src 0 pulse(0 {vdd} {4 * tclk:.6e} 100p 100p {FITTED_BITS * tclk - 100e-12:.6e} {frame:.6e})")
+    lines.append(f"Vclk clk_src 0 pulse(0 {vdd} {tclk / 2:.6e} 100p 100p {tclk / 2 - 100e-12:.6e} {tclk:.6e})")
+    lines.append("Xbsample sample_src 0 0 vdda vdda sample sky130_fd_sc_hd__buf_2")
+    lines.append("Xgate enable_src clk_src 0 0 vdda vdda cmp_clk sky130_fd_sc_hd__and2_2")
+
+    # bit controls: each set at the rising edge that ends its decision, cleared at the next sample
+    for side in "pn":
+        for bit in range(BITS):
+            pwl = ["0 0"]
+            for index, vd in enumerate(FRAMES):
+                order = _frame_order(vd)
+                if (side, bit) not in order[:FITTED_BITS]:
+                    continue
+                position = order.index((side, bit))
+                rise = index * frame + (5 + position) * tclk
+                fall = (index + 1) * frame
+                pwl += [f"{rise:.6e} 0", f"{rise + 100e-12:.6e} {vdd}", f"{fall:.6e} {vdd}", f"{fall + 100e-12:.6e} 0"]
+            lines.append(f"Vctl_{side}{bit} ctl_{side}{bit}_src 0 pwl({' '.join(pwl)})")
+            lines.append(f"Xbctl_{side}{bit} ctl_{side}{bit}_src 0 0 vdda vdda ctl_{side}{bit} sky130_fd_sc_hd__buf_2")
+
+    # trim at TRIM = 0 (u = 32)
+    lines.append(f"Vhigh trim_high 0 {vdd}")
+    lines.append("Vlow trim_low 0 0")
+    trim_p = " ".join("trim_high" if k == 5 else "trim_low" for k in range(6))
+    trim_n = " ".join("trim_low" if k == 5 else "trim_high" for k in range(6))
+
+    ctl = {side: " ".join(f"ctl_{side}{bit}" for bit in range(BITS)) for side in "pn"}
+    lines += ["Xswp vinp top_p sample vdda 0 bootstrap_switch",
+              "Xswn vinn top_n sample vdda 0 bootstrap_switch",
+              f"Xdacp top_p {ctl['p']} vref 0 cdac",
+              f"Xdacn top_n {ctl['n']} vref 0 cdac",
+              "Xbias vref vbias vload vtrim vdda 0 tail_bias",
+              f"Xcmp top_p top_n cmp_clk set_n reset_n vbias vload vtrim {trim_p} {trim_n} vdda 0 comparator",
+              "Xlatch set_n reset_n q qb vdda 0 sr_latch",
+              "Cq q 0 5f", "Cqb qb 0 5f",
+              ".ic v(q)=0 v(qb)={vdd}",
+              ".options num_threads=1 reltol=1e-4",
+              f".tran {MAX_STEP:.3e} {len(FRAMES) * frame:.6e} 0 {MAX_STEP:.3e}",
+              ".control", "set num_threads=1", "save top_p top_n", "run",
+              "wrdata steps.txt v(top_p) v(top_n)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def array_steps(env, caps_p, caps_n):
+    """Sampling gain at DC and each array's top-plate parasitic, fitted to its bit steps."""
+    folder = Path(env.folder) / "array_steps"
+    folder.mkdir(exist_ok=True)
+    kit = folder / "kit_cells.spice"
+    kit.write_text(kit_cells(KIT_CELLS))
+    deck = folder / "steps.sp"
+    deck.write_text(array_steps_deck(env.header, env.netlist, kit, env.vdd, env.vref, 0.6, env.fclk))
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    (folder / "ngspice.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or not (folder / "steps.txt").exists():
+        raise BlockError(f"array step run failed, see {folder / 'ngspice.log'}")
+    data = np.loadtxt(folder / "steps.txt")
+    return fit_steps(data[:, 0], data[:, 1], data[:, 3], 1.0 / env.fclk, env.vref, caps_p, caps_n)
+
+
+def fit_steps(time, top_p, top_n, tclk, vref, caps_p, caps_n):
+    frame = FRAME_CYCLES * tclk
+
+    def read(t):
+        return float(np.interp(t, time, top_p)), float(np.interp(t, time, top_n))
+
+    gains, steps = [], {"p": {}, "n": {}}
+    for index, vd in enumerate(FRAMES):
+        # before each comparator clock from cycle 4
+        before = [read(index * frame + (4 + j) * tclk + tclk / 2 - 0.3e-9) for j in range(FITTED_BITS + 1)]
+        held = before[0][0] - before[0][1]
+        gains.append(held / vd)
+        for position, (side, bit) in enumerate(_frame_order(vd)[:FITTED_BITS]):
+            column = 0 if side == "p" else 1
+            if bit not in steps[side]:
+                steps[side][bit] = before[position][column] - before[position + 1][column]
+
+    cpars = {}
+    fitted = range(BITS - FITTED_BITS, BITS)
+    for side, caps in (("p", caps_p), ("n", caps_n)):
+        # C_k / C_total = step_k / VREF, fitted over the five largest bits
+        if any(bit not in steps[side] for bit in fitted):
+            raise BlockError(f"array {side}: bits {list(fitted)} were not all switched")
+        weights = np.array([caps[bit] for bit in fitted])
+        measured = np.array([steps[side][bit] for bit in fitted]) / vref
+        if np.any(measured <= 0):
+            raise BlockError(f"array {side}: a bit step has the wrong sign, {measured}")
+        total = float(np.dot(weights, weights) / np.dot(weights, measured))
+        cpars[side] = total - sum(caps)
+    return ArraySteps(gain=float(np.mean(gains)), cpar_p=cpars["p"], cpar_n=cpars["n"],
+                      steps_p=[steps["p"].get(bit) for bit in range(BITS)],
+                      steps_n=[steps["n"].get(bit) for bit in range(BITS)])
+
+
+# Comparator noise, the noise bench's .noise estimate at this corner
+
+def noise_estimate(env):
+    folder = Path(env.folder) / "noise"
+    folder.mkdir(exist_ok=True)
+    kit = folder / "kit_cells.spice"
+    kit.write_text(kit_cells(["sky130_fd_sc_hd__buf_2"]))
+    body = (ROOT / "benches/noise.sp").read_text().split("\n", 1)[1]
+    deck = folder / "noise.sp"
+    deck.write_text("* Cinsar comparator noise for the model\n"
+                    f".include {env.header}\n.include {env.netlist}\n.include {kit}\n" + body)
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    (folder / "ngspice.log").write_text(run.stdout + run.stderr)
+    found = re.findall(r"^noise_est_mv = (\S+)$", run.stdout, re.M)
+    if run.returncode != 0 or len(found) != 1:
+        raise BlockError(f"noise run failed, see {folder / 'ngspice.log'}")
+    return 1e-3 * float(found[0])
+
+
+# Model run
+
+def run_model(parameters, inputs, folder, seed=1, noiseless=False):
+    """Codes of the model for each differential input (V), one conversion each, in order."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "model.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "model_tb", "-o", str(image),
+                            *map(str, MODEL_SOURCES)], capture_output=True, text=True)
+    if build.returncode != 0:
+        raise BlockError("model does not compile:\n" + build.stdout + build.stderr)
+
+    stimulus = folder / "inputs.txt"
+    vcm = parameters.vcm
+    stimulus.write_text("".join(f"{vcm + vd / 2:.9f} {vcm - vd / 2:.9f}\n" for vd in inputs))
+    args = ["vvp", "-n", str(image), f"+inputs={stimulus}", f"+count={len(inputs)}", f"+seed={seed}",
+            f"+vdd={parameters.vdd:.6g}", *parameters.plusargs()]
+    if noiseless:
+        args.append("+noiseless")
+    run = subprocess.run(args, capture_output=True, text=True)
+    (folder / "model.log").write_text(" ".join(args) + "\n" + run.stdout + run.stderr)
+    codes = {}
+    for line in run.stdout.splitlines():
+        match = re.match(r"^code (\d+) (\d+)$", line)
+        if match:
+            codes[int(match[1])] = int(match[2])
+    if run.returncode != 0 or sorted(codes) != list(range(len(inputs))):
+        raise BlockError(f"model run gave {len(codes)} of {len(inputs)} codes, see {folder / 'model.log'}")
+    return [codes[index] for index in range(len(inputs))]
+
+
+def cpu_seconds():
+    import resource
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+if __name__ == "__main__":
+    sys.exit("model_blocks is imported by the sndr and convert benches")
