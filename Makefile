@@ -10,7 +10,7 @@ CONVERT_LOG := build/signoff/cinsar.sim.convert/spec/convert/tt
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl cdac generated sizing layout layout-plot layout-offset trim-shift trim-transfer crossings convergence rtl-test pytest convert signoff test
+.PHONY: all deps rtl cdac generated sizing layout layout-plot layout-offset trim-shift trim-transfer crossings convergence flow rtl-test pytest convert signoff test
 
 all: rtl generated
 
@@ -48,6 +48,10 @@ layout-plot: layout
 layout-offset: layout
 	$(SIGNOFF) extract signoff/comparator.toml comparator
 	$(PYTHON) layout/offset.py ss_cold ss_hot
+
+# Controller through the stock ORFS flow into build/flow, routed, with its GDS (about 90 CPU seconds)
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # Logic testbench and co-simulation bit order
 rtl-test: rtl
