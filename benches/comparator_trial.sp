@@ -56,8 +56,10 @@ Rtn5 tn5_src trim_n5 1k
 * DUT: switches, both arrays with bottom plates at VREF, comparator and latch
 Xswp vinp top_p sample vdda 0 bootstrap_switch
 Xswn vinn top_n sample vdda 0 bootstrap_switch
-Xdacp top_p dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off vref 0 cdac
-Xdacn top_n dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off vref 0 cdac
+Xdacp top_p dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off
++ dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off vref vdda 0 cdac
+Xdacn top_n dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off
++ dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off vref vdda 0 cdac
 Xbias vref vbias vload vtrim vdda 0 tail_bias
 Xcmp top_p top_n cmp_clk set_n reset_n vbias vload vtrim trim_p0 trim_p1 trim_p2 trim_p3 trim_p4 trim_p5
 + trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 trim_n5 vdda 0 comparator

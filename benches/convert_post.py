@@ -40,6 +40,10 @@ def main():
 
     if name == "convert":
         print(f"code_error_lsb = {code_error_lsb(inputs, codes):.3f}")
+        from model_agreement import model_codes
+        model = model_codes(folder, inputs)
+        print("model codes: " + " ".join(str(code) for code in model))
+        print(f"model_diff_lsb = {max(abs(a - b) for a, b in zip(model, codes))}")
     else:
         groups = {}
         for vin, code in found:

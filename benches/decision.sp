@@ -31,8 +31,10 @@ Xbhigh high_src 0 0 vdda vdda trim_on sky130_fd_sc_hd__buf_2
 * DUT: switches, both arrays with bottom plates at VREF, comparator with every trim unit on
 Xswp vinp top_p sample vdda 0 bootstrap_switch
 Xswn vinn top_n sample vdda 0 bootstrap_switch
-Xdacp top_p dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off vref 0 cdac
-Xdacn top_n dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off vref 0 cdac
+Xdacp top_p dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off
++ dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off vref vdda 0 cdac
+Xdacn top_n dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off
++ dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off vref vdda 0 cdac
 Xbias vref vbias vload vtrim vdda 0 tail_bias
 Xcmp top_p top_n cmp_clk set_n reset_n vbias vload vtrim trim_on trim_on trim_on trim_on trim_on trim_on
 + trim_on trim_on trim_on trim_on trim_on trim_on vdda 0 comparator

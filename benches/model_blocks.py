@@ -27,6 +27,14 @@ class BlockError(RuntimeError):
 
 
 @dataclass
+class ArrayCapacitors:
+    """One array's capacitors summed per bit: those that fall from VREF on the side's own control (index 9 is
+    the unswitched unit) and those that rise from ground on the other side's."""
+    down: list
+    up: list
+
+
+@dataclass
 class ModelParameters:
     vref: float
     vcm: float
@@ -35,8 +43,8 @@ class ModelParameters:
     sw_a1: float = 1.0
     sw_a2: float = 0.0
     sw_a3: float = 0.0
-    cap_p: list = field(default_factory=list)
-    cap_n: list = field(default_factory=list)
+    array_p: ArrayCapacitors = None
+    array_n: ArrayCapacitors = None
     cpar_p: float = 0.0
     cpar_n: float = 0.0
     offsets: dict = field(default_factory=dict)
@@ -51,58 +59,78 @@ class ModelParameters:
                 "cpar_p": self.cpar_p, "cpar_n": self.cpar_n,
                 "trim_ref": self.trim_ref, "trim_step": self.trim_step,
                 "supply_slope": self.supply_slope, "noise_rms": self.noise_rms}
-        for side, caps in (("p", self.cap_p), ("n", self.cap_n)):
-            if len(caps) != BITS + 1:
-                raise BlockError(f"array {side} has {len(caps)} capacitors, expected {BITS + 1}")
-            for k, value in enumerate(caps):
+        for side, array in (("p", self.array_p), ("n", self.array_n)):
+            if len(array.down) != BITS + 1 or len(array.up) != BITS:
+                raise BlockError(f"array {side} has {len(array.down)} and {len(array.up)} capacitors")
+            for k, value in enumerate(array.down):
                 args[f"cap_{side}{k}"] = value
-        names = {0.0: "offset_0", 0.15: "offset_015", 0.3: "offset_03", 0.6: "offset_06"}
-        for cm, name in names.items():
-            if cm not in self.offsets:
-                raise BlockError(f"no offset at common mode {cm:g} V")
-            args[name] = self.offsets[cm]
+            for k, value in enumerate(array.up):
+                args[f"cap_up_{side}{k}"] = value
+        if not self.offsets:
+            raise BlockError("no offset measured")
+        args["offset_points"] = len(self.offsets)
+        for index, cm in enumerate(sorted(self.offsets)):
+            args[f"offset_cm{index}"] = cm
+            args[f"offset_v{index}"] = self.offsets[cm]
         return [f"+{name}={value:.9g}" for name, value in args.items()]
 
     def full_scale(self):
-        """Differential input that the array spans, peak: VREF times the switched capacitance over the total."""
+        """Differential input whose held value the array spans, peak: VREF times the switched capacitance over the
+        total, referred back through the sampling switch's a1 and a3."""
         spans = []
-        for caps, cpar in ((self.cap_p, self.cpar_p), (self.cap_n, self.cpar_n)):
-            spans.append(self.vref * sum(caps[:BITS]) / (sum(caps) + cpar))
-        return float(np.mean(spans)) / self.sw_a1
+        for array, cpar in ((self.array_p, self.cpar_p), (self.array_n, self.cpar_n)):
+            switched = sum(array.down[:BITS]) + sum(array.up)
+            spans.append(self.vref * switched / (switched + array.down[BITS] + cpar))
+        span = float(np.mean(spans))
+        vd = span / self.sw_a1
+        for _ in range(4):
+            vd -= (self.sw_a1 * vd + self.sw_a3 * vd ** 3 / 4 - span) / (self.sw_a1 + 0.75 * self.sw_a3 * vd ** 2)
+        return vd
 
 
 # Capacitors of the sample's own draw
 
-CAP_LINE = re.compile(r"^@c\.(xdac[pn])\.xc(\d|d)_?(\d*)\.c1\[capacitance\]\s*=\s*(\S+)", re.I)
+UNIT = re.compile(r"^(Xc(\d+)_\d+|Xu(\d+)_\d+|Xcd)\s", re.M)
+CAP_LINE = re.compile(r"^(@c\.\S+\[capacitance\])\s*=\s*(\S+)", re.I)
 
 
-def unit_names(array):
-    """Instance paths of every unit in one array, from the committed cdac netlist."""
-    text = (ROOT / "cells/cdac.spice").read_text()
-    names = re.findall(r"^(Xc\d+_\d+|Xcd)\s", text, re.M)
-    bits = {name[2:].split("_")[0] for name in names}
-    if bits != {str(bit) for bit in range(BITS)} | {"d"}:
-        raise BlockError(f"cells/cdac.spice has units of bits {sorted(bits)}, expected 0 to {BITS - 1} and the unswitched unit")
-    return [f"@c.{array}.{name.lower()}.c1[capacitance]" for name in names]
+def units():
+    """(kind, bit, instance) of every unit in the committed cdac netlist, kind 'down', 'up' or 'fixed'."""
+    found = []
+    for match in UNIT.finditer((ROOT / "cells/cdac.spice").read_text()):
+        name = match[1].lower()
+        if match[2] is not None:
+            found.append(("down", int(match[2]), name))
+        elif match[3] is not None:
+            found.append(("up", int(match[3]), name))
+        else:
+            found.append(("fixed", BITS, name))
+    down_bits = {bit for kind, bit, _ in found if kind == "down"}
+    if down_bits != set(range(BITS)) or not any(kind == "fixed" for kind, _, _ in found):
+        raise BlockError(f"cells/cdac.spice has falling units of bits {sorted(down_bits)}, expected 0 to {BITS - 1} "
+                         "and the unswitched unit")
+    return found
 
 
 def read_capacitors(spice):
-    """Capacitance of every unit as ngspice drew it, summed per bit: index 9 is the unswitched unit."""
-    sums = {}
+    """Capacitance of every unit as ngspice drew it for this sample, for the p and n arrays."""
+    arrays = []
     for array in ("xdacp", "xdacn"):
-        totals = [0.0] * (BITS + 1)
-        for path in unit_names(array):
+        down, up = [0.0] * (BITS + 1), [0.0] * BITS
+        for kind, bit, name in units():
+            path = f"@c.{array}.{name}.c1[capacitance]"
             start = len(spice.lines)
             spice.command(f"print {path}")
-            found = [CAP_LINE.match(line.strip()) for line in spice.lines[start:]]
-            found = [match for match in found if match]
-            if len(found) != 1:
+            values = [CAP_LINE.match(line.strip()) for line in spice.lines[start:]]
+            values = [float(match[2]) for match in values if match and match[1].lower() == path]
+            if len(values) != 1:
                 raise BlockError(f"no value printed for {path}")
-            match = found[0]
-            index = BITS if match[2].lower() == "d" else int(match[2])
-            totals[index] += float(match[4])
-        sums[array] = totals
-    return sums["xdacp"], sums["xdacn"]
+            if kind == "up":
+                up[bit] += values[0]
+            else:
+                down[bit] += values[0]
+        arrays.append(ArrayCapacitors(down, up))
+    return arrays
 
 
 # Comparator trip point against common mode
@@ -114,11 +142,11 @@ def trip_at(trials, centre, half_width):
         return bisect_trip(trials.decide, -WIDE_V, WIDE_V, TRIP_TOLERANCE_V)
 
 
-def offsets_against_common_mode(trials, first_centre=0.0, first_half_width=NEAR_V):
-    """Trip point at each common mode, the code already set, from 0.6 V down as a conversion runs."""
+def offsets_against_common_mode(trials, first_centre=0.0, first_half_width=NEAR_V, common_modes=COMMON_MODES):
+    """Trip point at each common mode, the code already set, from the highest down."""
     offsets = {}
     centre, half_width = first_centre, first_half_width
-    for cm in COMMON_MODES:
+    for cm in common_modes:
         trials.env.vcm = cm
         trials.decide(centre)
         offsets[cm] = trip_at(trials, centre, half_width)
@@ -131,13 +159,14 @@ def offsets_against_common_mode(trials, first_centre=0.0, first_half_width=NEAR_
 @dataclass
 class ArraySteps:
     gain: float
+    cubic: float
     cpar_p: float
     cpar_n: float
     steps_p: list
     steps_n: list
 
 
-FRAMES = (1.1, -1.1)
+FRAMES = (1.1, -1.1, 0.4)
 FRAME_CYCLES = 10
 FITTED_BITS = 5
 MAX_STEP = 100e-12
@@ -211,8 +240,8 @@ def array_steps_deck(header, netlist, kit, vdd, vref, vcm, fclk):
     ctl = {side: " ".join(f"ctl_{side}{bit}" for bit in range(BITS)) for side in "pn"}
     lines += ["Xswp vinp top_p sample vdda 0 bootstrap_switch",
               "Xswn vinn top_n sample vdda 0 bootstrap_switch",
-              f"Xdacp top_p {ctl['p']} vref 0 cdac",
-              f"Xdacn top_n {ctl['n']} vref 0 cdac",
+              f"Xdacp top_p {ctl['p']} {ctl['n']} vref vdda 0 cdac",
+              f"Xdacn top_n {ctl['n']} {ctl['p']} vref vdda 0 cdac",
               "Xbias vref vbias vload vtrim vdda 0 tail_bias",
               f"Xcmp top_p top_n cmp_clk set_n reset_n vbias vload vtrim {trim_p} {trim_n} vdda 0 comparator",
               "Xlatch set_n reset_n q qb vdda 0 sr_latch",
@@ -225,54 +254,61 @@ def array_steps_deck(header, netlist, kit, vdd, vref, vcm, fclk):
     return "\n".join(lines) + "\n"
 
 
-def array_steps(env, caps_p, caps_n):
+def array_steps(env, array_p, array_n):
     """Sampling gain at DC and each array's top-plate parasitic, fitted to its bit steps."""
     folder = Path(env.folder) / "array_steps"
     folder.mkdir(exist_ok=True)
     kit = folder / "kit_cells.spice"
     kit.write_text(kit_cells(KIT_CELLS))
     deck = folder / "steps.sp"
-    deck.write_text(array_steps_deck(env.header, env.netlist, kit, env.vdd, env.vref, 0.6, env.fclk))
+    deck.write_text(array_steps_deck(env.header, env.netlist, kit, env.vdd, env.vref, env.vcm, env.fclk))
     run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     (folder / "ngspice.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or not (folder / "steps.txt").exists():
         raise BlockError(f"array step run failed, see {folder / 'ngspice.log'}")
     data = np.loadtxt(folder / "steps.txt")
-    return fit_steps(data[:, 0], data[:, 1], data[:, 3], 1.0 / env.fclk, env.vref, caps_p, caps_n)
+    return fit_steps(data[:, 0], data[:, 1], data[:, 3], 1.0 / env.fclk, env.vref, array_p, array_n)
 
 
-def fit_steps(time, top_p, top_n, tclk, vref, caps_p, caps_n):
+def fit_steps(time, top_p, top_n, tclk, vref, array_p, array_n):
+    """After each decision the higher side falls by VREF C_down / C_total and the lower side rises by
+    VREF C_up / C_total. Each side's C_total is fitted to its steps by least squares, weighted by size."""
     frame = FRAME_CYCLES * tclk
+    arrays = {"p": array_p, "n": array_n}
+    tops = {"p": top_p, "n": top_n}
 
     def read(t):
-        return float(np.interp(t, time, top_p)), float(np.interp(t, time, top_n))
+        return {side: float(np.interp(t, time, tops[side])) for side in "pn"}
 
-    gains, steps = [], {"p": {}, "n": {}}
+    held = []
+    pairs = {"p": [], "n": []}
     for index, vd in enumerate(FRAMES):
         # before each comparator clock from cycle 4
         before = [read(index * frame + (4 + j) * tclk + tclk / 2 - 0.3e-9) for j in range(FITTED_BITS + 1)]
-        held = before[0][0] - before[0][1]
-        gains.append(held / vd)
-        for position, (side, bit) in enumerate(_frame_order(vd)[:FITTED_BITS]):
-            column = 0 if side == "p" else 1
-            if bit not in steps[side]:
-                steps[side][bit] = before[position][column] - before[position + 1][column]
+        held.append(before[0]["p"] - before[0]["n"])
+        for position, (higher, bit) in enumerate(_frame_order(vd)[:FITTED_BITS]):
+            lower = "n" if higher == "p" else "p"
+            fall = before[position][higher] - before[position + 1][higher]
+            rise = before[position + 1][lower] - before[position][lower]
+            pairs[higher].append((arrays[higher].down[bit], fall / vref))
+            if arrays[lower].up[bit] > 0:
+                pairs[lower].append((arrays[lower].up[bit], rise / vref))
 
     cpars = {}
-    fitted = range(BITS - FITTED_BITS, BITS)
-    for side, caps in (("p", caps_p), ("n", caps_n)):
-        # C_k / C_total = step_k / VREF, fitted over the five largest bits
-        if any(bit not in steps[side] for bit in fitted):
-            raise BlockError(f"array {side}: bits {list(fitted)} were not all switched")
-        weights = np.array([caps[bit] for bit in fitted])
-        measured = np.array([steps[side][bit] for bit in fitted]) / vref
-        if np.any(measured <= 0):
-            raise BlockError(f"array {side}: a bit step has the wrong sign, {measured}")
+    for side in "pn":
+        weights = np.array([weight for weight, _ in pairs[side]])
+        measured = np.array([step for _, step in pairs[side]])
+        if weights.size < 3 or np.any(measured <= 0):
+            raise BlockError(f"array {side}: steps {measured} do not all move the expected way")
         total = float(np.dot(weights, weights) / np.dot(weights, measured))
-        cpars[side] = total - sum(caps)
-    return ArraySteps(gain=float(np.mean(gains)), cpar_p=cpars["p"], cpar_n=cpars["n"],
-                      steps_p=[steps["p"].get(bit) for bit in range(BITS)],
-                      steps_n=[steps["n"].get(bit) for bit in range(BITS)])
+        cpars[side] = total - sum(arrays[side].down) - sum(arrays[side].up)
+    # Held difference = offset + a1 vd + (a3 / 4) vd^3, with a1 and a3 those of each side's
+    # (vout - vcm) = a1 x + a3 x^3 at x = +/-vd/2. Charge injection compresses it at full scale.
+    levels = np.array(FRAMES)
+    terms = np.column_stack([np.ones_like(levels), levels, levels ** 3 / 4])
+    _, gain, cubic = np.linalg.lstsq(terms, np.array(held), rcond=None)[0]
+    return ArraySteps(gain=float(gain), cubic=float(cubic), cpar_p=cpars["p"], cpar_n=cpars["n"],
+                      steps_p=pairs["p"], steps_n=pairs["n"])
 
 
 # Comparator noise, the noise bench's .noise estimate at this corner

@@ -19,7 +19,7 @@ Xbsample sample_src 0 0 vdda vdda sample sky130_fd_sc_hd__buf_2
 
 * switch and array, every bottom plate at VREF through its driver
 Xswitch vin top sample vdda 0 bootstrap_switch
-Xdac top 0 0 0 0 0 0 0 0 0 vref 0 cdac
+Xdac top 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vref vdda 0 cdac
 
 .options num_threads=1 $OPTIONS
 .tran {tstep} {tstop} 0 {tstep}

@@ -6,9 +6,11 @@
 Xswp vinp top_p sample vdda vss bootstrap_switch
 Xswn vinn top_n sample vdda vss bootstrap_switch
 
-* capacitor arrays
-Xdacp top_p dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_p5 dac_p6 dac_p7 dac_p8 vref vss cdac
-Xdacn top_n dac_n0 dac_n1 dac_n2 dac_n3 dac_n4 dac_n5 dac_n6 dac_n7 dac_n8 vref vss cdac
+* capacitor arrays, each switched down by its own side's decisions and up by the other side's
+Xdacp top_p dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_p5 dac_p6 dac_p7 dac_p8
++ dac_n0 dac_n1 dac_n2 dac_n3 dac_n4 dac_n5 dac_n6 dac_n7 dac_n8 vref vdda vss cdac
+Xdacn top_n dac_n0 dac_n1 dac_n2 dac_n3 dac_n4 dac_n5 dac_n6 dac_n7 dac_n8
++ dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_p5 dac_p6 dac_p7 dac_p8 vref vdda vss cdac
 
 * comparator and latch
 Xbias vref vbias vload vtrim vdda vss tail_bias

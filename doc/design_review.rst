@@ -49,9 +49,10 @@ Findings on the first plan
      - With a bare tail the trim weight grows 3 to 6 times as the common mode falls from bit 9 to
        bit 0, so later bits carry 8 to 20 mV of offset.
      - serious
-     - Fixed tail current. The model carries offset at 0.6, 0.3, 0.15 and 0 V.
+     - Fixed tail current. The model carries offset at 0.6, 0.3, 0.15 and 0 V. Mismatch then
+       showed a worse case of the same failure (row 29), and the arrays now hold the common mode.
      - sndr (model, 10 samples at ss_cold and ss_hot).
-     - not built: the model is pending
+     - superseded by row 29
    * - 5
      - At ss_cold the regenerating branch needs 1.65 to 1.8 V with pfet_01v8, so the latch never
        regenerates.
@@ -73,14 +74,14 @@ Findings on the first plan
      - A top-plate parasitic of 5% makes full scale about 1.13 V, so a 1.2 V tone clips.
      - serious
      - The sndr tone sits 1 dB below the measured full scale; the DC points stay within 1.08 V.
-     - sndr, with the tone amplitude printed.
-     - not built: the model is pending
+     - sndr, with the full scale and the tone amplitude printed for every sample.
+     - closed: full scale 1.143 to 1.145 V, tone 1.019 to 1.020 V (sndr, model)
    * - 8
      - The only configuration was of kind models, which cannot check a drawn comparator.
      - serious
      - signoff/comparator.toml of kind analog comes with the layout.
      - signoff run on signoff/comparator.toml in CI.
-     - not built: the layout is pending
+     - closed: SIGNOFF PASS on the extracted comparator
    * - 9
      - The CI time was undercounted, and a fault on trimmed_offset would rerun 160 trim runs.
      - moderate
@@ -333,3 +334,79 @@ These came out of the runs themselves rather than a reviewer's cases.
      - The supply point's code and centre travel as one argument.
      - tests/test_trim_bench.py; the trim bench at tt in CI.
      - fixed
+
+Findings on the switching that holds the common mode
+----------------------------------------------------
+
+Row 29 came from the model's block runs. The change it led to was reviewed from the specification
+and a note of the change alone, and rows 30 to 34 are that review's findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 29
+     - With monotonic switching the comparator decides bits 5 to 0 near 0 V common mode, where its
+       input pair has no gain left when the latch starts. With mismatch the trip point there was 4
+       to 41 mV away from the trimmed one at 0.6 V (six ss_cold samples), and the first sndr sample
+       gave 44.3 dB (doc/failures/common_mode_offset.rst).
+     - serious
+     - Every bit above 0 is split into a half that falls from VREF on its own side's decision and a
+       half that rises from ground on the other's, so every decision is taken at the input common
+       mode. The controller is unchanged. The model measures the trip point at that common mode and
+       stops a run whose decisions leave the measured range.
+     - sndr (model, 10 samples at ss_cold and ss_hot); code_error and model_agreement at every corner.
+     - see the README's results
+   * - 30
+     - The rising half is pulled up through a PMOS whose VSG is VREF. At ss, -40 C a pfet_01v8 twice
+       the NMOS width leaves 114 mV of the MSB step after 6.25 ns, 52 LSB.
+     - serious
+     - The rising driver is an lvt PMOS twice as wide as the falling driver's (four times its NMOS),
+       behind a VDDA inverter a quarter of its size.
+     - the model's array-step run (each step read before its comparator clock) and code_error at
+       every corner.
+     - see the README's results
+   * - 31
+     - VREF now delivers the rising halves' charge, which the reset dumps to ground: about 426 unit
+       charges per conversion against 266, or 28 uW against 18 uW at 5 MS/s.
+     - minor
+     - None needed. The power budget's DAC line grows by 11 uW.
+     - power at tt.
+     - 164.4 uW at tt (signoff sim, schematic)
+   * - 32
+     - The MSB step is now a sum of halves from both arrays, so the DNL sigma at code 511 grows from
+       0.035 to 0.050 LSB at 0.22% unit sigma.
+     - minor
+     - Every half is its own set of units with its own draw, and the model reads each one.
+     - sndr (model, every capacitor from the sample's own draw).
+     - accepted
+   * - 33
+     - Ten decisions per conversion now sit at 0.6 V common mode instead of one.
+     - minor
+     - None needed: decision time, noise and the trim were already measured at 0.6 V.
+     - decision_time, comparator_noise, trimmed_offset.
+     - accepted
+   * - 34
+     - Each array now takes 18 controls, and the other side's cross it.
+     - minor
+     - None yet. The arrays are schematics with an estimated top-plate wire, and the crossing is not
+       extracted.
+     - not covered
+     - open
+   * - 35
+     - Over the eight conversions at ff_hot, eight decisions, all among the last five of their
+       conversion, went the wrong way for top-plate inputs 0.9 to 4.1 mV beyond the +0.59 mV trip
+       point of the trim trials, which resample before every decision
+       (doc/failures/late_decisions.rst).
+     - moderate
+     - None yet. The model's agreement was improved where the transistors showed it (held gain and
+       its cubic term), and the comparator change is the next step.
+     - model_agreement at every corner.
+     - open
+

@@ -43,9 +43,14 @@ module cinsar_model (
     real sw_a3;
     real cap_p [0:Bits];
     real cap_n [0:Bits];
+    real cap_up_p [0:Bits - 1];
+    real cap_up_n [0:Bits - 1];
     real cpar_p;
     real cpar_n;
-    real offset_cm [0:3];
+    localparam int MaxPoints = 8;
+    real offset_cm [0:MaxPoints - 1];
+    real cm_point [0:MaxPoints - 1];
+    int points;
     real trim_ref;
     real trim_step;
     real supply_slope;
@@ -55,8 +60,8 @@ module cinsar_model (
     bit nominal;
     bit noise_on;
 
-    // common modes of the offset points, in volts
-    real cm_point [0:3] = '{0.0, 0.15, 0.3, 0.6};
+    // How far a decision's common mode may lie outside the measured points before the run stops
+    localparam real CommonModeMargin = 0.05;
 
     task automatic fetch(input string name, input real fallback, output real value);
         if (!$value$plusargs({name, "=%f"}, value)) begin
@@ -76,23 +81,38 @@ module cinsar_model (
         fetch("sw_a2", 0.0, sw_a2);
         fetch("sw_a3", 0.0, sw_a3);
 
-        // one unit is 9.2 fF, bit k has 2^k units and index 9 is the unswitched unit
+        // One unit is 9.2 fF. Bit k has 2^(k-1) units that fall from VREF on its own side's control and as many
+        // that rise from ground on the other side's, bit 0 one falling unit, and index 9 is the unswitched unit.
         for (int k = 0; k <= Bits; k++) begin
-            fetch($sformatf("cap_p%0d", k), 9.2e-15 * (k == Bits ? 1 : (1 << k)), cap_p[k]);
-            fetch($sformatf("cap_n%0d", k), 9.2e-15 * (k == Bits ? 1 : (1 << k)), cap_n[k]);
+            fetch($sformatf("cap_p%0d", k), 9.2e-15 * (k == 0 || k == Bits ? 1 : (1 << (k - 1))), cap_p[k]);
+            fetch($sformatf("cap_n%0d", k), 9.2e-15 * (k == 0 || k == Bits ? 1 : (1 << (k - 1))), cap_n[k]);
+        end
+        for (int k = 0; k < Bits; k++) begin
+            fetch($sformatf("cap_up_p%0d", k), k == 0 ? 0.0 : 9.2e-15 * (1 << (k - 1)), cap_up_p[k]);
+            fetch($sformatf("cap_up_n%0d", k), k == 0 ? 0.0 : 9.2e-15 * (1 << (k - 1)), cap_up_n[k]);
         end
         fetch("cpar_p", 0.3e-12, cpar_p);
         fetch("cpar_n", 0.3e-12, cpar_n);
 
-        fetch("offset_0", 0.0, offset_cm[0]);
-        fetch("offset_015", 0.0, offset_cm[1]);
-        fetch("offset_03", 0.0, offset_cm[2]);
-        fetch("offset_06", 0.0, offset_cm[3]);
+        // trip points against common mode, in rising order of common mode
+        if (!$value$plusargs("offset_points=%d", points))
+            points = nominal ? 1 : 0;
+        if (points < 1 || points > MaxPoints)
+            $fatal(1, "offset_points must be 1 to %0d", MaxPoints);
+        for (int i = 0; i < points; i++) begin
+            fetch($sformatf("offset_cm%0d", i), vcm, cm_point[i]);
+            fetch($sformatf("offset_v%0d", i), 0.0, offset_cm[i]);
+            if (i > 0 && cm_point[i] <= cm_point[i - 1])
+                $fatal(1, "offset points must rise in common mode");
+        end
         fetch("trim_ref", 0.0, trim_ref);
         fetch("trim_step", 1.2e-3, trim_step);
         fetch("supply_slope", 0.0, supply_slope);
         fetch("noise_rms", 0.0, noise_rms);
-        fetch("decision_ps", 2000.0, decision_ps);
+
+        // Decision time only places the decision inside its half cycle, so it has a default.
+        if (!$value$plusargs("decision_ps=%f", decision_ps))
+            decision_ps = 2000.0;
         if (!$value$plusargs("seed=%d", seed))
             seed = 1;
         noise_on = !$test$plusargs("noiseless");
@@ -103,6 +123,8 @@ module cinsar_model (
         real sum = side_n ? cpar_n : cpar_p;
         for (int k = 0; k <= Bits; k++)
             sum += side_n ? cap_n[k] : cap_p[k];
+        for (int k = 0; k < Bits; k++)
+            sum += side_n ? cap_up_n[k] : cap_up_p[k];
         return sum;
     endfunction
 
@@ -116,24 +138,30 @@ module cinsar_model (
         return vcm + sw_a1 * x + sw_a2 * x * x + sw_a3 * x * x * x;
     endfunction
 
-    // top plate after the switched bits moved their bottom plates from VREF to ground
-    function automatic real top_plate(input real held, input logic [8:0] switched, input bit side_n);
+    // top plate after its own controls took bottom plates from VREF to ground and the other side's took them up
+    function automatic real top_plate(input real held, input logic [8:0] own, input logic [8:0] other, input bit side_n);
         real moved = 0.0;
-        for (int k = 0; k < Bits; k++)
-            if (switched[k])
+        for (int k = 0; k < Bits; k++) begin
+            if (own[k])
                 moved += side_n ? cap_n[k] : cap_p[k];
+            if (other[k])
+                moved -= side_n ? cap_up_n[k] : cap_up_p[k];
+        end
         return held - vref * moved / total(side_n);
     endfunction
 
     // trip point against input common mode, trim code and supply
     function automatic real trip_point(input real common_mode, input int code, input real supply);
         real offset;
+        if (common_mode < cm_point[0] - CommonModeMargin || common_mode > cm_point[points - 1] + CommonModeMargin)
+            $fatal(1, "decision at %.3f V common mode, outside the measured %.3f to %.3f V",
+                   common_mode, cm_point[0], cm_point[points - 1]);
         if (common_mode <= cm_point[0])
             offset = offset_cm[0];
-        else if (common_mode >= cm_point[3])
-            offset = offset_cm[3];
+        else if (common_mode >= cm_point[points - 1])
+            offset = offset_cm[points - 1];
         else
-            for (int i = 0; i < 3; i++)
+            for (int i = 0; i < points - 1; i++)
                 if (common_mode >= cm_point[i] && common_mode <= cm_point[i + 1])
                     offset = offset_cm[i] + (offset_cm[i + 1] - offset_cm[i])
                              * (common_mode - cm_point[i]) / (cm_point[i + 1] - cm_point[i]);
@@ -148,8 +176,8 @@ module cinsar_model (
         real held_p = switch_out(vp);
         real held_n = switch_out(vn);
         for (int bit_index = Bits; bit_index >= 0; bit_index--) begin
-            real top_p = top_plate(held_p, switched_p, 1'b0);
-            real top_n = top_plate(held_n, switched_n, 1'b1);
+            real top_p = top_plate(held_p, switched_p, switched_n, 1'b0);
+            real top_n = top_plate(held_n, switched_n, switched_p, 1'b1);
             result[bit_index] = (top_p - top_n) > trip_point(0.5 * (top_p + top_n), code, supply);
             if (bit_index > 0) begin
                 switched_p[bit_index - 1] = result[bit_index];
@@ -180,8 +208,8 @@ module cinsar_model (
     logic decision;
 
     always @(posedge cmp_clk) begin
-        top_p = top_plate(held_p, dac_p, 1'b0);
-        top_n = top_plate(held_n, dac_n, 1'b1);
+        top_p = top_plate(held_p, dac_p, dac_n, 1'b0);
+        top_n = top_plate(held_n, dac_n, dac_p, 1'b1);
         threshold = trip_point(0.5 * (top_p + top_n), int'(trim_p) - 32, vdd);
         if (noise_on)
             threshold += noise_rms * gaussian();
