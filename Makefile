@@ -10,7 +10,7 @@ CONVERT_LOG := build/signoff/cinsar.sim.convert/spec/convert/tt
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl cdac generated sizing layout layout-plot layout-offset trim-shift trim-transfer crossings convergence flow rtl-test pytest convert signoff test
+.PHONY: all deps rtl cdac generated sizing layout layout-plot layout-offset trim-shift trim-transfer crossings convergence flow model-records rtl-test pytest convert signoff test
 
 all: rtl generated
 
@@ -90,6 +90,13 @@ trim-transfer: deps layout
 	$(SIGNOFF) extract signoff/cinsar.toml comparator
 	$(PYTHON) benches/trim_transfer.py
 	$(PYTHON) benches/plot_transfer.py $(TRANSFER_IMAGE)
+
+# Code density over 2^16 conversions and a 16,384-point spectrum on the model, with the block runs of
+# sndr samples 1 at ss_cold and ss_hot (about 6 CPU minutes, not in CI); results in build/model_records
+model-records: deps rtl generated layout
+	$(SIGNOFF) sim signoff/cinsar.toml sndr --corner ss_cold,ss_hot --samples 2 -j 2 --out build/model_records/sndr
+	$(PYTHON) benches/model_records.py build/model_records/sndr/spec/sndr/ss_cold_sample_1
+	$(PYTHON) benches/model_records.py build/model_records/sndr/spec/sndr/ss_hot_sample_1
 
 signoff: rtl generated layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status

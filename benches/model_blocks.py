@@ -334,6 +334,11 @@ def noise_estimate(env):
 
 def run_model(parameters, inputs, folder, seed=1, noiseless=False):
     """Codes of the model for each differential input (V), one conversion each, in order."""
+    plusargs = [f"+vdd={parameters.vdd:.6g}", *parameters.plusargs()]
+    return simulate_model(plusargs, parameters.vcm, inputs, folder, seed, noiseless)
+
+
+def simulate_model(plusargs, vcm, inputs, folder, seed=1, noiseless=False):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "model.vvp"
@@ -343,10 +348,8 @@ def run_model(parameters, inputs, folder, seed=1, noiseless=False):
         raise BlockError("model does not compile:\n" + build.stdout + build.stderr)
 
     stimulus = folder / "inputs.txt"
-    vcm = parameters.vcm
     stimulus.write_text("".join(f"{vcm + vd / 2:.9f} {vcm - vd / 2:.9f}\n" for vd in inputs))
-    args = ["vvp", "-n", str(image), f"+inputs={stimulus}", f"+count={len(inputs)}", f"+seed={seed}",
-            f"+vdd={parameters.vdd:.6g}", *parameters.plusargs()]
+    args = ["vvp", "-n", str(image), f"+inputs={stimulus}", f"+count={len(inputs)}", f"+seed={seed}", *plusargs]
     if noiseless:
         args.append("+noiseless")
     run = subprocess.run(args, capture_output=True, text=True)
@@ -359,6 +362,17 @@ def run_model(parameters, inputs, folder, seed=1, noiseless=False):
     if run.returncode != 0 or sorted(codes) != list(range(len(inputs))):
         raise BlockError(f"model run gave {len(codes)} of {len(inputs)} codes, see {folder / 'model.log'}")
     return [codes[index] for index in range(len(inputs))]
+
+
+def logged_parameters(model_log):
+    """The plusargs of an earlier model run, from the first line of its model.log, less its stimulus."""
+    first = Path(model_log).read_text().splitlines()[0].split()
+    kept = [arg for arg in first if arg.startswith("+") and arg.split("=")[0] not in
+            ("+inputs", "+count", "+seed", "+noiseless")]
+    values = dict(arg[1:].split("=", 1) for arg in kept if "=" in arg)
+    if "vcm" not in values or "vdd" not in values:
+        raise BlockError(f"{model_log} names no vcm or vdd")
+    return kept, float(values["vcm"])
 
 
 def cpu_seconds():

@@ -362,7 +362,7 @@ and a note of the change alone, and rows 30 to 34 are that review's findings.
        mode. The controller is unchanged. The model measures the trip point at that common mode and
        stops a run whose decisions leave the measured range.
      - sndr (model, 10 samples at ss_cold and ss_hot); code_error and model_agreement at every corner.
-     - see the README's results
+     - closed: sndr 59.99 to 61.04 dB, code error at most 0.47 LSB (CI run on 2233df7)
    * - 30
      - The rising half is pulled up through a PMOS whose VSG is VREF. At ss, -40 C a pfet_01v8 twice
        the NMOS width leaves 114 mV of the MSB step after 6.25 ns, 52 LSB.
@@ -371,14 +371,16 @@ and a note of the change alone, and rows 30 to 34 are that review's findings.
        behind a VDDA inverter a quarter of its size.
      - the model's array-step run (each step read before its comparator clock) and code_error at
        every corner.
-     - see the README's results
+     - closed: code error 0.46 LSB and model agreement 1 LSB at ss_cold, where the pull-up is
+       weakest; top plates read before each comparator clock in the convert deck at tt and ff_hot
+       follow the model's charge balance within 1 mV
    * - 31
      - VREF now delivers the rising halves' charge, which the reset dumps to ground: about 426 unit
        charges per conversion against 266, or 28 uW against 18 uW at 5 MS/s.
      - minor
      - None needed. The power budget's DAC line grows by 11 uW.
      - power at tt.
-     - 164.4 uW at tt (signoff sim, schematic)
+     - closed: 164.4 uW at tt, 36.1 uW of it from VREF (CI run on 2233df7)
    * - 32
      - The MSB step is now a sum of halves from both arrays, so the DNL sigma at code 511 grows from
        0.035 to 0.050 LSB at 0.22% unit sigma.

@@ -110,3 +110,26 @@ def test_deck_header_stops_at_the_cells(tmp_path):
     (tmp_path / "run.sp").write_text("* title\n.include models.spice\n")
     with pytest.raises(mb.BlockError):
         model_agreement.deck_header(tmp_path)
+
+
+def test_code_density_of_an_even_ramp_and_of_a_missing_code():
+    import model_records
+    even = np.repeat(np.arange(1024), 64)
+    dnl, inl = model_records.code_density(even)
+    assert np.allclose(dnl, 0) and np.allclose(inl, 0)
+    codes = even[even != 700]
+    dnl, _ = model_records.code_density(codes)
+    assert dnl[699] == pytest.approx(-1.0, abs=0.01)
+    assert dnl[0] == pytest.approx(1 / 1021, rel=0.05)
+    with pytest.raises(SystemExit):
+        model_records.code_density(np.zeros(100, dtype=int))
+
+
+def test_logged_parameters_need_vcm_and_vdd(tmp_path):
+    log = tmp_path / "model.log"
+    log.write_text("vvp -n model.vvp +inputs=a.txt +count=3 +seed=2 +vdd=1.62 +vcm=0.6 +sw_a1=0.99 +noiseless\ncode 0 1\n")
+    kept, vcm = mb.logged_parameters(log)
+    assert vcm == 0.6 and kept == ["+vdd=1.62", "+vcm=0.6", "+sw_a1=0.99"]
+    log.write_text("vvp -n model.vvp +vdd=1.62\n")
+    with pytest.raises(mb.BlockError):
+        mb.logged_parameters(log)

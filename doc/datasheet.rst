@@ -1,0 +1,265 @@
+Cinsar datasheet
+================
+
+Cinsar is a 10-bit, 5 MS/s differential SAR ADC hard macro on SKY130 for the I/Q baseband of a
+low-IF receiver. Each input is sampled by a bootstrapped NMOS switch onto a capacitor array of 512
+MIM units, and a PMOS-input StrongARM comparator makes ten decisions per conversion, all of them at
+the input common mode. The comparator's offset is trimmed in production through a signed 6-bit
+TRIM input. The macro runs from one 1.8 V supply shared with the modem's logic, a 1.2 V reference
+and an 80 MHz clock.
+
+Unless a row says otherwise, figures come from the clean-clone CI run on commit 2233df7
+(``signoff run signoff/cinsar.toml``), in which the comparator with its trim arrays is simulated
+from its Magic extraction and the other analog blocks from their schematics with estimated wire
+loads. Rows marked *model* come from the real-number model (model/cinsar_model.sv) with parameters
+from block runs at the same corner and mismatch sample. The corners are tt (1.8 V, 27 C), ss_cold
+(1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors
+moved with the process.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Type
+     - Description
+   * - VINP, VINN
+     - in
+     - analog
+     - input, 0 to 1.2 V each around a 0.6 V common mode, through the source's own impedance (benches use 100 ohm)
+   * - VREF
+     - in
+     - analog
+     - 1.2 V reference, supply of the array drivers and the comparator's bias
+   * - VDDA
+     - supply
+     - power
+     - 1.8 V for the analog blocks
+   * - VDDD
+     - supply
+     - power
+     - 1.8 V for the controller, tied to VDDA outside the macro
+   * - VSS
+     - supply
+     - ground
+     - common ground
+   * - CLK
+     - in
+     - digital
+     - 80 MHz clock, 16 cycles per conversion
+   * - RST_N
+     - in
+     - digital
+     - asynchronous reset, active low, held low over at least two rising CLK edges
+   * - TRIM[5:0]
+     - in
+     - digital
+     - signed trim code, two's complement, -32 to +31, asynchronous to CLK
+   * - DOUT[9:0]
+     - out
+     - digital
+     - result, offset binary, 512 at zero input
+   * - DVALID
+     - out
+     - digital
+     - high for one CLK cycle when DOUT changes
+
+Timing
+------
+
+The macro converts continuously. Cycle 0 of each conversion starts on a rising CLK edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycles
+     - What happens
+   * - 0 to 3
+     - the inputs are tracked, 50 ns
+   * - edge into 4
+     - the inputs are held (sampling instant)
+   * - 4 to 13
+     - ten decisions, MSB first, one in the second half of each cycle
+   * - edge into 15
+     - DOUT is loaded and DVALID rises for one cycle, 11 cycles (137.5 ns) after the sampling instant
+
+DVALID first rises in the second conversion after reset, since the sampling switches' boost
+capacitors charge during the first. TRIM passes two synchroniser flops and is loaded once per
+conversion, at the edge into cycle 2. The code in force for a conversion is therefore the TRIM value
+present at the rising edge into its cycle 0, and the first DVALID after a TRIM write can still carry
+the old code. The trim procedure must discard it. The controller's flow requires the outputs that drive
+the analog blocks to settle within 2 ns of the clock edge, and leaves 30% of the period outside the
+macro on the pins that face the chip (doc/logic_flow.rst).
+
+Characteristics
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typical (tt)
+     - Max
+     - Unit
+     - Source
+   * - Resolution
+     -
+     - 10
+     -
+     - bits
+     -
+   * - Full scale, differential peak
+     - 1.145
+     -
+     - 1.148
+     - V
+     - model, array and sampling gain of each sndr sample at ss_cold and ss_hot (1)
+   * - Code error from the best-fit line, eight DC inputs within 1.08 V
+     - 0.40
+     - 0.47
+     - 0.47
+     - LSB
+     - convert, every corner
+   * - SNDR, 2.3975 MHz at 1 dB below full scale
+     - 59.99
+     - 60.6
+     - 61.04
+     - dB
+     - model, 10 samples each at ss_cold and ss_hot; typical is their mean, tt is not run
+   * - Comparator offset after trim, 160 samples
+     - -1.168
+     - -0.55
+     - 0.004
+     - mV
+     - trim bench, 40 samples at each corner; typical is the tt mean (2)
+   * - Trim range up / down
+     - 29.7 / 30.6
+     - 36.9 / 38.1
+     -
+     - mV
+     - trim_range, every corner; minimum at ss_cold
+   * - Mean trim step
+     - 0.96
+     - 1.19
+     - 1.19
+     - mV per code
+     - range up plus down over 63 codes; minimum at ss_cold, maximum at tt
+   * - Largest local trim step
+     -
+     -
+     - 1.172
+     - mV
+     - make trim-transfer, eight samples at ff_hot and ss_hot (3)
+   * - Offset shift, 1.62 to 1.98 V, trimmed at 1.8 V
+     -
+     - 0.78
+     - 2.19
+     - mV
+     - trim bench at tt, 40 samples (peak to peak over the three supplies)
+   * - Offset shift per volt of supply
+     - -6.1
+     - -0.07
+     - +5.2
+     - mV/V
+     - the same runs, (offset at 1.98 V less offset at 1.62 V) / 0.36 V, sigma 2.7 mV/V
+   * - Decision time, 1 mV input, trim array fully loaded
+     -
+     -
+     - 2.33
+     - ns
+     - decision bench at ss_cold (2.17) and ss_hot (2.33)
+   * - Comparator noise, input-referred
+     - 0.072
+     - 0.100
+     - 0.128
+     - mV rms
+     - .noise estimate of the integration phase, not a periodic noise result
+   * - Power from VDDA at 5 MS/s
+     - 84.9
+     - 128.3
+     - 191.2
+     - uW
+     - convert; minimum at ss_cold, maximum at ff_hot
+   * - Power from VREF at 5 MS/s
+     - 32.3
+     - 36.1
+     - 41.6
+     - uW
+     - convert; minimum at ff_hot, maximum at ss_hot
+   * - Controller power at 80 MHz
+     - 406
+     -
+     - 608
+     - uW
+     - OpenROAD report_power of the routed controller at its slow and fast corners, 0.1 toggles per clock on the inputs
+   * - Sampling switch HD3, one side tracking 2.4 MHz at 0.5 V peak
+     -
+     - -133
+     - -115
+     - dBc
+     - switch_hd, every corner
+
+(1) The tone of the sndr bench is 1.020 to 1.023 V peak. The full scale is the span of the sample's
+own array, VREF times the switched capacitance over the total with the top-plate parasitic fitted
+to the bit steps, referred back through the sampling gain (0.994 to 0.997) and its cubic term.
+At ss_cold and ss_hot the model's codes for the convert bench's eight DC inputs agree with the
+transistors' within 1 LSB, so the transistor converter spans the same to about that.
+
+(2) The trim procedure is the production one (cinsar/trim.py): a binary search on DOUT[9] with the
+inputs shorted, one conversion per code, keeping the highest code that still reads 1. The residual
+therefore lies within one step below zero, which is why every figure is negative or near zero.
+
+(3) Measured before the arrays were split, in the records of doc/trim_transfer.rst. The comparator
+and its trim are unchanged by the split, and the trim and trim_range figures above are from the
+split arrays.
+
+.. figure:: img/residuals.png
+
+   Offset after trim for the 160 samples of the CI run, by corner (extracted comparator). Generated
+   by benches/plot_datasheet.py.
+
+.. figure:: img/trim_transfer_after.png
+
+   Trip point against trim code for the sample with the largest step error of a make trim-transfer
+   run at ff_hot (extracted comparator, arrays before the split). Generated by benches/plot_transfer.py.
+
+.. figure:: img/spectrum_ss_cold.png
+
+   Model spectrum of ss_cold sample 6, the lowest SNDR at ss_cold in the CI run (1,024 points).
+   The spur near 2.19 MHz is the third harmonic folded back, from charge injection at the
+   sampling instant. Generated by benches/plot_datasheet.py.
+
+.. figure:: img/comparator_layout.png
+
+   The comparator with its two trim arrays, 4,565 um2 (doc/layout.rst).
+
+Trimming in production
+----------------------
+
+With the inputs shorted to the common mode, write TRIM, discard the next DVALID, and read DOUT[9]
+of the one after. Search u = TRIM + 32 from its MSB down: keep a bit when DOUT[9] reads 1, since
+the trip point is then still below zero. Six writes and twelve conversions finish the search. The
+trim is taken at the part's own supply and temperature, and the shift row above gives what it
+moves by when the supply later changes.
+
+Not specified
+-------------
+
+- Linearity over all codes (DNL and INL) comes only from the model (make model-records), with no
+  transistor run behind it.
+- The transistor converter and the model disagree by 2 LSB at ff_hot on the eight DC inputs,
+  against 1 LSB aimed at, because late decisions of a conversion miss the comparator's trip point
+  by up to 4 mV there (doc/failures/late_decisions.rst). Codes near full scale at fast, hot
+  corners carry that error.
+- The largest voltage across a sampling-switch terminal pair is 1.997 V at ff_hot, 17 mV above
+  the 1.98 V held to elsewhere, and the latch's headroom at ss_cold is 0.111 V against 0.2 V
+  (signoff/pending).
+- Input bandwidth and SNDR against input frequency are not simulated. The sndr bench uses one tone.
+- Noise is a .noise estimate, since the transient runs are noiseless.
+- Output spread with a 50 mV square ripple on the shared supply is 0 to 1 LSB (stretch row) and
+  was run at TRIM = 0 only.
+- The arrays are schematics with an estimated top-plate wire and are not drawn.

@@ -2,8 +2,10 @@
 
 Cinsar is a 10-bit, 5 MS/s differential SAR ADC hard macro on SKY130 for the I/Q baseband of a
 low-IF receiver. Each input is sampled by a bootstrapped NMOS switch onto the top plate of a binary
-array of 512 cap_mim_m3_1 units, and the conversion runs with monotonic switching. A PMOS-input
-StrongARM comparator with a NAND SR latch makes the ten decisions, and a SystemVerilog controller
+array of 512 cap_mim_m3_1 units. Every bit above the LSB is split in two halves: after each
+decision the higher side's falling half drops from VREF to ground and the lower side's rising half
+goes from ground to VREF, so the arrays resolve as monotonic switching does while the comparator
+sees the input common mode at every decision. A PMOS-input StrongARM comparator with a NAND SR latch makes the ten decisions, and a SystemVerilog controller
 runs each conversion in 16 clocks of 80 MHz. Comparator offset is trimmed in production by a signed
 6-bit imbalance of switched nfet_01v8 gate capacitors on the comparator's integration nodes.
 
@@ -15,6 +17,10 @@ runs each conversion in 16 clocks of 80 MHz. Comparator offset is trimmed in pro
         sample, cmp_clk, dac_p[8:0], dac_n[8:0], trim_p, trim_n  <-  cinsar_logic <- CLK, RST_N, TRIM[5:0]
                                                                                   -> DOUT[9:0], DVALID
 ```
+
+The split came from the model's first block runs. With plain monotonic switching the last decisions
+are taken near 0 V common mode, where the comparator's input pair has lost its gain and the latch's
+own mismatch moved the trip point by up to 41 mV from the trimmed one (doc/failures/common_mode_offset.rst).
 
 The trim units are held in strong inversion, so each one's capacitance is set by its geometry, and
 a matched MOS load on each integration node, biased from VREF, dilutes the trim at the fast and hot
@@ -43,38 +49,49 @@ with estimated wire loads and junction areas, and the logic runs inside ngspice 
 ## Results
 
 All figures are from `signoff run signoff/cinsar.toml` and `signoff run signoff/comparator.toml`
-in the clean-clone CI run named under Quick start. The comparator, with its trim arrays, is
-simulated from its extraction (Magic, capacitance only); the sampling switch, the DAC, the tail
-bias, the SR latch and the logic's buffers are schematics, and no figure comes from a model. The
-limits are the specification's. Rows still open are listed in signoff/pending with their reasons.
+in the clean-clone CI run on commit 2233df7. The comparator, with its trim arrays, is simulated
+from its extraction (Magic, capacitance only); the sampling switch, the arrays, the tail bias, the
+SR latch and the logic's buffers are schematics. Rows marked model come from the real-number model
+with parameters from block runs at that corner and sample. The limits are the specification's.
+Rows still open are listed in signoff/pending with their reasons, and doc/datasheet.rst gives the
+figures as an integrator needs them.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | State |
 |---|---|---|---|---|---|---|
-| Trimmed offset, 40 samples (mV) | within ±1.5 | -1.168 to 0.004 | -0.973 to -0.074 | -1.051 to -0.035 | -1.012 to 0.004 | met |
-| Trim range up / down (mV) | at least 25 | 37.1 / 38.3 | 29.8 / 30.7 | 31.1 / 32.0 | 33.0 / 34.1 | met |
-| Supply shift, 40 samples (mV) | at most 5 | 0.03 to 1.78 | | | | met |
+| Trimmed offset, 40 samples (mV) | within ±1.5 | -1.168 to 0.004 | -0.895 to -0.035 | -0.895 to -0.035 | -1.090 to -0.035 | met |
+| Trim range up / down (mV) | at least 25 | 36.9 / 38.1 | 29.7 / 30.6 | 30.9 / 31.9 | 32.8 / 33.9 | met |
+| Supply shift, 40 samples (mV) | at most 5 | 0.08 to 2.19 | | | | met |
 | Decision time, 1 mV, trim fully loaded (ns) | at most 2.5 | | 2.17 | 2.33 | | met |
 | Decision time, comparator alone (ns) | at most 2.5 | | 2.17 | 2.32 | | met |
-| Code error from best-fit line (LSB) | 1 at tt, 2 elsewhere | 0.43 | 0.55 | 0.47 | 0.45 | met |
-| Analog power at 5 MS/s (uW) | at most 250 | 162 | | | | met |
+| Code error from best-fit line (LSB) | 1 at tt, 2 elsewhere | 0.47 | 0.46 | 0.40 | 0.47 | met |
+| Analog power at 5 MS/s (uW) | at most 250 | 164 | | | | met |
+| Model against transistors, eight DC inputs (LSB) | at most 1 | 1 | 1 | 1 | 2 | missed at ff_hot |
+| SNDR, 10 samples, model (dB) | at least 55 | | 60.40 to 61.04 | 59.99 to 60.92 | | met |
+| Logic bench failures, 3,000 conversions | 0 | 0 | | | | met |
+| Unknown outputs after reset (Icarus) | 0 | 0 | | | | met |
+| Setup / hold slack, slow and fast, 5% derate (ns) | at least 0 | 0.110 / 0.144 | | | | met |
+| Route violations | 0 | 0 | | | | met |
+| Logic power at 80 MHz (uW) | reported | 608 (fast corner) | | | | stretch |
 | Comparator noise, .noise estimate (mV rms) | at most 0.6 (stretch) | 0.100 | 0.072 | 0.102 | 0.128 | stretch |
-| Output spread, 50 mV square ripple (LSB) | at most 2 (stretch) | 1 | 0 | 1 | 1 | stretch |
-| Model agreement, SNDR, logic bench, flow | | | | | | not built |
+| Output spread, 50 mV square ripple (LSB) | at most 2 (stretch) | 0 | 1 | 0 | 0 | stretch |
 
-The strongest over weakest trim range is 38.3 / 29.8 = 1.28 over the four corners. The worst
-residual, -1.168 mV at tt, is one local step of a transfer whose mean step there is 1.20 mV. One
-more mismatch seed (`signoff sim signoff/cinsar.toml trim --corner ff_hot --samples 40 --seed 2`,
-outside CI) gave -1.051 to -0.035 mV at ff_hot. Over the whole transfers of eight samples at ff_hot
-and ss_hot (make trim-transfer, doc/trim_transfer.rst) the largest local step is 1.172 mV, against
-3.12 mV in the first cut. The drawn comparator alone passes DRC in Magic and
-KLayout, matches its schematic in netgen and occupies 4,565 um2 (doc/layout.rst).
+The comparator runs in configuration signoff/comparator.toml (kind analog) for DRC, LVS,
+extraction and its own decision time, and in signoff/cinsar.toml (kind models) from that
+extraction, together with every other row. The strongest over weakest trim range is 38.1 / 29.7 =
+1.28 over the four corners. The worst residual, -1.168 mV at tt, is one local step of a transfer
+whose mean step there is 1.19 mV. The drawn comparator alone passes DRC in Magic and KLayout,
+matches its schematic in netgen and occupies 4,565 um2 (doc/layout.rst). The three planted faults
+of this configuration are caught: a sign slip of the trim (trim_range_up), a DAC bit drawn with
+half its falling units (sndr, 26.4 dB), and a controller that switches the DAC bit of the wrong
+cycle (logic_bench, 2,482 failures). A drawing slip of the layout is caught by LVS in
+signoff/comparator.toml.
 
 The project also holds its own rows from the design review (doc/design_review.rst), each at its
 corners: decisions kept by the SR latch through every comparator reset (hold_errors, 0 at ss_cold
 and ss_hot); vload and vbias within 2 mV from the first to the last decision of a conversion
-(at most 1.01 and 0.66 mV, ff_hot); the largest terminal-pair voltage of the sampling switch at
-ff_hot (1.997 V against 1.98 V, open); and the latch headroom at ss_cold (0.111 V against 0.2 V,
-open).
+(at most 1.01 and 0.65 mV, ff_hot); the sampling switch's HD3 tracking 2.4 MHz (-114.8 dBc at
+worst, ss_cold); the largest terminal-pair voltage of the sampling switch at ff_hot (1.997 V
+against 1.98 V, open); and the latch headroom at ss_cold (0.111 V against 0.2 V, open).
 
 ## Quick start
 
@@ -113,7 +130,7 @@ failing item is on the pending list, which is the state of this revision.
 | Block | File | Notes |
 |---|---|---|
 | bootstrap_switch | cells/bootstrap_switch.spice | 24/0.15 um sampling device in deep n-well, 0.81 pF boost capacitor, 150 fF load on sample to slow its edges |
-| cdac | cells/cdac.spice | typed out by cells/gen_cdac.py, 512 units of 2 x 2 um, drivers per bit |
+| cdac | cells/cdac.spice | typed out by cells/gen_cdac.py, 512 units of 2 x 2 um; each bit above 0 split into a falling half on its own side's control and a rising half on the other side's, whose lvt pull-up is twice the falling driver's |
 | dac_driver | cells/dac_driver.spice | inverter between VREF and VSS, lvt pull-up |
 | tail_bias | cells/tail_bias.spice | 3.8 uA at tt (operating point, schematic) from VREF through res_high_po, mirrored to a PMOS diode; vload (VREF less a pfet_01v8_lvt VSG) for the corner load; vtrim, VDDA through 11 kohm into 40 pF, for the trim drivers |
 | comparator | cells/comparator.spice, layout/comparator.py | StrongARM with lvt input pair, clock switch below the tail source, trim drivers on vtrim, 22/2 corner load on p and q; drawn (4,565 um2), simulated extracted |
@@ -121,6 +138,7 @@ failing item is on the pending list, which is the state of this revision.
 | sr_latch | cells/sr_latch.spice | NAND latch with active-low inputs |
 | cinsar_logic | rtl/cinsar_logic.sv, rtl/cinsar_logic.spice | controller, and its d_cosim wrapper with a buf_2 on every output |
 | cinsar | cells/cinsar.spice | top netlist, included by the decks |
+| cinsar_model | model/cinsar_model.sv | real-number model of the switches, arrays and comparator around the unchanged controller, for Icarus |
 
 The devices are sized from the gm/ID, delay and latch tables in sizing/, which `make sizing`
 regenerates.
@@ -132,12 +150,15 @@ regenerates.
 | trim | benches/trim.py | offset_mv, shift_mv (tt) | about 36 s a sample, 74 s at tt with its two supply points |
 | trim_range | benches/trim_range.py | up_mv, down_mv | about 70 s (37 trials) |
 | decision | benches/decision.sp | t_dec_ns, hold_errors, vload_drift_mv, vbias_drift_mv | about 1 min |
-| convert | benches/convert.sp | code_error_lsb, power_uw | about 5 min |
+| convert | benches/convert.sp, benches/model_agreement.py | code_error_lsb, power_uw, model_diff_lsb | about 7 min, and 1.5 min for the model's block runs |
+| sndr | benches/sndr.py | sndr_db, full_scale_v, tone_v (model) | about 55 s a sample |
+| switch_hd | benches/switch_hd.py | hd2_dbc, hd3_dbc of one side tracking 2.4 MHz | seconds |
+| flow | benches/flow.py, flow/ | setup_slack_ns, hold_slack_ns, route_violations, logic_power_uw | about 1.5 min |
 | ripple | benches/ripple.sp | spread_lsb | about 5 min |
 | noise | benches/noise.sp | noise_est_mv (.noise estimate) | seconds |
 | headroom | benches/headroom.sp | headroom_saturated_v and its parts | seconds |
 | bootstrap_switch | benches/bootstrap_switch.sp | vpair_max_v, ron_ohm | seconds |
-| logic | benches/logic.py | unknown_outputs (Icarus reset test) | seconds |
+| logic | benches/logic.py, benches/logic_check.sv | unknown_outputs (Icarus reset test), failures (3,000 conversions checked against the model) | about 35 s |
 | decision (comparator alone) | benches/comparator_decision.sp | t_dec_ns on the extracted comparator, in signoff/comparator.toml | about 1 min |
 
 Records that CI does not run are make targets:
@@ -149,6 +170,8 @@ Records that CI does not run are make targets:
 | make trim-shift | TRIM = 0, +31 and -32 through the whole converter against the trim trials | doc/trim_redesign.rst |
 | make crossings | each block's shortest bench at the crossings of supply, temperature and passives | doc/crossings.rst |
 | make layout-offset | the extracted comparator's trip point with every trim unit on | doc/layout.rst |
+| make model-records | code density over 2^16 conversions and a 16,384-point spectrum on the model, with the block runs of two sndr samples | doc/model_records.rst |
+| make flow | the controller through the stock OpenROAD flow alone | doc/logic_flow.rst |
 
 The trim and trim_range benches keep one ngspice alive through its shared library and pause the
 transient between trials. Each trial samples the input for one clock and decides in the next, as
@@ -157,6 +180,24 @@ runs it, then the residual offset is found by bisection to 0.05 mV. At tt the of
 code is found again at 1.62 and 1.98 V, each in a transient that starts at that supply, because the
 trim drivers' filtered supply would otherwise lag a step. The trials run with reltol 1e-4, trtol 1
 and steps of at most 200 ps, and make convergence shows that they converge.
+
+## Real-number model
+
+model/cinsar_model.sv puts equations in place of the sampling switches, both arrays and the
+comparator, and runs them around the controller's own RTL in Icarus. The held input goes through
+each side's cubic, every top plate follows its charge balance with each half-bit's own capacitance
+and the top-plate parasitic, and the comparator decides against a trip point that follows common
+mode, trim code and supply, plus seeded Gaussian noise and kT/C on each sample. Each parameter is a
+plusarg, and a missing one stops the run. So does a decision whose common mode lies more than 50 mV
+outside the trip points that were measured.
+
+The sndr and convert benches run their own block runs at their corner and sample, and share
+nothing: the trim search and the trip point at the input common mode on the trim trials, every
+capacitor of the sample's draw as ngspice drew it, the sampling gain, its cubic term and each
+array's top-plate parasitic from a run that samples three levels and switches the five largest
+bits (benches/model_blocks.py), the comparator's .noise estimate and the switch's tracking
+distortion. Both benches hold the supply, so they give the model's supply term no value of its own
+(model_supply in signoff/pending).
 
 ## Trim procedure
 
@@ -173,7 +214,7 @@ result = run_trim(write_trim=tester.set_trim, read_msb=tester.next_msb, n=1)
 
 ## Documents
 
-doc/design_review.rst holds the review table with each finding, its fix and the run that covers
+doc/datasheet.rst is the datasheet for an integrator. doc/design_review.rst holds the review table with each finding, its fix and the run that covers
 it. doc/failures/ holds a short note on each design failure met so far, with its cause and fix.
 doc/crossings.rst holds the shortest benches at the crossings of the supply, temperature and
 passives ranges, which `make crossings` runs outside CI.
