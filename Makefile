@@ -61,7 +61,7 @@ pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
 # Main job: the eight DC inputs at tt, codes and code error
-# signoff sim exits non-zero while model_agreement has no model to read, so the codes decide here.
+# signoff sim exits non-zero when a row of the bench misses, so the printed codes decide here.
 convert: deps rtl
 	-$(SIGNOFF) sim signoff/cinsar.toml convert --corner tt
 	@grep -q "^code_error_lsb = " $(CONVERT_LOG)/post.log

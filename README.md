@@ -20,7 +20,7 @@ runs each conversion in 16 clocks of 80 MHz. Comparator offset is trimmed in pro
 
 The split came from the model's first block runs. With plain monotonic switching the last decisions
 are taken near 0 V common mode, where the comparator's input pair has lost its gain and the latch's
-own mismatch moved the trip point by up to 41 mV from the trimmed one (doc/failures/common_mode_offset.rst).
+own mismatch moved the trip point by up to 39 mV from the one at 0.6 V (doc/failures/common_mode_offset.rst).
 
 The trim units are held in strong inversion, so each one's capacitance is set by its geometry, and
 a matched MOS load on each integration node, biased from VREF, dilutes the trim at the fast and hot
@@ -102,18 +102,22 @@ make convert     # converts the eight DC inputs at tt and prints the codes and t
 make test        # unit tests, then signoff on every configuration, then the pending list
 ```
 
-`make convert` takes about seven CPU minutes and ends with the codes and the code error. `make test`
-is what CI runs (`.ci/run`), which prints the run's wall time and the CPU time of every process it
-waited for. Its last clean-clone run, on commit 6073ff3 with an empty HOME, took 1,566 s on 8
-cores and 187 CPU minutes, of which the trim bench's 160 mismatch samples took about 120 and the
-convert and ripple benches about 60. That is over the 160 CPU minutes aimed at (ci_cpu in
-signoff/pending).
+`make convert` takes about nine CPU minutes, the model's block runs included, and ends with the
+transistors' codes, the model's codes and the code error. `make test` is what CI runs (`.ci/run`),
+which prints the run's wall time and the CPU time of every process it waited for. Its clean-clone
+run on commit 2233df7, with an empty HOME, took 2,499 s on 8 cores and 247 CPU minutes. The same
+run on commit 38b9486, whose benches and figures are the same, took 3,880 s and 361 CPU minutes,
+with every bench about 40% slower per run on a busier host (a tt trim sample took 107 s of CPU
+against 83 s). Both are over the 30 minutes and 160 CPU minutes aimed at (ci_cpu in
+signoff/pending). The trim bench's 160 mismatch samples take over half of the CPU time.
 
 ## Requirements
 
 The project needs these tools, which machines of this kind carry: `signoff` (the sign-off command),
 ngspice 45 with its shared library libngspice, Icarus Verilog 13, GNU make, Python 3.11 with NumPy,
-pytest and gdstk (`make deps` installs the three), and the sky130A PDK under $PDK_ROOT. Where make or
+pytest and gdstk (`make deps` installs the three), the sky130A PDK under $PDK_ROOT, and the
+OpenROAD flow scripts with their OpenROAD and Yosys under $FLOW_HOME (/opt/orfs/flow when it is
+unset), which the flow bench runs. Where make or
 Icarus is missing, `.ci/run` installs Debian's packages (make, iverilog) first. Note that Debian's
 iverilog is 12.0, which compiles the logic, but ngspice's d_cosim runs it through libvvp 13 and
 refuses a .vvp file from 12.0, so the co-simulated benches need Icarus 13 all the same.
