@@ -354,7 +354,7 @@ and a note of the change alone, and rows 30 to 34 are that review's findings.
    * - 29
      - With monotonic switching the comparator decides bits 5 to 0 near 0 V common mode, where its
        input pair has no gain left when the latch starts. With mismatch the trip point there was 4
-       to 41 mV away from the trimmed one at 0.6 V (six ss_cold samples), and the first sndr sample
+       to 39 mV away from the one at 0.6 V (TRIM = 0, six ss_cold samples), and the first sndr sample
        gave 44.3 dB (doc/failures/common_mode_offset.rst).
      - serious
      - Every bit above 0 is split into a half that falls from VREF on its own side's decision and a
