@@ -190,7 +190,7 @@ def _frame_order(vd):
 def array_steps_deck(header, netlist, kit, vdd, vref, vcm, fclk):
     tclk = 1.0 / fclk
     frame = FRAME_CYCLES * tclk
-    lines = ["* Cinsar array steps: two sampled inputs, each followed by the five largest bit switchings",
+    lines = ["* Cinsar array steps: three sampled inputs, each followed by the five largest bit switchings",
              f".include {header}", f".include {netlist}", f".include {kit}",
              f"Vdda vdda 0 {vdd}", f"Vref vref_src 0 {vref}", "Rref vref_src vref 10"]
 
@@ -231,11 +231,14 @@ def array_steps_deck(header, netlist, kit, vdd, vref, vcm, fclk):
             lines.append(f"Vctl_{side}{bit} ctl_{side}{bit}_src 0 pwl({' '.join(pwl)})")
             lines.append(f"Xbctl_{side}{bit} ctl_{side}{bit}_src 0 0 vdda vdda ctl_{side}{bit} sky130_fd_sc_hd__buf_2")
 
-    # trim at TRIM = 0 (u = 32)
+    # trim at TRIM = 0 (u = 32), each enable through the logic's output resistance as in the trim trials
     lines.append(f"Vhigh trim_high 0 {vdd}")
     lines.append("Vlow trim_low 0 0")
-    trim_p = " ".join("trim_high" if k == 5 else "trim_low" for k in range(6))
-    trim_n = " ".join("trim_low" if k == 5 else "trim_high" for k in range(6))
+    for k in range(6):
+        lines.append(f"Rtp{k} {'trim_high' if k == 5 else 'trim_low'} trim_p{k} 1k")
+        lines.append(f"Rtn{k} {'trim_low' if k == 5 else 'trim_high'} trim_n{k} 1k")
+    trim_p = " ".join(f"trim_p{k}" for k in range(6))
+    trim_n = " ".join(f"trim_n{k}" for k in range(6))
 
     ctl = {side: " ".join(f"ctl_{side}{bit}" for bit in range(BITS)) for side in "pn"}
     lines += ["Xswp vinp top_p sample vdda 0 bootstrap_switch",

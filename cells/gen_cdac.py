@@ -40,6 +40,7 @@ def netlist():
         f"* Drivers scale with their capacitor from {MSB_WN}/{MSB_WP} um for 256 units, about 130 ohm at ss_cold by",
         "* hand estimate; none goes below the kit's 0.42 um. The rising half's control is inverted on VDDA",
         "* first, so the logic's polarity is the same for both halves, and its pull-up is twice as wide.",
+        "* That VDDA inverter is a quarter of the driver it feeds, whose gates are its only load.",
         "",
     ]
     for k in reversed(range(BITS)):

@@ -151,8 +151,8 @@ capacitor never moves and the decision of cycle 12 falls outside ``dac_p`` and `
 ``make rtl`` and expects the row logic_bench to fail. On a copy of commit 7488c48 with the patch
 applied, the same command gave ``failures = 2483``, all of them mismatched codes.
 
-Three other slips were made by hand in ``rtl/cinsar_logic.sv`` of a copy of commit 7488c48 to see
-how the bench reacts. They are not kept in the project.
+Three other slips were applied to ``rtl/cinsar_logic.sv`` in a copy of commit 7488c48 to see how
+the bench reacts. They are not kept in the project.
 
 =================================================================  ==========================
 Change                                                             failures

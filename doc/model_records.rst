@@ -11,8 +11,8 @@ then takes sample 1's model parameters from that run and converts:
   code, with the model's noise on, whose hit counts give DNL and INL (best-fit line removed from the INL);
 - a coherent tone of 7,853 cycles in 16,384 conversions (2.397 MHz) at 1 dB below full scale.
 
-Results of the run made for this record (make model-records on the tree of the CI run on commit
-2233df7; model):
+Results of the run made for this record (make model-records on the working tree that became commit
+38b9486, whose benches give the figures of the CI run on 2233df7; model):
 
 .. list-table::
    :header-rows: 1

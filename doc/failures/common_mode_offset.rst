@@ -8,8 +8,8 @@ The first block runs for the real-number model measured the comparator's trip po
 common modes of 0.6, 0.3, 0.15 and 0 V, as the monotonic switching of the first plan walks the
 top plates down: 0.6 V at the MSB decision, 0.3 V at bit 8, 0.15 V at bit 7 and close to 0 V for
 bits 5 to 0. The runs used the trim trials (extracted comparator loaded by both arrays through
-the sampling switches) at TRIM = 0, bisected to 0.2 mV, on scratch copies of the CI run's sample
-folders.
+the sampling switches) at TRIM = 0, bisected to 0.2 mV, on scratch copies of the sample folders of
+the clean-clone CI run on commit c56ab48.
 
 .. list-table::
    :header-rows: 1
