@@ -108,8 +108,9 @@ which prints the run's wall time and the CPU time of every process it waited for
 run on commit 2233df7, with an empty HOME, took 2,499 s on 8 cores and 247 CPU minutes. The same
 run on commit 38b9486, whose benches and figures are the same, took 3,880 s and 361 CPU minutes,
 with every bench about 40% slower per run on a busier host (a tt trim sample took 107 s of CPU
-against 83 s). Both are over the 30 minutes and 160 CPU minutes aimed at (ci_cpu in
-signoff/pending). The trim bench's 160 mismatch samples take over half of the CPU time.
+against 83 s). The last run, on commit 3310b82 (the array-step run's trim enables through 1 kohm, otherwise the
+same), gave the same figures in 2,789 s and 275 CPU minutes. All three are over the 30 minutes and
+160 CPU minutes aimed at (ci_cpu in signoff/pending). The trim bench's 160 mismatch samples take over half of the CPU time.
 
 ## Requirements
 
