@@ -44,7 +44,7 @@ def trim_and_residual(trials):
 def supply_point(code, centre):
     """Trip point with the kept code at this process's supply, from a transient that starts there.
 
-    vtrim follows VDDA through a 1.1 us filter, so a supply stepped inside one transient would leave
+    vtrim follows VDDA through a 0.44 us filter, so a supply stepped inside one transient would leave
     the trim drivers at the old supply. A new run at each supply starts with every rail settled, and
     the same seed draws the same mismatch.
     """

@@ -38,7 +38,7 @@ XMRY y clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58
 * One large MOS capacitor per node, gate on vload (VREF less a pfet_01v8_lvt VSG). It is off at
 * ss_cold and loads p and q most at the fast and hot corners, where the pair's ID/gm and so the trim
 * step are largest. Its own mismatch is a fixed offset that the trim takes out. 22/2 leaves the
-* range within 1.30 over the four corners on the extracted comparator, against 1.38 with 18/2.
+* range within 1.28 over the four corners on the extracted comparator, against 1.38 with 18/2.
 XMLP p vload p vss sky130_fd_pr__nfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.6 ps=44.6
 XMLQ q vload q vss sky130_fd_pr__nfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.6 ps=44.6
 

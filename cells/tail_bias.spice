@@ -15,7 +15,7 @@ XMN2 vbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 XMN3 vbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN4 vbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PMOS diode, same device and L as the comparator tail, which is 24 times wider
+* PMOS diode, same device and L as the comparator tail, which is 36 times wider
 XMP0 vbias vbias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * decoupling to VDDA, so the tail's VSG rides the supply, 2.6 pF of MIM over 5 pF of PMOS
@@ -38,7 +38,7 @@ XMCV vss vload vss vss sky130_fd_pr__nfet_01v8 w=400 l=4 ad=58 as=58 pd=400 ps=4
 
 * trim driver supply, VDDA through 11 kohm into 40 pF (0.44 us)
 * It carries no DC current, so the enabled trim units still see the whole supply. The capacitor is
-* large because a trim write charges up to 63 gates from it (about 75 fC, 7.5 mV on 10 pF), and the
+* large because a trim write charges up to 63 gates from it (about 75 fC, 1.9 mV on 40 pF), and the
 * rail must be back before the tester's read a few hundred ns later.
 XRT0 vdda vtrim vss sky130_fd_pr__res_high_po_0p35 l=12
 XMCT0 vss vtrim vss vss sky130_fd_pr__nfet_01v8 w=300 l=4 ad=43.5 as=43.5 pd=300 ps=300

@@ -12,9 +12,10 @@ changes how much the unit loads the node. With a minimum driver per group, a lar
 more softly per unit than a small one. Making every pull-up 8 um and every pull-down 4 um moved the
 carry error the other way (a step of 0.1 mV).
 
-The trim array is now cells/trim_array.spice, 63 unit devices of 0.42/0.15 typed out by
+The trim array became cells/trim_array.spice, 63 unit devices of 0.42/0.15 typed out by
 cells/gen_trim_array.py, and the last driver stage of each group is 0.42 um per unit in both
-directions. The steps around code 0 at ff_hot are now 1.18 to 1.27 mV.
+directions. The steps around code 0 at ff_hot were then 1.18 to 1.27 mV. The units have since been
+lengthened to 0.42/0.25 in the trim redesign (Trim that holds every sample).
 
 What is left is the units' own mismatch, which the enable rail makes more visible because the units
 now drop out during integration at every corner. A 40-sample run at ff_hot had one sample at -2.95 mV
