@@ -3,6 +3,8 @@
 * conditions
 .param tclk={1/fclk}
 .param tconv={16*tclk}
+.csparam tclk={tclk}
+.csparam tconv={tconv}
 .param dv=1m
 .param tedge=100p
 
@@ -44,14 +46,12 @@ Cqb qb 0 5f
 
 .ic v(q)=0 v(qb)={vdd}
 .options num_threads=1
-.tran 50p 620n
+.tran 50p {3*tconv+20n}
 
 .control
 set num_threads=1
 run
 let half = v(vdda)[0] / 2
-let tclk = 12.5n
-let tconv = 200n
 
 * decision time is read from these waveforms by the post script
 wrdata decision.txt v(cmp_clk) v(q) v(qb)
