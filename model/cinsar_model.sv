@@ -48,8 +48,8 @@ module cinsar_model (
     real cpar_p;
     real cpar_n;
     localparam int MaxPoints = 8;
+    real offset_v [0:MaxPoints - 1];
     real offset_cm [0:MaxPoints - 1];
-    real cm_point [0:MaxPoints - 1];
     int points;
     real trim_ref;
     real trim_step;
@@ -100,9 +100,9 @@ module cinsar_model (
         if (points < 1 || points > MaxPoints)
             $fatal(1, "offset_points must be 1 to %0d", MaxPoints);
         for (int i = 0; i < points; i++) begin
-            fetch($sformatf("offset_cm%0d", i), vcm, cm_point[i]);
-            fetch($sformatf("offset_v%0d", i), 0.0, offset_cm[i]);
-            if (i > 0 && cm_point[i] <= cm_point[i - 1])
+            fetch($sformatf("offset_cm%0d", i), vcm, offset_cm[i]);
+            fetch($sformatf("offset_v%0d", i), 0.0, offset_v[i]);
+            if (i > 0 && offset_cm[i] <= offset_cm[i - 1])
                 $fatal(1, "offset points must rise in common mode");
         end
         fetch("trim_ref", 0.0, trim_ref);
@@ -153,18 +153,18 @@ module cinsar_model (
     // trip point against input common mode, trim code and supply
     function automatic real trip_point(input real common_mode, input int code, input real supply);
         real offset;
-        if (common_mode < cm_point[0] - CommonModeMargin || common_mode > cm_point[points - 1] + CommonModeMargin)
+        if (common_mode < offset_cm[0] - CommonModeMargin || common_mode > offset_cm[points - 1] + CommonModeMargin)
             $fatal(1, "decision at %.3f V common mode, outside the measured %.3f to %.3f V",
-                   common_mode, cm_point[0], cm_point[points - 1]);
-        if (common_mode <= cm_point[0])
-            offset = offset_cm[0];
-        else if (common_mode >= cm_point[points - 1])
-            offset = offset_cm[points - 1];
+                   common_mode, offset_cm[0], offset_cm[points - 1]);
+        if (common_mode <= offset_cm[0])
+            offset = offset_v[0];
+        else if (common_mode >= offset_cm[points - 1])
+            offset = offset_v[points - 1];
         else
             for (int i = 0; i < points - 1; i++)
-                if (common_mode >= cm_point[i] && common_mode <= cm_point[i + 1])
-                    offset = offset_cm[i] + (offset_cm[i + 1] - offset_cm[i])
-                             * (common_mode - cm_point[i]) / (cm_point[i + 1] - cm_point[i]);
+                if (common_mode >= offset_cm[i] && common_mode <= offset_cm[i + 1])
+                    offset = offset_v[i] + (offset_v[i + 1] - offset_v[i])
+                             * (common_mode - offset_cm[i]) / (offset_cm[i + 1] - offset_cm[i]);
         return offset + trim_step * (code - trim_ref) + supply_slope * (supply - vdd_trim);
     endfunction
 
