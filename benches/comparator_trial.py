@@ -77,6 +77,7 @@ class ComparatorTrials:
         self.spice.command("set num_threads=1")
         self.started = False
         self.inputs = None
+        self.arrays = (0, 0)
 
     def _alter(self, source, value):
         self.spice.command(f"alter {source} dc = {value:.9g}")
@@ -96,11 +97,22 @@ class ComparatorTrials:
             self._alter(f"vtn{k}", self.vdd)
         self.code = None
 
+    def set_arrays(self, dac_p, dac_n):
+        """Controls of the two arrays' drivers as the logic's dac_p and dac_n, each 0 or 1 on every bit.
+
+        dac_p = 0 with dac_n = 1 puts every bottom plate of the p array at VREF and every one of the n
+        array at ground, the converter's state late in a conversion of a full-scale negative input.
+        """
+        self._alter("vdacp", self.vdd if dac_p else 0.0)
+        self._alter("vdacn", self.vdd if dac_n else 0.0)
+        self.arrays = (dac_p, dac_n)
+
     def set_supply(self, vdd):
         self.vdd = vdd
         self._alter("vdda", vdd)
         if self.code is not None:
             self.set_trim(self.code)
+        self.set_arrays(*self.arrays)
 
     def decide(self, differential):
         """One trial with inp - inn = differential around vcm; returns 1 if the comparator says inp > inn."""

@@ -8,13 +8,23 @@ UNIT_W = 2.0
 UNIT_C_FF = 2.0 * (UNIT_W + 0.15) ** 2
 TOP_WIRE = 0.05
 BOTTOM_WIRE_FF = 0.15
-MSB_WN = 8.0
-MSB_WP = 16.0
 
-# The rising half is pulled up through an lvt PMOS whose VSG is VREF at every supply, about five times
-# weaker than the falling half's NMOS at ss_cold, so its PMOS is twice the falling driver's.
-RISE_WP = 32.0
+# Every half gets the same driver, whose pull-down matches its pull-up. A half held at VREF must
+# give way to the comparator's kick exactly as one held at ground, or late in a full-scale
+# conversion the two arrays carry the kick to their top plates differently. The lvt pull-up at
+# VSG = VREF passes 7.4 (ss_hot) to 9.9 (ss_cold) times less per um than the NMOS at VGS = VDD,
+# so the NMOS is 1/8.5 of it. The residual scales with the drivers' resistance, hence the width.
+MSB_WP = 96.0
+PULL_RATIO = 8.5
+MSB_WN = round(MSB_WP / PULL_RATIO, 1)
 KIT_MIN_W = 0.42
+
+# VREF decoupling, MOS gates on VREF under the array
+# Without it the VREF-held plates return the kick through the reference's source impedance and the
+# ground-held ones do not.
+DECAP_COUNT = 3
+DECAP_W = 300
+DECAP_L = 4
 
 
 def driver_width(full, units):
@@ -37,10 +47,11 @@ def netlist():
         "* its own side's decision, the rising half starts at ground and goes to VREF on the other side's,",
         "* so the top plates of both arrays move in opposite directions and the comparator's common mode",
         "* stays at the input's. up0 is not used, since bit 0 is one unit and falls alone.",
-        f"* Drivers scale with their capacitor from {MSB_WN}/{MSB_WP} um for 256 units, about 130 ohm at ss_cold by",
-        "* hand estimate; none goes below the kit's 0.42 um. The rising half's control is inverted on VDDA",
-        "* first, so the logic's polarity is the same for both halves, and its pull-up is twice as wide.",
-        "* That VDDA inverter is a quarter of the driver it feeds, whose gates are its only load.",
+        f"* Both halves' drivers scale with their capacitor from {MSB_WN}/{MSB_WP} um for 256 units, NMOS at",
+        f"* 1/{PULL_RATIO} of the lvt PMOS so that a plate is held as firmly at VREF as at ground. None goes",
+        "* below the kit's 0.42 um, so bits 0 to 3 hold ground more firmly than VREF. The rising half's",
+        "* control is inverted on VDDA first, so the logic's polarity is the same for both halves. That",
+        "* VDDA inverter is a quarter of the driver it feeds, whose gates are its only load.",
         "",
     ]
     for k in reversed(range(BITS)):
@@ -54,14 +65,19 @@ def netlist():
         lines += units_line("c", k, half, f"b{k}")
         lines.append(f"Cb{k} b{k} vss {BOTTOM_WIRE_FF * half:.2f}f")
         if k:
-            rise_wp = driver_width(RISE_WP, half)
-            lines.append(f"Xi{k} up{k} upb{k} vdda vss dac_driver wn={driver_width(wn, 64)} wp={driver_width(rise_wp, 64)}")
-            lines.append(f"Xr{k} upb{k} r{k} vref vss dac_driver wn={wn} wp={rise_wp}")
+            lines.append(f"Xi{k} up{k} upb{k} vdda vss dac_driver wn={driver_width(wn, 64)} wp={driver_width(wp, 64)}")
+            lines.append(f"Xr{k} upb{k} r{k} vref vss dac_driver wn={wn} wp={wp}")
             lines += units_line("u", k, half, f"r{k}")
             lines.append(f"Cr{k} r{k} vss {BOTTOM_WIRE_FF * half:.2f}f")
         lines.append("")
     lines.append("* unswitched unit")
     lines.append(f"Xcd top vss sky130_fd_pr__cap_mim_m3_1 w={UNIT_W} l={UNIT_W}")
+    lines.append("")
+    lines.append(f"* VREF decoupling, {DECAP_COUNT} x {DECAP_W}/{DECAP_L} um, about 30 pF")
+    for k in range(DECAP_COUNT):
+        area, perimeter = round(0.29 * DECAP_W, 1), 2 * DECAP_W
+        lines.append(f"Xdecap{k} vss vref vss vss sky130_fd_pr__nfet_01v8 w={DECAP_W} l={DECAP_L} "
+                     f"ad={area} as={area} pd={perimeter} ps={perimeter}")
     lines.append("")
     lines.append("* top-plate routing, 5% of the array")
     lines.append(f"Ctop top vss {TOP_WIRE * units_total * UNIT_C_FF:.1f}f")
