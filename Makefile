@@ -10,7 +10,7 @@ CONVERT_LOG := build/signoff/cinsar.sim.convert/spec/convert/tt
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl cdac generated sizing layout layout-plot layout-offset trim-shift trim-transfer crossings convergence flow model-records rtl-test pytest convert signoff test
+.PHONY: all deps rtl cdac generated sizing layout layout-plot layout-offset trim-shift kick trim-transfer crossings convergence flow model-records rtl-test pytest convert signoff test
 
 all: rtl generated
 
@@ -71,6 +71,15 @@ convert: deps rtl
 # Each corner takes about 20 CPU minutes.
 trim-shift: rtl generated layout
 	$(SIGNOFF) sim records/trim_shift.toml trim_shift --corner ss_cold,ff_hot -j 2 --out build/trim_shift
+
+# Top-plate kick at every comparator edge of the convert deck against the trim trials, outside CI
+# Each corner takes about 10 CPU minutes, the trials' trip point included.
+KICK_OUT := build/kick/spec/kick
+
+kick: rtl generated layout
+	$(SIGNOFF) extract signoff/cinsar.toml comparator
+	$(SIGNOFF) sim records/kick.toml kick --corner ff_hot,tt -j 2 --out build/kick
+	@for corner in ff_hot tt; do echo "== $$corner"; cat $(KICK_OUT)/$$corner/command.log; done
 
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI
 # It takes about 47 CPU minutes, two crossings at a time, and writes build/crossings/crossings.md.

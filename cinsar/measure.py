@@ -78,7 +78,7 @@ def _waveform(t, v, name: str) -> tuple[np.ndarray, np.ndarray]:
     return time, wave
 
 
-def _first_crossing(time, wave, level: float, edge: str, after: float) -> float | None:
+def _all_crossings(time, wave, level: float, edge: str) -> np.ndarray:
     before, behind = wave[:-1], wave[1:]
     if edge == "rise":
         hits = np.flatnonzero((before < level) & (behind >= level))
@@ -89,7 +89,11 @@ def _first_crossing(time, wave, level: float, edge: str, after: float) -> float 
 
     # interpolate inside each crossing segment
     start = time[hits]
-    times = start + (level - wave[hits]) * (time[hits + 1] - start) / (wave[hits + 1] - wave[hits])
+    return start + (level - wave[hits]) * (time[hits + 1] - start) / (wave[hits + 1] - wave[hits])
+
+
+def _first_crossing(time, wave, level: float, edge: str, after: float) -> float | None:
+    times = _all_crossings(time, wave, level, edge)
     times = times[times >= after]
     return float(times[0]) if times.size else None
 
@@ -103,6 +107,83 @@ def crossing_time(t, v, level, edge: str = "rise", after: float = 0.0) -> float:
     if found is None:
         raise MeasureError(f"v never crosses {level:g} on a {edge} edge after t = {after:g}")
     return found
+
+
+def crossings(t, v, level, edge: str = "rise", start=None, stop=None) -> list[float]:
+    """Every time v crosses level on the given edge from start up to (not including) stop."""
+    time, wave = _waveform(t, v, "v")
+    level = _number(level, "level")
+    start = time[0] if start is None else _number(start, "start")
+    stop = math.inf if stop is None else _number(stop, "stop")
+    if not start < stop:
+        raise MeasureError(f"window must have start < stop, got {start:g} and {stop:g}")
+    times = _all_crossings(time, wave, level, edge)
+    return [float(found) for found in times[(times >= start) & (times < stop)]]
+
+
+def value_at(t, v, when) -> float:
+    """v at time when, linearly interpolated; a time outside the waveform fails."""
+    time, wave = _waveform(t, v, "v")
+    when = _number(when, "when")
+    if when < time[0] or when > time[-1]:
+        raise MeasureError(f"t = {when:g} s lies outside the waveform ({time[0]:g} to {time[-1]:g} s)")
+    return float(np.interp(when, time, wave))
+
+
+def window_mean(t, v, start, stop) -> float:
+    """Time average of v from start to stop, trapezoidal over the samples and the interpolated ends."""
+    time, wave = _waveform(t, v, "v")
+    start = _number(start, "start")
+    stop = _number(stop, "stop")
+    if not start < stop:
+        raise MeasureError(f"window must have start < stop, got {start:g} and {stop:g}")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, wave)
+    area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points))
+    return float(area / (stop - start))
+
+
+def split_time(t, a, b, threshold, after: float = 0.0) -> float:
+    """First time at or after `after` when a and b are threshold apart, in either order."""
+    time, first = _waveform(t, a, "a")
+    second = _waveform(time, b, "b")[1]
+    threshold = _number(threshold, "threshold")
+    after = _number(after, "after")
+    if threshold <= 0:
+        raise MeasureError(f"threshold must be positive, got {threshold:g}")
+    apart = np.abs(first - second)
+    if after > time[-1]:
+        raise MeasureError(f"after = {after:g} s lies beyond the waveform")
+    if np.interp(after, time, apart) >= threshold:
+        return after
+    found = _first_crossing(time, apart, threshold, "rise", after)
+    if found is None:
+        raise MeasureError(f"a and b never come {threshold:g} apart after t = {after:g}")
+    return found
+
+
+def largest_magnitude(values) -> float:
+    """The value farthest from zero, with its sign; the earlier one wins a tie."""
+    samples = _samples(values, "values")
+    if samples.size == 0:
+        raise MeasureError("values: empty")
+    return float(samples[np.argmax(np.abs(samples))])
+
+
+def logic_level(t, v, when, vdd) -> int:
+    """1 or 0 for a node above 70% or below 30% of vdd at time when; anything between fails."""
+    vdd = _number(vdd, "vdd")
+    if vdd <= 0:
+        raise MeasureError(f"vdd must be positive, got {vdd:g}")
+    level = value_at(t, v, when)
+    if level > 0.7 * vdd:
+        return 1
+    if level < 0.3 * vdd:
+        return 0
+    raise MeasureError(f"undecided level {level:.3f} V at t = {when:g} s")
 
 
 def decision_time(t, clk, out_p, out_n, vdd, after: float = 0.0) -> float:

@@ -10,10 +10,16 @@ from cinsar.measure import (
     bisect_trip,
     code_error_lsb,
     crossing_time,
+    crossings,
     decision_time,
+    largest_magnitude,
+    logic_level,
     peak_to_peak,
     rail_drift,
+    split_time,
     spread_lsb,
+    value_at,
+    window_mean,
 )
 
 NS = 1e-9
@@ -261,3 +267,108 @@ def test_spread_picks_worst_input():
 def test_spread_rejects(codes):
     with pytest.raises(MeasureError):
         spread_lsb(codes)
+
+
+# picks for the kick record
+def test_crossings_in_window():
+    assert crossings(TRIANGLE_T, TRIANGLE_V, 0.5) == pytest.approx([0.5, 2.5])
+    assert crossings(TRIANGLE_T, TRIANGLE_V, 0.5, "fall") == pytest.approx([1.5, 3.5])
+    assert crossings(TRIANGLE_T, TRIANGLE_V, 0.5, "rise", start=1.0, stop=4.0) == pytest.approx([2.5])
+    assert crossings(TRIANGLE_T, TRIANGLE_V, 0.5, "rise", start=0.5, stop=2.5) == pytest.approx([0.5])
+    assert crossings(TRIANGLE_T, TRIANGLE_V, 1.5) == []
+
+
+@pytest.mark.parametrize(
+    "t, v, level, edge, start, stop",
+    [
+        (TRIANGLE_T, TRIANGLE_V, 0.5, "up", None, None),
+        (TRIANGLE_T, TRIANGLE_V, 0.5, "rise", 2.0, 1.0),
+        (TRIANGLE_T, TRIANGLE_V, 0.5, "rise", math.nan, None),
+        (TRIANGLE_T, TRIANGLE_V[:-1], 0.5, "rise", None, None),
+        (TRIANGLE_T, [0.0, 1.0, math.nan, 1.0, 0.0], 0.5, "rise", None, None),
+        ([0.0, 2.0, 1.0, 3.0, 4.0], TRIANGLE_V, 0.5, "rise", None, None),
+    ],
+)
+def test_crossings_reject(t, v, level, edge, start, stop):
+    with pytest.raises(MeasureError):
+        crossings(t, v, level, edge, start, stop)
+
+
+def test_value_at_interpolates():
+    assert value_at(TRIANGLE_T, TRIANGLE_V, 0.25) == pytest.approx(0.25)
+    assert value_at(TRIANGLE_T, TRIANGLE_V, 4.0) == pytest.approx(0.0)
+    for when in (-0.1, 4.1, math.nan):
+        with pytest.raises(MeasureError):
+            value_at(TRIANGLE_T, TRIANGLE_V, when)
+
+
+def test_window_mean_of_a_ramp():
+    # v = t, so the mean from a to b is (a + b) / 2, with both ends between samples
+    t = [0.0, 1.0, 2.0, 3.0]
+    assert window_mean(t, t, 0.5, 2.5) == pytest.approx(1.5)
+    assert window_mean(t, t, 0.2, 0.4) == pytest.approx(0.3)
+    assert window_mean(TRIANGLE_T, TRIANGLE_V, 0.0, 4.0) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize(
+    "v, start, stop",
+    [
+        ([0.0, 1.0, 2.0, 3.0], 2.0, 1.0),
+        ([0.0, 1.0, 2.0, 3.0], 1.0, 1.0),
+        ([0.0, 1.0, 2.0, 3.0], -1.0, 1.0),
+        ([0.0, 1.0, 2.0, 3.0], 1.0, 3.5),
+        ([0.0, math.nan, 2.0, 3.0], 0.5, 2.5),
+        ([0.0, 1.0, 2.0], 0.5, 1.5),
+    ],
+)
+def test_window_mean_rejects(v, start, stop):
+    with pytest.raises(MeasureError):
+        window_mean([0.0, 1.0, 2.0, 3.0], v, start, stop)
+
+
+SPLIT_T = np.linspace(0.0, 4.0, 401)
+TOGETHER = np.minimum(SPLIT_T, 1.0)
+APART = TOGETHER + np.clip(SPLIT_T - 2.0, 0.0, None)
+
+
+def test_split_time_either_order():
+    # apart by (t - 2) from t = 2, so 0.25 apart at t = 2.25
+    assert split_time(SPLIT_T, TOGETHER, APART, 0.25) == pytest.approx(2.25)
+    assert split_time(SPLIT_T, APART, TOGETHER, 0.25) == pytest.approx(2.25)
+    assert split_time(SPLIT_T, APART, TOGETHER, 0.25, after=3.0) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize(
+    "a, b, threshold, after",
+    [
+        (TOGETHER, TOGETHER, 0.25, 0.0),
+        (TOGETHER, APART, 3.0, 0.0),
+        (TOGETHER, APART, 0.0, 0.0),
+        (TOGETHER, APART, 0.25, 5.0),
+        (TOGETHER, APART[:-1], 0.25, 0.0),
+        (TOGETHER, np.where(SPLIT_T > 1.5, math.nan, APART), 0.25, 0.0),
+    ],
+)
+def test_split_time_rejects(a, b, threshold, after):
+    with pytest.raises(MeasureError):
+        split_time(SPLIT_T, a, b, threshold, after)
+
+
+def test_largest_magnitude_keeps_sign_in_either_order():
+    assert largest_magnitude([1.0, -3.0, 2.0]) == -3.0
+    assert largest_magnitude([2.0, -3.0, 1.0][::-1]) == -3.0
+    assert largest_magnitude([3.5, -3.0]) == 3.5
+    assert largest_magnitude([-3.0, 3.5]) == 3.5
+    for values in ([], [1.0, math.nan], ["a"]):
+        with pytest.raises(MeasureError):
+            largest_magnitude(values)
+
+
+def test_logic_level():
+    t = [0.0, 1.0, 2.0]
+    v = [0.0, 0.9, 1.8]
+    assert logic_level(t, v, 0.1, 1.8) == 0
+    assert logic_level(t, v, 1.9, 1.8) == 1
+    for when, vdd in ((1.0, 1.8), (3.0, 1.8), (1.9, 0.0), (1.9, math.nan)):
+        with pytest.raises(MeasureError):
+            logic_level(t, v, when, vdd)
