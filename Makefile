@@ -73,7 +73,7 @@ trim-shift: rtl generated layout
 	$(SIGNOFF) sim records/trim_shift.toml trim_shift --corner ss_cold,ff_hot -j 2 --out build/trim_shift
 
 # Top-plate kick at every comparator edge of the convert deck against the trim trials, outside CI
-# Each corner takes about 10 CPU minutes, the trials' trip point included.
+# Each corner takes about 11 CPU minutes, and the trim trials' trip point about 1 more.
 KICK_OUT := build/kick/spec/kick
 
 kick: rtl generated layout

@@ -402,13 +402,16 @@ and a note of the change alone, and rows 30 to 34 are that review's findings.
      - not covered
      - open
    * - 35
-     - Over the eight conversions at ff_hot, eight decisions, all among the last five of their
-       conversion, went the wrong way for top-plate inputs 0.9 to 4.1 mV beyond the +0.59 mV trip
-       point of the trim trials, which resample before every decision
+     - Over the eight conversions at ff_hot, nine decisions, all among the last five of their
+       conversion, went the wrong way for top-plate inputs 0.20 to 4.00 mV beyond the +0.684 mV
+       trip point of the trim trials, which resample before every decision (make kick on
+       8415440). The comparator's edge kicks the top plates, and near full scale the array held
+       at VREF through lvt pull-ups gives way more than the one held at ground
        (doc/failures/late_decisions.rst).
      - moderate
      - None yet. The model's agreement was improved where the transistors showed it (held gain and
-       its cubic term), and the comparator change is the next step.
+       its cubic term). The next step is to keep the kick off the top plates or make both arrays
+       hold it alike.
      - model_agreement at every corner.
      - open
 

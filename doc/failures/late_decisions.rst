@@ -13,22 +13,79 @@ top-plate voltage was read 0.1 ns before every comparator clock of the eight con
 Held values and bit steps agree with the model to within 1 mV. The MSB step at ff_hot, for
 example, is 555.9 to 557.4 mV on the transistors and 556.1 mV in the model. What differs are the
 late decisions. At ff_hot a +1.08 V input reaches bit 1 with +4.69 mV on the top plates and the
-comparator returns 0, and a -1.08 V input reaches bit 0 with -2.57 mV and gets a 1. The
-comparator's trip point from the trim trials is +0.59 mV there. In all eight conversions at ff_hot
-six decisions went against inputs of 0.9 to 4.7 mV, and each went the way opposite to the decision
-before it. At tt the largest was 2.7 mV.
+comparator returns 0, and a -1.08 V input reaches bit 0 with -2.57 mV and gets a 1. The trim
+trials put the trip point at +0.684 mV there. Over the eight conversions at ff_hot, nine of the 80
+decisions went against top plates 0.20 to 4.00 mV beyond that trip point, all among the last five
+of their conversion (make kick on commit 8415440). At tt six went the wrong way, 0.30 to 1.91 mV
+beyond +0.762 mV.
 
 Cause
 -----
 
-Not traced to a node. The trim trials resample the input before every decision, and the converter
-decides ten times in a row on floating top plates, so whatever the comparator carries from one
-decision to the next is seen by the converter and not by the trials. The misses are largest at
-ff_hot and smallest at ss_cold, as the corner load on p and q is (22/2 nfet_01v8 gates on vload, off
-at ss_cold). The channel charge of that load and of the trim units, which must follow p and q
-through each reset, is the first suspect, and the drift of vload over a conversion (1 mV at ff_hot
-in the decision bench) the second. The trials' memory of large inputs at the slow corners
-(trial_memory.rst) may be the same effect.
+The comparator's own clock edge kicks both top plates, and the two arrays hold that kick
+unequally. When cmp_clk rises, the tail rises by about 0.59 V within 0.2 ns at ff_hot and lifts
+both top plates through the input pair by 13 to 17 mV at 0.1 ns. Each top plate passes the step on
+to its bottom plates, which the DAC drivers hold. Late in a conversion near full scale, one array
+has nearly every bottom plate at VREF through the drivers' lvt pull-ups, whose gates get only VREF
+of drive, and the other has them at ground through NMOS pull-downs whose gates sit at the full
+supply. The grounded plates are back within 0.2 ns. The plates at VREF still sit 12 to 16 mV high
+at 0.2 ns, and the falling halves 2.5 to 2.8 mV high at 0.5 ns, where the rising halves with their
+twice as wide pull-ups have settled. So the top plate on the VREF side stays high for longer, and the comparator
+integrates a differential input of the opposite sign to the converted one, whose size grows with
+the input.
+
+The VREF pin moves by 1.4 mV at most, and the gates of the pull-ups that hold the plates by 5.8 mV
+at most, back by 0.5 ns, so the drop lies across the pull-up channels. vload and vbias move alike
+at both ends of the range. The trim trials decide with both arrays in their reset state, which is
+the same on both sides, so the trials see no such difference. Every wrong-way decision at both
+corners went the way the kick pushed. The largest miss at ff_hot, 4.00 mV at bit 1 of the +1.08 V
+conversion, compares with a kick of -3.83 mV averaged over the integration window there. The first
+five decisions of a conversion see kicks of up to 7.1 mV at 0.3 ns, and none of them went the
+wrong way.
+
+All figures below come from make kick on commit 8415440 (extracted comparator, schematic arrays,
+no mismatch). The kick is the change of top_p - top_n from 0.1 ns before the comparator edge, and
+the window runs from the edge until x and y are 10% of VDDA apart (0.9 to 1.4 ns on the last five
+decisions). The plate rises are those after the last edge of the -1.08 V conversion, and the
++1.08 V conversion gives the same with the arrays swapped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot
+     - tt
+   * - Trip point of the trim trials at TRIM = 0 (mV)
+     - +0.684
+     - +0.762
+   * - Decisions against the top plates, of 80
+     - 9
+     - 6
+   * - Their top plates beyond the trip point (mV)
+     - 0.20 to 4.00
+     - 0.30 to 1.91
+   * - Kick at 0.3 ns, last five decisions at ±1.08 V (mV)
+     - 2.48 to 3.26
+     - 4.41 to 4.96
+   * - Kick over the window, last five decisions at ±1.08 / ±0.77 / ±0.46 / ±0.15 V (mV)
+     - 3.06 to 3.91 / 2.54 to 2.77 / 1.14 to 1.71 / 0.03 to 0.47
+     - 2.28 to 3.02 / 1.90 to 2.08 / 0.84 to 1.27 / 0.04 to 0.37
+   * - Falling halves at VREF, bits 8 to 5, at 0.1 / 0.2 / 0.5 ns (mV)
+     - +16.0 / +15.5 to +15.8 / +2.5 to +2.8
+     - -1.4 / +24.2 to +24.3 / +2.4 to +2.7
+   * - Rising halves at VREF, bits 8 to 5, at 0.1 / 0.2 / 0.5 ns (mV)
+     - +15.7 / +11.9 to +12.4 / -0.1 to +0.2
+     - -1.3 / +22.7 to +22.8 / +0.5 to +0.7
+   * - Plates at ground, bits 8 to 5, at 0.1 / 0.2 / 0.5 ns (mV)
+     - +12.2 to +12.4 / -1.6 to -0.5 / +0.2 to +0.5
+     - -0.6 to -0.5 / +8.2 to +9.0 / +0.2 to +0.5
+   * - VREF pin at 0.1 / 0.2 / 0.5 ns (mV)
+     - +1.3 / +0.9 / +0.1
+     - -0.1 / +1.4 / +0.1
+
+At tt the tail rises later, and the plates at VREF rise further (24 mV at 0.2 ns), so the kick at
+0.3 ns is larger than at ff_hot. Averaged over the longer window it is smaller, which fits the
+fewer and smaller misses there.
 
 What was done
 -------------
@@ -36,6 +93,5 @@ What was done
 The model first took its sampling gain from the held values of the array-step run (tt 2 LSB, ff_hot
 3 LSB). A cubic term of the held value, fitted to three sampled levels, brought ff_hot to 2 LSB,
 because charge injection compresses the held value by 0.2% at full scale. Neither touches the late
-decisions, so model_agreement stays on the pending list. The fix belongs in the comparator, either a
-load whose charge follows the node within the reset or a longer reset, and its run is the same
-saved-top-plate deck at ff_hot.
+decisions, so model_agreement stays on the pending list. A fix has to keep the kick off the top
+plates or make both arrays hold it alike, and make kick at ff_hot is its run.
