@@ -25,6 +25,8 @@ KIT_MIN_W = 0.42
 DECAP_COUNT = 3
 DECAP_W = 300
 DECAP_L = 4
+DECAP_FINGER_W = 10
+DECAP_R = 3
 
 
 def driver_width(full, units):
@@ -73,10 +75,14 @@ def netlist():
     lines.append("* unswitched unit")
     lines.append(f"Xcd top vss sky130_fd_pr__cap_mim_m3_1 w={UNIT_W} l={UNIT_W}")
     lines.append("")
-    lines.append(f"* VREF decoupling, {DECAP_COUNT} x {DECAP_W}/{DECAP_L} um, about 30 pF")
+    lines.append(f"* VREF decoupling, {DECAP_COUNT} x {DECAP_W}/{DECAP_L} um, about 28 pF")
+    lines.append(f"* Each device is drawn as fingers of at most {DECAP_FINGER_W} um. One long finger would put about")
+    lines.append("* 1 kohm of gate poly in series and undo the decoupling. The resistor is the estimate for")
+    lines.append("* fingered gates and their channels, which the kit's model leaves out.")
+    lines.append(f"Rdecap vref vdecap {DECAP_R}")
     for k in range(DECAP_COUNT):
         area, perimeter = round(0.29 * DECAP_W, 1), 2 * DECAP_W
-        lines.append(f"Xdecap{k} vss vref vss vss sky130_fd_pr__nfet_01v8 w={DECAP_W} l={DECAP_L} "
+        lines.append(f"Xdecap{k} vss vdecap vss vss sky130_fd_pr__nfet_01v8 w={DECAP_W} l={DECAP_L} "
                      f"ad={area} as={area} pd={perimeter} ps={perimeter}")
     lines.append("")
     lines.append("* top-plate routing, 5% of the array")

@@ -33,7 +33,7 @@ Pins
    * - VREF
      - in
      - analog
-     - 1.2 V reference, supply of the array drivers and the comparator's bias
+     - 1.2 V reference, supply of the array drivers and the comparator's bias; decoupled inside the macro by about 56 pF of MOS capacitance to VSS, and characterised from a source of 10 ohm
    * - VDDA
      - supply
      - power

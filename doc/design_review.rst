@@ -418,17 +418,76 @@ and a note of the change alone, and rows 30 to 34 are that review's findings.
      - not covered
      - open: not covered by the CI run on 2233df7
    * - 35
-     - Over the eight conversions at ff_hot, nine decisions, all among the last five of their
-       conversion, went the wrong way for top-plate inputs 0.20 to 4.00 mV beyond the +0.684 mV
-       trip point of the trim trials, which resample before every decision (make kick on
-       8415440). The comparator's edge kicks the top plates, and near full scale the array held
-       at VREF through lvt pull-ups gives way more than the one held at ground
-       (doc/failures/late_decisions.rst).
+     - Over the eight conversions at ff_hot, nine of the 80 decisions, all among the last five of
+       their conversion, went the wrong way for top plates 0.20 to 4.00 mV beyond the +0.684 mV trip
+       point of the trim trials, which resample before every decision (make kick on 8415440,
+       doc/failures/late_decisions.rst).
      - moderate
-     - None yet. The model's agreement was improved where the transistors showed it (held gain and
-       its cubic term). The next step is to keep the kick off the top plates or make both arrays
-       hold it alike.
-     - model_agreement at every corner.
-     - open: largest code difference 2 LSB at ff_hot in the CI run on 2233df7 (model_agreement in
-       signoff/pending)
+     - The comparator's edge kicked the array held at VREF further than the one held at ground.
+       The arrays' drivers were matched and VREF decoupled in each array (row 36).
+     - model_agreement at every corner; make kick at ff_hot and tt, outside CI.
+     - closed: no decision against the top plates at ff_hot or tt (make kick on 217076f). See the
+       README's run for model_agreement.
 
+Findings on the comparator's kick
+---------------------------------
+
+Row 36 is the kick itself, traced with make kick and measured by the array_kick bench. The fix
+was given to one fresh reviewer with only the specification and a one-page note of the change.
+Rows 37 to 39 are its findings, and row 37's failing cases were then run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 36
+     - With every bottom plate of one array at VREF and every one of the other at ground, the trip
+       point moved -8.11 mV (p array at VREF) and +8.13 mV (n array at VREF) from the trials' own
+       state at ff_hot (array_kick on 7e1ea68's arrays). The lvt pull-ups at VSG = VREF were four to
+       eight times softer than the NMOS pull-downs, and the VREF-held plates returned the kick
+       through the reference's 10 ohm.
+     - serious
+     - Both halves of a bit get the same driver, 48 um lvt pull-up and 5.65 um NMOS for bit 8 (1/8.5,
+       between the corners' 7.4 and 9.9), and each array has 3 x 300/4 um of MOS decoupling from
+       VREF to VSS. Three recorded attempts in doc/failures/late_decisions.rst.
+     - kick_p_vref and kick_n_vref (±0.3 mV) at every corner.
+     - met: within 0.14 mV at the four corners (signoff sim array_kick on 7b95e67).
+   * - 37
+     - The pull-down's gate swings to VDD and the pull-up's only to VREF, so the match moves with
+       the supply. The reviewer's straight-line projection gave -0.42, -0.35, -0.31 and +0.27 mV at
+       ff, ss and tt at -40 C and 1.98 V and at ff, 85 C, 1.62 V. The array_kick bench run there
+       (outside CI, 7b95e67's arrays) gave -0.59, -0.35, -0.37 and +0.27 mV.
+     - moderate
+     - Tried: both drivers' gates driven from VREF through small VREF inverters, NMOS at 1/5.1. That
+       gave -0.02 mV at ss_hot and at ff, 85 C, 1.62 V, but +0.25 mV at ff_hot and -0.51 mV at ff,
+       -40 C, 1.98 V, because the kick itself grows with the supply, so it was not taken. Levers
+       left: wider drivers behind pre-drivers, a tail edge that kicks less.
+     - the crossings run of the array_kick bench.
+     - open: kick_crossings in signoff/pending.
+   * - 38
+     - The decoupling is simulated as the kit's MOS model, which has no gate resistance. Drawn as
+       one 300 um finger per device its poly would put about 400 ohm in series for the three and
+       let VREF bump 6.7 mV against 2.0 mV, which is about where the second attempt stood without
+       decoupling.
+     - moderate
+     - The netlist states fingers of at most 10 um and carries a 3 ohm estimate in series for the
+       fingered gates and channels.
+     - kick_p_vref and kick_n_vref at every corner with the estimate in place.
+     - met in signoff sim array_kick on the commit that added the estimate; the arrays are not drawn,
+       so no extraction shows it yet.
+   * - 39
+     - The bit 8 control now loads the logic with 115 fF (the falling driver and the other array's
+       rising-half inverter, charge of a 0 to 1.8 V step at tt), where the flow's constraints gave
+       50 fF. The datasheet did not state the reference's source impedance that the decoupling
+       assumes.
+     - minor
+     - The flow's constraints take 120 fF on every DAC control. The datasheet states VREF's
+       decoupling and the 10 ohm source that the benches assume.
+     - setup_slack and hold_slack in the flow bench.
+     - see the README's run.

@@ -18,7 +18,8 @@ set_timing_derate -late 1.05
 # Drivers and loads
 # The SoC pins (clk, rst_n, trim, dout, dvalid) see a buf_4 and 10 fF. The analog pins sit next to the blocks they
 # drive, so their loads are the blocks' own gates: the comparator's clock inverter and trim drivers (10 fF), the MSB
-# DAC driver (50 fF) and both sampling switches with their edge-slowing capacitors (2 x 150 fF).
+# DAC driver with the other array's rising-half inverter (115 fF, charge of a 0 to 1.8 V step at tt) and both
+# sampling switches with their edge-slowing capacitors (2 x 150 fF).
 set soc_inputs [get_ports {rst_n trim[*]}]
 set soc_outputs [get_ports {dout[*] dvalid}]
 set analog_outputs [get_ports {sample dac_p[*] dac_n[*] trim_p[*] trim_n[*]}]
@@ -28,7 +29,7 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X $soc_inputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__nand2_1 -pin Y [get_ports cmp]
 set_load 0.01 $soc_outputs
 set_load 0.01 [get_ports {trim_p[*] trim_n[*] cmp_clk}]
-set_load 0.05 [get_ports {dac_p[*] dac_n[*]}]
+set_load 0.12 [get_ports {dac_p[*] dac_n[*]}]
 set_load 0.3 [get_ports sample]
 
 # Port budgets

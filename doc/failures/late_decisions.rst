@@ -93,5 +93,69 @@ What was done
 The model first took its sampling gain from the held values of the array-step run (tt 2 LSB, ff_hot
 3 LSB). A cubic term of the held value, fitted to three sampled levels, brought ff_hot to 2 LSB,
 because charge injection compresses the held value by 0.2% at full scale. Neither touches the late
-decisions, so model_agreement stays on the pending list. A fix has to keep the kick off the top
-plates or make both arrays hold it alike, and make kick at ff_hot is its run.
+decisions, which had to be mended in the circuit.
+
+A trim trial with the DAC controls set gives the fault at its worst. With every bottom plate of one
+array at VREF and every one of the other at ground, set before sampling, the trip point at ff_hot
+sat -8.11 mV (p array at VREF) and +8.13 mV (n array at VREF) from the trials' own state
+(benches/array_kick.py on 7e1ea68's arrays, extracted comparator). That bench is now a row at every
+corner with a limit of ±0.3 mV (kick_p_vref, kick_n_vref). Three attempts were run on it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Before: falling pull-up 8 um, rising 16 um, NMOS 4 um (bit 8)
+     -
+     -
+     -
+     - -8.11 / +8.13
+   * - 1. Both halves' pull-ups 24 um, NMOS 2.75 um (1/8.7)
+     - -0.27 / +0.29
+     - -0.20 / +0.16
+     -
+     - -0.70 / +0.70
+   * - 2. As 1, with 3 x 300/4 um of MOS decoupling on VREF in each array
+     - -0.08 / +0.10
+     - -0.12 / +0.10
+     - +0.39 / -0.41
+     - -0.12 / +0.14
+   * - 3. As 2, drivers twice as wide: pull-ups 48 um, NMOS 5.65 um (1/8.5)
+     - -0.14 / +0.14
+     - -0.14 / +0.10
+     - +0.08 / -0.10
+     - +0.12 / -0.12
+
+Figures are the trip-point moves in mV with the p array and then the n array at VREF (array_kick,
+extracted comparator, schematic arrays, no mismatch). Runs of attempts 1 and 2 were made outside
+signoff with the same bench on netlists typed from each attempt. Attempt 3 is the one taken
+(signoff sim array_kick on 7b95e67).
+
+The first attempt shows the main path. The lvt pull-up at VSG = VREF passes 7.4 (ss_hot) to 9.9
+(ss_cold) times less current per um than the NMOS at VGS = VDD, so the old pull-ups were four to
+eight times softer than the pull-downs. With equal drivers the rest came from the reference. At
+ff_hot the VREF-held plates returned the kick through VREF, which moved 4.2 mV at 0.3 ns behind the
+bench's 10 ohm, while the grounded plates returned it to an ideal ground. An ideal 100 pF on VREF
+took that attempt to -0.02 mV, 20 pF to -0.31 mV. The MOS decoupling of the second attempt does the
+same inside the macro, and the wider drivers of the third halve what the drivers' spread over the
+corners still leaves.
+
+make kick on 217076f (attempt 3) found no decision against the top plates in the eight conversions
+at ff_hot or at tt. On the last five decisions of each conversion the kick is within 0.59 mV at 0.3
+ns and 0.44 mV over the window at ff_hot (0.46 and 0.40 mV at tt). After the last edge of the
+-1.08 V conversion at ff_hot the plates at VREF rise by 8.5 mV and those at ground by 9.8 mV at 0.1
+ns, and both are back within 2 mV by 0.2 ns and within 0.5 mV by 0.5 ns. The transistors' codes are
+now symmetric about mid-scale (24 and 998 at ±1.08 V at tt and ff_hot, 28 and 994 at ss_cold and
+ss_hot), and model_agreement is met at every corner (signoff sim convert on 7b95e67: largest
+difference 1, 1, 0 and 1 LSB at tt, ss_cold, ss_hot and ff_hot).
+
+The match is not independent of supply, since the pull-down's gate swings to VDD and the pull-up's
+only to VREF. At the crossings the same bench gives -0.59 mV at ff, -40 C, 1.98 V, -0.35 and -0.37
+mV at ss and tt there, and +0.27 mV at ff, 85 C, 1.62 V. Driving both gates from VREF took the
+supply out of the match but not out of the kick, which grows with the supply (ff_hot +0.25 mV, ff,
+-40 C, 1.98 V -0.51 mV), so it was not taken. The crossings stand in signoff/pending as
+kick_crossings.

@@ -135,7 +135,7 @@ failing item is on the pending list, which is the state of this revision.
 | Block | File | Notes |
 |---|---|---|
 | bootstrap_switch | cells/bootstrap_switch.spice | 24/0.15 um sampling device in deep n-well, 0.81 pF boost capacitor, 150 fF load on sample to slow its edges |
-| cdac | cells/cdac.spice | typed out by cells/gen_cdac.py, 512 units of 2 x 2 um; each bit above 0 split into a falling half on its own side's control and a rising half on the other side's, whose lvt pull-up is twice the falling driver's |
+| cdac | cells/cdac.spice | typed out by cells/gen_cdac.py, 512 units of 2 x 2 um; each bit above 0 split into a falling half on its own side's control and a rising half on the other side's; both halves' drivers 48 um lvt pull-up and 5.65 um NMOS for bit 8, so a plate is held as firmly at VREF as at ground; 3 x 300/4 um of MOS decoupling from VREF to VSS |
 | dac_driver | cells/dac_driver.spice | inverter between VREF and VSS, lvt pull-up |
 | tail_bias | cells/tail_bias.spice | 3.8 uA at tt (operating point, schematic) from VREF through res_high_po, mirrored to a PMOS diode; vload (VREF less a pfet_01v8_lvt VSG) for the corner load; vtrim, VDDA through 11 kohm into 40 pF, for the trim drivers |
 | comparator | cells/comparator.spice, layout/comparator.py | StrongARM with lvt input pair, clock switch below the tail source, trim drivers on vtrim, 22/2 corner load on p and q; drawn (4,565 um2), simulated extracted |
@@ -154,6 +154,7 @@ regenerates.
 |---|---|---|---|
 | trim | benches/trim.py | offset_mv, shift_mv (tt) | about 36 s a sample, 74 s at tt with its two supply points |
 | trim_range | benches/trim_range.py | up_mv, down_mv | about 70 s (37 trials) |
+| array_kick | benches/array_kick.py | kick_p_vref_mv, kick_n_vref_mv: trip point with one array all at VREF and the other at ground, less the trials' own | about 2 min (39 trials) |
 | decision | benches/decision.sp | t_dec_ns, hold_errors, vload_drift_mv, vbias_drift_mv | about 1 min |
 | convert | benches/convert.sp, benches/model_agreement.py | code_error_lsb, power_uw, model_diff_lsb | about 7 min, and 1.5 min for the model's block runs |
 | sndr | benches/sndr.py | sndr_db, full_scale_v, tone_v (model) | about 55 s a sample |
