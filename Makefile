@@ -10,7 +10,7 @@ CONVERT_LOG := build/signoff/cinsar.sim.convert/spec/convert/tt
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl cdac generated sizing layout layout-plot layout-offset trim-shift trim-transfer crossings convergence flow model-records rtl-test pytest convert signoff test
+.PHONY: all deps rtl cdac generated sizing layout layout-plot layout-offset trim-shift converter-offset trim-transfer crossings convergence flow model-records rtl-test pytest convert signoff test
 
 all: rtl generated
 
@@ -71,6 +71,12 @@ convert: deps rtl
 # Each corner takes about 20 CPU minutes.
 trim-shift: rtl generated layout
 	$(SIGNOFF) sim records/trim_shift.toml trim_shift --corner ss_cold,ff_hot -j 2 --out build/trim_shift
+
+# The converter's zero-input transition with the production trim code against the trim residual, outside CI
+# Eight samples at tt and at ff_hot, each about 13 CPU minutes, three at a time.
+converter-offset: rtl generated layout
+	$(SIGNOFF) sim records/converter_offset.toml converter_offset --corner tt,ff_hot --samples 8 -j 3 --out build/converter_offset
+	$(PYTHON) records/converter_offset_table.py build/converter_offset --corner tt,ff_hot --samples 8
 
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI
 # It takes about 47 CPU minutes, two crossings at a time, and writes build/crossings/crossings.md.

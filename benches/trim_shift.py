@@ -71,9 +71,13 @@ Cdv dvalid 0 5f
 
 
 class Conversions:
-    """Each trial holds the input over one whole conversion and reads DOUT[9] at its DVALID."""
+    """Each trial holds the input over one whole conversion and reads DOUT[9] at its DVALID.
 
-    def __init__(self, env, max_step, options):
+    ahead is deck text placed before the DUT, such as idle cells that keep a mismatch draw in step with
+    another deck (benches/converter_offset.py).
+    """
+
+    def __init__(self, env, max_step, options, ahead=""):
         self.env = env
         self.tclk = 1.0 / env.fclk
         self.tconv = 16 * self.tclk
@@ -84,7 +88,8 @@ class Conversions:
         # signoff fills in $ROOT only in its own decks, so the logic's wrapper gets it here
         logic = env.folder / "cinsar_logic.spice"
         logic.write_text((ROOT / "rtl/cinsar_logic.spice").read_text().replace("$ROOT", str(ROOT)))
-        deck = (DECK.replace("$HEADER", env.header).replace("$NETLIST", env.netlist).replace("$LOGIC", str(logic))
+        deck = DECK.replace("Xdut ", ahead + "Xdut ")
+        deck = (deck.replace("$HEADER", env.header).replace("$NETLIST", env.netlist).replace("$LOGIC", str(logic))
                 .replace("$KIT", str(kit)).replace("$ROOT", str(ROOT)).replace("$OPTIONS", options))
         self.spice = Ngspice(env.folder / "conversions.log")
         self.spice.load(deck)
