@@ -173,6 +173,7 @@ Records that CI does not run are make targets:
 | make convergence | the trim trials against half their step and a tenth of their reltol, eight ff_hot samples | doc/bench_convergence.rst |
 | make trim-transfer | the trip point at every trim code of a few samples | doc/trim_transfer.rst |
 | make trim-shift | TRIM = 0, +31 and -32 through the whole converter against the trim trials | doc/trim_redesign.rst |
+| make converter-offset | the converter's zero-input transition with the production trim code against the trim residual, eight samples at tt and ff_hot | doc/converter_offset.rst |
 | make crossings | each block's shortest bench at the crossings of supply, temperature and passives | doc/crossings.rst |
 | make layout-offset | the extracted comparator's trip point with every trim unit on | doc/layout.rst |
 | make model-records | code density over 2^16 conversions and a 16,384-point spectrum on the model, with the block runs of two sndr samples | doc/model_records.rst |
