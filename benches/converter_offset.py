@@ -8,7 +8,7 @@ import subprocess
 import sys
 import time
 
-from comparator_trial import ComparatorTrials, Environment, kit_cells
+from comparator_trial import ROOT, ComparatorTrials, Environment, kit_cells
 from trim import trim_and_residual
 from trim_shift import BRACKET_V, TOLERANCE_V, Conversions
 
@@ -26,15 +26,31 @@ NARROW_V = 5e-3
 SHARED = ("xswp", "xswn", "xdacp", "xdacn", "xbias", "xcmp", "xlatch")
 
 # ngspice draws the mismatch of each device in the order of the flattened deck, so one seed gives the
-# converter other draws than the trials. The trials' deck places three kit cells ahead of its DUT, and
-# the same three cells, idle on a supply of their own, put the converter's draws in step with them.
-AHEAD = """* idle kit cells that keep the mismatch draws in step with the trim trials
-.include $CELLS
-Vahead ahead_vdd 0 {vdd}
-Xahead0 0 0 0 ahead_vdd ahead_vdd ahead0 sky130_fd_sc_hd__buf_2
-Xahead1 0 0 0 0 ahead_vdd ahead_vdd ahead1 sky130_fd_sc_hd__and2_2
-Xahead2 0 0 0 ahead_vdd ahead_vdd ahead2 sky130_fd_sc_hd__buf_2
-"""
+# converter other draws than the trials. The trials' deck places kit cells ahead of its DUT, and the
+# same cells in the same order, idle on a supply of their own, put the converter's draws in step.
+TRIAL_DECK = ROOT / "benches/comparator_trial.sp"
+
+
+def ahead_cells(deck_text, include):
+    """Idle copies of the kit cells that the trials' deck instantiates ahead of its DUT."""
+    lines = ["* idle kit cells that keep the mismatch draws in step with the trim trials",
+             f".include {include}", "Vahead ahead_vdd 0 {vdd}"]
+    count = 0
+    for line in deck_text.splitlines():
+        if line.startswith("* DUT"):
+            break
+        words = line.split()
+        if not words or not words[0].upper().startswith("X") or not words[-1].startswith("sky130_fd_sc_hd__"):
+            continue
+        inputs = len(words) - 7
+        if inputs < 1:
+            raise DrawError(f"kit cell with too few pins in the trials' deck: {line}")
+        nets = ["0"] * inputs + ["0", "0", "ahead_vdd", "ahead_vdd", f"ahead{count}"]
+        lines.append(f"Xahead{count} {' '.join(nets)} {words[-1]}")
+        count += 1
+    if count == 0:
+        raise DrawError("no kit cells found ahead of the DUT in the trials' deck")
+    return "\n".join(lines) + "\n"
 
 
 class DrawError(RuntimeError):
@@ -134,7 +150,7 @@ def main():
 
     cells = env.folder / "ahead_cells.spice"
     cells.write_text(kit_cells(["sky130_fd_sc_hd__and2_2"]))
-    converter = Conversions(env, MAX_STEP, OPTIONS, ahead=AHEAD.replace("$CELLS", str(cells)))
+    converter = Conversions(env, MAX_STEP, OPTIONS, ahead=ahead_cells(TRIAL_DECK.read_text(), cells))
     shared = same_draw(drawn_values(trial_listing), drawn_values(listing(converter.spice), "xdut."))
 
     # the first conversion after the write may still carry the previous code

@@ -134,3 +134,22 @@ def test_draw_check_fails_without_shared_devices():
 def test_draw_check_fails_on_a_device_listed_twice():
     with pytest.raises(bench.DrawError):
         bench.drawn_values(TRIALS + [TRIALS[3]])
+
+
+def test_idle_cells_follow_the_trials_deck_in_order():
+    deck = """* trials
+Xa in 0 0 vdda vdda out sky130_fd_sc_hd__buf_2
+Xb a b 0 0 vdda vdda out sky130_fd_sc_hd__and2_2
+Xc in 0 0 vdda vdda out sky130_fd_sc_hd__buf_2
+* DUT
+Xd in 0 0 vdda vdda out sky130_fd_sc_hd__buf_2
+"""
+    text = bench.ahead_cells(deck, "cells.spice")
+    cells = [line.split()[-1] for line in text.splitlines() if line.startswith("Xahead")]
+    assert cells == ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__and2_2", "sky130_fd_sc_hd__buf_2"]
+    assert "Xahead1 0 0 0 0 ahead_vdd ahead_vdd ahead1 sky130_fd_sc_hd__and2_2" in text
+
+
+def test_idle_cells_need_cells_ahead_of_the_dut():
+    with pytest.raises(bench.DrawError):
+        bench.ahead_cells("* DUT\nXd in 0 0 vdda vdda out sky130_fd_sc_hd__buf_2\n", "cells.spice")
