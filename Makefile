@@ -83,8 +83,10 @@ kick: rtl generated layout
 
 # The converter's zero-input transition with the production trim code against the trim residual, outside CI
 # Eight samples at tt and at ff_hot, each about 13 CPU minutes, three at a time.
+OFFSET_JOBS ?= 3
+
 converter-offset: rtl generated layout
-	$(SIGNOFF) sim records/converter_offset.toml converter_offset --corner tt,ff_hot --samples 8 -j 3 --out build/converter_offset
+	$(SIGNOFF) sim records/converter_offset.toml converter_offset --corner tt,ff_hot --samples 8 -j $(OFFSET_JOBS) --out build/converter_offset
 	$(PYTHON) records/converter_offset_table.py build/converter_offset --corner tt,ff_hot --samples 8
 
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI

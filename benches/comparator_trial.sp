@@ -25,29 +25,15 @@ Vclk clk_src 0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
 Xbsample sample_src 0 0 vdda vdda sample sky130_fd_sc_hd__buf_2
 Xgate enable_src clk_src 0 0 vdda vdda cmp_clk sky130_fd_sc_hd__and2_2
 
-* DAC controls, a kit buffer on every bit as the logic has
+* DAC controls through kit buffers, one for each array's nine
 * Both low is the trials' own state, the converter's at its MSB decision: every falling half at VREF
-* and every rising half at ground on both sides.
+* and every rising half at ground on both sides. One buffer a side moved the array_kick figures by
+* 0.04 mV at most against one a bit, at a fifth less time a trial. dac_n's buffer sits after the
+* DUT, so the devices ahead of it, and with them every mismatch draw, are those of the deck that
+* had one buffer for both arrays.
 Vdacp dacp_src 0 0
 Vdacn dacn_src 0 0
-Xbdacp0 dacp_src 0 0 vdda vdda dac_p0 sky130_fd_sc_hd__buf_2
-Xbdacp1 dacp_src 0 0 vdda vdda dac_p1 sky130_fd_sc_hd__buf_2
-Xbdacp2 dacp_src 0 0 vdda vdda dac_p2 sky130_fd_sc_hd__buf_2
-Xbdacp3 dacp_src 0 0 vdda vdda dac_p3 sky130_fd_sc_hd__buf_2
-Xbdacp4 dacp_src 0 0 vdda vdda dac_p4 sky130_fd_sc_hd__buf_2
-Xbdacp5 dacp_src 0 0 vdda vdda dac_p5 sky130_fd_sc_hd__buf_2
-Xbdacp6 dacp_src 0 0 vdda vdda dac_p6 sky130_fd_sc_hd__buf_2
-Xbdacp7 dacp_src 0 0 vdda vdda dac_p7 sky130_fd_sc_hd__buf_2
-Xbdacp8 dacp_src 0 0 vdda vdda dac_p8 sky130_fd_sc_hd__buf_2
-Xbdacn0 dacn_src 0 0 vdda vdda dac_n0 sky130_fd_sc_hd__buf_2
-Xbdacn1 dacn_src 0 0 vdda vdda dac_n1 sky130_fd_sc_hd__buf_2
-Xbdacn2 dacn_src 0 0 vdda vdda dac_n2 sky130_fd_sc_hd__buf_2
-Xbdacn3 dacn_src 0 0 vdda vdda dac_n3 sky130_fd_sc_hd__buf_2
-Xbdacn4 dacn_src 0 0 vdda vdda dac_n4 sky130_fd_sc_hd__buf_2
-Xbdacn5 dacn_src 0 0 vdda vdda dac_n5 sky130_fd_sc_hd__buf_2
-Xbdacn6 dacn_src 0 0 vdda vdda dac_n6 sky130_fd_sc_hd__buf_2
-Xbdacn7 dacn_src 0 0 vdda vdda dac_n7 sky130_fd_sc_hd__buf_2
-Xbdacn8 dacn_src 0 0 vdda vdda dac_n8 sky130_fd_sc_hd__buf_2
+Xbdacp dacp_src 0 0 vdda vdda dac_p sky130_fd_sc_hd__buf_2
 
 * trim enables, static during a trial, through the logic's output resistance
 Vtp0 tp0_src 0 0
@@ -78,16 +64,17 @@ Rtn5 tn5_src trim_n5 1k
 * DUT: switches, both arrays, comparator and latch
 Xswp vinp top_p sample vdda 0 bootstrap_switch
 Xswn vinn top_n sample vdda 0 bootstrap_switch
-Xdacp top_p dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_p5 dac_p6 dac_p7 dac_p8
-+ dac_n0 dac_n1 dac_n2 dac_n3 dac_n4 dac_n5 dac_n6 dac_n7 dac_n8 vref vdda 0 cdac
-Xdacn top_n dac_n0 dac_n1 dac_n2 dac_n3 dac_n4 dac_n5 dac_n6 dac_n7 dac_n8
-+ dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_p5 dac_p6 dac_p7 dac_p8 vref vdda 0 cdac
+Xdacp top_p dac_p dac_p dac_p dac_p dac_p dac_p dac_p dac_p dac_p
++ dac_n dac_n dac_n dac_n dac_n dac_n dac_n dac_n dac_n vref vdda 0 cdac
+Xdacn top_n dac_n dac_n dac_n dac_n dac_n dac_n dac_n dac_n dac_n
++ dac_p dac_p dac_p dac_p dac_p dac_p dac_p dac_p dac_p vref vdda 0 cdac
 Xbias vref vbias vload vtrim vdda 0 tail_bias
 Xcmp top_p top_n cmp_clk set_n reset_n vbias vload vtrim trim_p0 trim_p1 trim_p2 trim_p3 trim_p4 trim_p5
 + trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 trim_n5 vdda 0 comparator
 Xlatch set_n reset_n q qb vdda 0 sr_latch
 Cq q 0 5f
 Cqb qb 0 5f
+Xbdacn dacn_src 0 0 vdda vdda dac_n sky130_fd_sc_hd__buf_2
 
 .ic v(q)=0 v(qb)={vdd}
 .options num_threads=1

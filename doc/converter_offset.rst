@@ -46,8 +46,8 @@ bench builds it, 1487 of the 1879 shared devices drew other values at ff_hot sam
 device's delvto was 92.6 mV in the trials and 111.9 mV in the converter). That comparison was a
 scratch run outside the project, on the header and netlist that benches/sample_run.py writes.
 
-The bench places the same three cells, idle on a supply of their own, ahead of the converter, so
-that the draws run in step. It then checks this on every run. It compares ngspice's expanded
+The bench places the same cells, idle on a supply of their own, ahead of the converter, so that the
+draws run in step. It reads them from the trials' deck, so that they follow any cell added there. It then checks this on every run. It compares ngspice's expanded
 listing of both decks, element by element, over the switches, both arrays, the tail bias, the
 comparator and the latch (MOSFET delvto, MIM capacitor values and the poly resistors' model
 cards), and stops when any of them differs. In the run below all 1879 shared devices agreed on every

@@ -206,7 +206,7 @@ Characteristics
 (1) The tone of the sndr bench is 1.020 to 1.023 V peak. The full scale is the span of the sample's
 own array, VREF times the switched capacitance over the total with the top-plate parasitic fitted
 to the bit steps, referred back through the sampling gain (0.994 to 0.997) and its cubic term.
-At ss_cold and ss_hot the model's codes for the convert bench's eight DC inputs agree with the
+At every corner the model's codes for the convert bench's eight DC inputs agree with the
 transistors' within 1 LSB, so the transistor converter spans the same to about that.
 
 (2) The trim procedure is the production one (cinsar/trim.py): a binary search on DOUT[9] with the
@@ -251,10 +251,10 @@ Not specified
 
 - Linearity over all codes (DNL and INL) comes only from the model (make model-records), with no
   transistor run behind it.
-- The transistor converter and the model disagree by 2 LSB at ff_hot on the eight DC inputs,
-  against 1 LSB aimed at, because late decisions of a conversion miss the comparator's trip point
-  by up to 4 mV there (doc/failures/late_decisions.rst). Codes near full scale at fast, hot
-  corners carry that error.
+- The arrays hold the comparator's kick alike at the four corners (within 0.16 mV of trip point
+  with one array all at VREF and the other at ground), but not at every crossing of supply and
+  temperature. At ff, -40 C, 1.98 V the same state moves the trip point by 0.59 mV, a quarter of an
+  LSB, on the last decisions of a conversion near full scale (doc/failures/late_decisions.rst).
 - The largest voltage across a sampling-switch terminal pair is 1.997 V at ff_hot, 17 mV above
   the 1.98 V held to elsewhere, and the latch's headroom at ss_cold is 0.111 V against 0.2 V
   (signoff/pending).
