@@ -28,9 +28,8 @@ Xgate enable_src clk_src 0 0 vdda vdda cmp_clk sky130_fd_sc_hd__and2_2
 * DAC controls through kit buffers, one for each array's nine
 * Both low is the trials' own state, the converter's at its MSB decision: every falling half at VREF
 * and every rising half at ground on both sides. One buffer a side moved the array_kick figures by
-* 0.04 mV at most against one a bit, at a fifth less time a trial. dac_n's buffer sits after the
-* DUT, so the devices ahead of it, and with them every mismatch draw, are those of the deck that
-* had one buffer for both arrays.
+* 0.04 mV at most against one a bit, at a fifth less time a trial. The buffer of dac_n sits after
+* the circuit under test, so every mismatch draw is that of the deck with one buffer for both.
 Vdacp dacp_src 0 0
 Vdacn dacn_src 0 0
 Xbdacp dacp_src 0 0 vdda vdda dac_p sky130_fd_sc_hd__buf_2

@@ -32,15 +32,17 @@ TRIAL_DECK = ROOT / "benches/comparator_trial.sp"
 
 
 def ahead_cells(deck_text, include):
-    """Idle copies of the kit cells that the trials' deck instantiates ahead of its DUT."""
+    """Idle copies of the kit cells that the trials' deck instantiates ahead of its first shared block."""
     lines = ["* idle kit cells that keep the mismatch draws in step with the trim trials",
              f".include {include}", "Vahead ahead_vdd 0 {vdd}"]
     count = 0
     for line in deck_text.splitlines():
-        if line.startswith("* DUT"):
-            break
         words = line.split()
-        if not words or not words[0].upper().startswith("X") or not words[-1].startswith("sky130_fd_sc_hd__"):
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        if words[0].lower() in SHARED:
+            break
+        if not words[-1].startswith("sky130_fd_sc_hd__"):
             continue
         inputs = len(words) - 7
         if inputs < 1:

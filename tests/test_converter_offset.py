@@ -140,8 +140,9 @@ def test_idle_cells_follow_the_trials_deck_in_order():
     deck = """* trials
 Xa in 0 0 vdda vdda out sky130_fd_sc_hd__buf_2
 Xb a b 0 0 vdda vdda out sky130_fd_sc_hd__and2_2
+* DUT, with a comment line that names it
 Xc in 0 0 vdda vdda out sky130_fd_sc_hd__buf_2
-* DUT
+Xswp vinp top_p sample vdda 0 bootstrap_switch
 Xd in 0 0 vdda vdda out sky130_fd_sc_hd__buf_2
 """
     text = bench.ahead_cells(deck, "cells.spice")
@@ -152,4 +153,4 @@ Xd in 0 0 vdda vdda out sky130_fd_sc_hd__buf_2
 
 def test_idle_cells_need_cells_ahead_of_the_dut():
     with pytest.raises(bench.DrawError):
-        bench.ahead_cells("* DUT\nXd in 0 0 vdda vdda out sky130_fd_sc_hd__buf_2\n", "cells.spice")
+        bench.ahead_cells("Xswp vinp top_p sample vdda 0 bootstrap_switch\nXd in 0 0 vdda vdda out sky130_fd_sc_hd__buf_2\n", "cells.spice")
