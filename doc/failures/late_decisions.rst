@@ -110,9 +110,9 @@ corner with a limit of ±0.3 mV (kick_p_vref, kick_n_vref). Three attempts were 
      - ss_hot
      - ff_hot
    * - Before: falling pull-up 8 um, rising 16 um, NMOS 4 um (bit 8)
-     -
-     -
-     -
+     - -4.04 / +4.04
+     - -2.11 / +2.11
+     - -2.89 / +2.87
      - -8.11 / +8.13
    * - 1. Both halves' pull-ups 24 um, NMOS 2.75 um (1/8.7)
      - -0.27 / +0.29
@@ -132,8 +132,9 @@ corner with a limit of ±0.3 mV (kick_p_vref, kick_n_vref). Three attempts were 
 
 Figures are the trip-point moves in mV with the p array and then the n array at VREF (array_kick,
 extracted comparator, schematic arrays, no mismatch). Runs of attempts 1 and 2 were made outside
-signoff with the same bench on netlists typed from each attempt. Attempt 3 is the one taken
-(signoff sim array_kick on 7b95e67).
+signoff with the same bench on netlists typed from each attempt, and so was the row before at tt,
+ss_cold and ss_hot (7e1ea68's arrays in the deck of 396722a). Attempt 3 is the one taken (signoff
+sim array_kick on 7b95e67).
 
 The first attempt shows the main path. The lvt pull-up at VSG = VREF passes 7.4 (ss_hot) to 9.9
 (ss_cold) times less current per um than the NMOS at VGS = VDD, so the old pull-ups were four to
