@@ -82,7 +82,7 @@ kick: rtl generated layout
 	@for corner in ff_hot tt; do echo "== $$corner"; cat $(KICK_OUT)/$$corner/command.log; done
 
 # The converter's zero-input transition with the production trim code against the trim residual, outside CI
-# Eight samples at tt and at ff_hot, each about 13 CPU minutes, three at a time.
+# Eight samples at tt and at ff_hot, each about 6.5 CPU minutes on 376f46c, three at a time unless OFFSET_JOBS says more.
 OFFSET_JOBS ?= 3
 
 converter-offset: rtl generated layout

@@ -39,7 +39,7 @@ redesigned comparator as extracted and on the schematic before the redesign.
 On the extracted comparator
 ---------------------------
 
-``make convergence`` on commit d47116e (the design files are those of the CI run in the README),
+``make convergence`` on commit d47116e (the design files are those of the clean-clone CI run on 6073ff3, before the arrays were split),
 with the comparator as Magic extracted it. Trip points at trim codes 0, +31 and -32 and the
 trim bench's residual, in mV, for ff_hot samples 1 to 8, and the moves against the CI settings:
 

@@ -57,8 +57,9 @@ Sample k of this record is sample k of the trim bench in signoff/cinsar.toml, an
 first eight samples of the trimmed_offset row. Its header is the trim bench's header, and its
 netlist is the trim bench's netlist apart from the title comment. This was checked for ff_hot
 samples 1 and 2 against ``signoff sim signoff/cinsar.toml trim --corner ff_hot --samples 2``,
-which kept the same codes and residuals (-3 and -0.230 mV, 7 and -0.582 mV). A log of CI's own
-``signoff run`` was not compared.
+which kept the same codes and residuals (-3 and -0.230 mV, 7 and -0.582 mV), on the netlists before
+the fix of the kick. For the run after the fix, the sixteen codes and residuals were compared with
+the trim bench's logs of the clean-clone CI run on 79c549e, and all sixteen agreed.
 
 Results
 -------
@@ -92,4 +93,37 @@ ff_hot  8       -11   -0.230          -0.211           +0.020
 
 The worst difference is +0.137 mV at tt (sample 7) and +0.215 mV at ff_hot (sample 7). None is
 above 0.3 mV, so this run has no finding. Every transition lies inside the ±1.5 mV of the trimmed
-offset row. The record has not been run after the fix yet.
+offset row.
+
+Run after the fix of the kick (array drivers matched and VREF decoupled in each array, one kit
+buffer per DAC control in the trials): ``make converter-offset OFFSET_JOBS=8`` on commit 376f46c,
+tt and ff_hot, samples 1 to 8 of each, with the same extraction and schematics as above. No sample
+needed the wide bracket, and all 1887 shared devices drew the same values in both steps of every
+sample. The run took 14 minutes on eight cores and 103 CPU minutes, 6.0 to 6.7 CPU minutes a
+sample. The fix added devices to the deck, so sample k draws other values than sample k of the run
+before it, and the two tables compare as sets of samples, not row by row.
+
+======  ======  ====  ==============  ===============  ===============
+Corner  Sample  Code  Residual (mV)   Transition (mV)  Difference (mV)
+======  ======  ====  ==============  ===============  ===============
+tt      1       3     -0.895          -0.914           -0.020
+tt      2       0     -0.230          -0.328           -0.098
+tt      3       3     -0.816          -0.758           +0.059
+tt      4       -1    -0.152          -0.172           -0.020
+tt      5       1     -0.816          -0.836           -0.020
+tt      6       4     +0.004          -0.016           -0.020
+tt      7       0     -0.738          -0.641           +0.098
+tt      8       -1    -0.895          -0.875           +0.020
+ff_hot  1       5     +0.004          -0.016           -0.020
+ff_hot  2       1     -0.074          -0.211           -0.137
+ff_hot  3       7     -0.191          -0.016           +0.176
+ff_hot  4       0     -0.035          -0.055           -0.020
+ff_hot  5       4     -1.012          -1.031           -0.020
+ff_hot  6       1     -0.152          -0.172           -0.020
+ff_hot  7       1     -0.426          -0.250           +0.176
+ff_hot  8       -3    -0.660          -0.680           -0.020
+======  ======  ====  ==============  ===============  ===============
+
+The worst difference is -0.098 mV at tt (sample 2) and +0.176 mV at ff_hot (samples 3 and 7),
+against +0.137 and +0.215 mV before the fix. None is above 0.3 mV, so this run has no finding
+either, and every transition lies inside the ±1.5 mV of the trimmed offset row.

@@ -219,7 +219,7 @@ What the crossings show:
   that start reads the trip at code 0 about 0.55 mV low (doc/failures/trial_memory.rst), so
   trim_range was run again at every crossing with the present bench (``signoff sim`` with the same
   ``--corner`` and ``--at`` as above, extracted comparator). The slow, cold crossing, which is the
-  locked ss_cold corner, moved to 29.83 / 30.67 mV (CI run in the README), and the table above
+  locked ss_cold corner, moved to 29.83 / 30.67 mV (clean-clone CI run on 6073ff3), and the table above
   shows those figures. The other four moved by 0.03 mV at most: 29.70 / 30.67, 43.98 / 45.52,
   30.18 / 31.19 and 42.97 / 44.33 mV.
 * Decision time, latch hold, noise and code error meet their rows at every crossing.

@@ -8,7 +8,7 @@ the input common mode. The comparator's offset is trimmed in production through 
 TRIM input. The macro runs from one 1.8 V supply shared with the modem's logic, a 1.2 V reference
 and an 80 MHz clock.
 
-Unless a row says otherwise, figures come from the clean-clone CI run on commit 2233df7
+Unless a row says otherwise, figures come from the clean-clone CI run on commit 79c549e
 (``signoff run signoff/cinsar.toml``), in which the comparator with its trim arrays is simulated
 from its Magic extraction and the other analog blocks from their schematics with estimated wire
 loads. Rows marked *model* come from the real-number model (model/cinsar_model.sv) with parameters
@@ -113,32 +113,32 @@ Characteristics
      - bits
      -
    * - Full scale, differential peak
-     - 1.145
+     - 1.142
      -
-     - 1.148
+     - 1.143
      - V
      - model, array and sampling gain of each sndr sample at ss_cold and ss_hot (1)
    * - Code error from the best-fit line, eight DC inputs within 1.08 V
-     - 0.40
-     - 0.47
-     - 0.47
+     - 0.003
+     - 0.46
+     - 0.46
      - LSB
      - convert, every corner
    * - SNDR, 2.3975 MHz at 1 dB below full scale
-     - 59.99
-     - 60.6
+     - 60.14
+     - 60.76
      - 61.04
      - dB
      - model, 10 samples each at ss_cold and ss_hot; typical is their mean, tt is not run
    * - Comparator offset after trim, 160 samples
-     - -1.168
-     - -0.55
+     - -1.129
+     - -0.57
      - 0.004
      - mV
      - trim bench, 40 samples at each corner; typical is the tt mean (2)
    * - Trim range up / down
      - 29.7 / 30.6
-     - 36.9 / 38.1
+     - 36.8 / 38.0
      -
      - mV
      - trim_range, every corner; minimum at ss_cold
@@ -156,16 +156,16 @@ Characteristics
      - make trim-transfer, eight samples at ff_hot and ss_hot (3)
    * - Offset shift, 1.62 to 1.98 V, trimmed at 1.8 V
      -
-     - 0.78
-     - 2.19
+     - 0.93
+     - 2.50
      - mV
-     - trim bench at tt, 40 samples (peak to peak over the three supplies)
+     - trim bench at tt, 40 samples (peak to peak over the three supplies); typical is their mean
    * - Offset shift per volt of supply
-     - -6.1
-     - -0.07
-     - +5.2
+     - -6.9
+     - +0.42
+     - +5.7
      - mV/V
-     - the same runs, (offset at 1.98 V less offset at 1.62 V) / 0.36 V, sigma 2.7 mV/V
+     - the same runs, (offset at 1.98 V less offset at 1.62 V) / 0.36 V, sigma 3.2 mV/V; typical is their mean
    * - Decision time, 1 mV input, trim array fully loaded
      -
      -
@@ -179,21 +179,21 @@ Characteristics
      - mV rms
      - .noise estimate of the integration phase, not a periodic noise result
    * - Power from VDDA at 5 MS/s
-     - 84.9
-     - 128.3
-     - 191.2
+     - 86.3
+     - 130.3
+     - 197.5
      - uW
      - convert; minimum at ss_cold, maximum at ff_hot
    * - Power from VREF at 5 MS/s
-     - 32.3
-     - 36.1
-     - 41.6
+     - 33.3
+     - 37.0
+     - 42.4
      - uW
      - convert; minimum at ff_hot, maximum at ss_hot
    * - Controller power at 80 MHz
-     - 406
+     - 400
      -
-     - 608
+     - 598
      - uW
      - OpenROAD report_power of the routed controller at its slow and fast corners, 0.1 toggles per clock on the inputs
    * - Sampling switch HD3, one side tracking 2.4 MHz at 0.5 V peak
@@ -251,7 +251,7 @@ Not specified
 
 - Linearity over all codes (DNL and INL) comes only from the model (make model-records), with no
   transistor run behind it.
-- The arrays hold the comparator's kick alike at the four corners (within 0.16 mV of trip point
+- The arrays hold the comparator's kick alike at the four corners (within 0.18 mV of trip point
   with one array all at VREF and the other at ground), but not at every crossing of supply and
   temperature. At ff, -40 C, 1.98 V the same state moves the trip point by 0.59 mV, a quarter of an
   LSB, on the last decisions of a conversion near full scale (doc/failures/late_decisions.rst).
@@ -260,6 +260,6 @@ Not specified
   (signoff/pending).
 - Input bandwidth and SNDR against input frequency are not simulated. The sndr bench uses one tone.
 - Noise is a .noise estimate, since the transient runs are noiseless.
-- Output spread with a 50 mV square ripple on the shared supply is 0 to 1 LSB (stretch row) and
+- Output spread with a 50 mV square ripple on the shared supply is 1 LSB at every corner (stretch row) and
   was run at TRIM = 0 only.
 - The arrays are schematics with an estimated top-plate wire and are not drawn.

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reading and arithmetic. Each row below is a fault that
 review showed with a failing case, the fix we took and the run that covers it. States are from the
-clean-clone CI run on commit 2233df7, which the README's results come from, unless a state names
+clean-clone CI run on commit 79c549e, which the README's results come from, unless a state names
 another run. "Open" means the covering row is still on the pending list.
 
 Findings on the first plan
@@ -28,8 +28,8 @@ Findings on the first plan
        follows the device thresholds, so units drop out earlier where the trim is strongest.
      - trim_range_up, trim_range_down at every corner; strongest over weakest range, recorded with
        each run.
-     - met: ranges of 29.7 to 38.1 mV and a strongest over weakest ratio of 1.28 in the CI run on
-       2233df7 (extracted comparator)
+     - met: ranges of 29.7 to 38.0 mV and a strongest over weakest ratio of 1.28 in the CI run on
+       79c549e (extracted comparator)
    * - 2
      - 30 mV x 1.5 over 31 steps is 1.45 mV, and a noiseless search with one decision per code
        cannot choose the nearer of two codes.
@@ -37,7 +37,7 @@ Findings on the first plan
      - Residual budgeted as one full step. The procedure keeps the nearer code only when N > 1
        conversions per code give counts.
      - trimmed_offset (40 samples, every corner); tests/test_trim.py with a synthetic comparator.
-     - met: all 160 samples within ±1.5 mV in the CI run on 2233df7, worst -1.168 mV at tt, with
+     - met: all 160 samples within ±1.5 mV in the CI run on 79c549e, worst -1.129 mV at tt, with
        mean steps of 0.96 to 1.19 mV (extracted comparator)
    * - 3
      - A bare tail moves a trimmed sample by 6 to 9 mV from 1.62 to 1.98 V, and a figure taken from
@@ -45,7 +45,7 @@ Findings on the first plan
      - serious
      - VREF-referred tail current. shift_mv is the peak-to-peak offset over 1.62, 1.8 and 1.98 V.
      - supply_shift (40 samples at tt).
-     - met: at most 2.19 mV over 40 samples at tt in the CI run on 2233df7 (extracted comparator)
+     - met: at most 2.50 mV over 40 samples at tt in the CI run on 79c549e (extracted comparator)
    * - 4
      - With a bare tail the trim weight grows 3 to 6 times as the common mode falls from bit 9 to
        bit 0, so later bits carry 8 to 20 mV of offset.
@@ -53,7 +53,7 @@ Findings on the first plan
      - Fixed tail current. The model carries offset at 0.6, 0.3, 0.15 and 0 V. Mismatch then
        showed a worse case of the same failure (row 29), and the arrays now hold the common mode.
      - sndr (model, 10 samples at ss_cold and ss_hot).
-     - superseded by row 29, whose sndr of 59.99 to 61.04 dB is from the CI run on 2233df7 (model)
+     - superseded by row 29, whose sndr of 60.14 to 61.04 dB is from the CI run on 79c549e (model)
    * - 5
      - At ss_cold the regenerating branch needs 1.65 to 1.8 V with pfet_01v8, so the latch never
        regenerates.
@@ -61,7 +61,7 @@ Findings on the first plan
      - pfet_01v8_lvt input pair and cross-coupled PMOS with their bodies on their sources,
        nfet_01v8_lvt cross-coupled NMOS, latch devices near minimum length.
      - headroom bench at ss_cold (latch_headroom, a project row); decision_time at ss_cold.
-     - open: in the CI run on 2233df7 decisions take 2.17 ns at ss_cold, but the latch headroom with
+     - open: in the CI run on 79c549e decisions take 2.17 ns at ss_cold, but the latch headroom with
        the tail at saturation is 0.111 V against 0.2 V (extracted comparator)
    * - 6
      - A PMOS tail with NMOS resets on one clock evaluates while clk is low, and X and Y rising
@@ -70,29 +70,30 @@ Findings on the first plan
      - An inverter inside the comparator drives the tail switch and the resets, so clk high
        evaluates. X and Y reach the latch through high-threshold inverters.
      - decision_time from cmp_clk to the latch output; code_error_typical.
-     - closed: decisions in 2.17 ns at ss_cold and 2.33 ns at ss_hot and a code error of 0.47 LSB at
-       tt in the CI run on 2233df7 (extracted comparator)
+     - closed: decisions in 2.17 ns at ss_cold and 2.33 ns at ss_hot and a code error of 0.46 LSB at
+       tt in the CI run on 79c549e (extracted comparator)
    * - 7
      - A top-plate parasitic of 5% makes full scale about 1.13 V, so a 1.2 V tone clips.
      - serious
      - The sndr tone sits 1 dB below the measured full scale; the DC points stay within 1.08 V.
      - sndr, with the full scale and the tone amplitude printed for every sample.
-     - closed: full scale 1.145 to 1.148 V and tone 1.020 to 1.023 V peak in the CI run on 2233df7
+     - closed: full scale 1.142 to 1.143 V and tone 1.018 to 1.019 V peak in the CI run on 79c549e
        (sndr, model)
    * - 8
      - The only configuration was of kind models, which cannot check a drawn comparator.
      - serious
      - signoff/comparator.toml of kind analog comes with the layout.
      - signoff run on signoff/comparator.toml in CI.
-     - closed: in the CI run on 2233df7 the extracted comparator passes DRC in Magic and KLayout and
+     - closed: in the CI run on 79c549e the extracted comparator passes DRC in Magic and KLayout and
        LVS in netgen, and decides in 2.17 ns at ss_cold and 2.32 ns at ss_hot
    * - 9
      - The CI time was undercounted, and a fault on trimmed_offset would rerun 160 trim runs.
      - moderate
      - shift_mv only at tt, faults on short rows, one trim sample timed before the budget is frozen.
      - CI wall time and the CPU time of one trim sample, recorded with each run.
-     - open: in the CI run on 2233df7 the trim bench's 160 samples took about 134 of the run's 247
-       CPU minutes, about 50 s a sample against the plan's 30 s (ci_cpu in signoff/pending)
+     - open: in the CI run on 79c549e the trim bench's 160 samples took 145 of the run's 281
+       CPU minutes, 37 to 51 s a sample away from tt against the plan's 30 s, and 78 to 102 s at tt
+       with its two supply points (ci_cpu in signoff/pending)
    * - 10
      - At ff_hot the sampling switch gate reaches vin + 0.93 x 1.98 V, and the gate to top-plate
        voltage reaches about 2.1 V while the top plate lags.
@@ -100,7 +101,7 @@ Findings on the first plan
      - Sampling device and its bottom-plate follower in deep n-well with the body on the boosted
        bottom plate; late release of the bottom-plate reset.
      - bootstrap_switch bench at ff_hot, vpair_max_v (switch_stress, a project row).
-     - open: 1.997 V at ff_hot against 1.98 V in the CI run on 2233df7 (schematic), from overshoot
+     - open: 1.997 V at ff_hot against 1.98 V in the CI run on 79c549e (schematic), from overshoot
        at the sample edges and under the input step (switch_stress in signoff/pending)
 
 Second review
@@ -127,15 +128,14 @@ Second review
      - tests/test_logic_rtl.py (trim_p moves only at cycle 2); tests/test_trim.py (stale first
        read); tests/test_trim_rtl.py (the procedure against the RTL in Icarus, TRIM written in every
        cycle of a conversion).
-     - fixed: the three tests pass on this revision. The README's figures of the CI run on 2233df7
-       do not include the unit tests.
+     - fixed: the three tests passed in the CI run on 79c549e, whose unit tests run before signoff.
    * - 12
      - Inverters ahead of a NOR latch give it 1, 1 during every comparator reset, so the decision
        is lost before the routed logic's flops capture it.
      - serious
      - A NAND latch with active-low inputs behind the inverters, which holds while both are high.
      - decision bench, hold_errors (q checked at the end of every reset), a project row.
-     - fixed: 0 hold errors at ss_cold and ss_hot in the CI run on 2233df7
+     - fixed: 0 hold errors at ss_cold and ss_hot in the CI run on 79c549e
    * - 13
      - A tail gate switched from VDDA onto vbias dumps about 4 uA of average charge into a mirror
        that sinks 5 to 10 uA, so the tail can lose half its current.
@@ -145,7 +145,7 @@ Second review
        at 300 uA (ss_cold).
      - trim, trim_range and decision benches, whose trials run the comparator at two decisions in
        three clocks, against the converter's ten in sixteen; headroom bench at ss_cold.
-     - fixed: the trim, trim_range and decision rows met in the CI run on 2233df7. The headroom row
+     - fixed: the trim, trim_range and decision rows met in the CI run on 79c549e. The headroom row
        is open at 0.111 V (row 5).
 
 Review of the first landing
@@ -179,7 +179,8 @@ is a fault seen in a run.
        transfer of six samples at ff_hot and ss_hot (make trim-transfer: largest step 1.172 mV,
        3.12 mV before); one more seed outside CI.
      - fixed for the limit: 160 of 160 samples within ±1.5 mV on the extracted comparator in the CI
-       run on 2233df7 (worst -1.168 mV, tt), and -1.051 mV on a second seed at ff_hot outside CI.
+       run on 79c549e (worst -1.129 mV, tt), and -1.051 mV on a second seed at ff_hot outside CI
+       (before the arrays were split).
        The 1.0 mV aimed at is missed (trim_margin in signoff/pending).
    * - 15
      - Halving the trials' time step moved trip points by up to 0.43 mV, against 0.2 mV of margin
@@ -189,8 +190,8 @@ is a fault seen in a run.
        or tightening reltol ten times then moves no trip point by more than 0.05 mV.
      - make convergence, eight samples at ff_hot, recorded in the bench convergence note.
      - fixed: on the extracted comparator the largest move is one bisection step, 0.049 mV, for both
-       settings, and every search kept its code (make convergence on commit d47116e, which the CI
-       run on 2233df7 does not include)
+       settings, and every search kept its code (make convergence on commit d47116e, before the
+       arrays were split; the CI run on 79c549e does not include it, and it has not been run since)
    * - 16
      - At ss_cold with every unit on, ven fell from 1.567 to 1.551 V over a conversion and rose
        25 to 35 mV in each decision, and vbias fell from 0.668 to 0.659 V, so the trim's strength
@@ -201,7 +202,7 @@ is a fault seen in a run.
        collapses in reset. vload and vbias each have a MIM over a MOS decoupling capacitor.
      - vload_drift and vbias_drift (project rows, every corner, decision bench). TRIM = -32 and
        +31 through the real 16-cycle sequence against the trials (make trim-shift).
-     - fixed: at most 1.01 mV (vload) and 0.65 mV (vbias), both at ff_hot, in the CI run on 2233df7
+     - fixed: at most 1.01 mV (vload) and 0.66 mV (vbias), both at ff_hot, in the CI run on 79c549e
        (extracted comparator). make trim-shift, run outside CI before the arrays were split, came
        within 0.18 mV of the trials at ff_hot and 0.44 mV at ss_cold (0.98 mV before row 27 was
        fixed).
@@ -212,7 +213,7 @@ is a fault seen in a run.
      - Faults aim at short rows (trim sign at trim_range, dropped via at LVS). The CPU total is
        printed by .ci/run and recorded with each run.
      - the CPU total of the last clean-clone run.
-     - open: 247 CPU minutes and 2,499 s on 8 cores in the CI run on 2233df7 (ci_cpu in
+     - open: 281 CPU minutes and 2,871 s on 8 cores in the CI run on 79c549e (ci_cpu in
        signoff/pending)
 
 Review of the trim redesign
@@ -243,7 +244,7 @@ cases it worked.
      - decision_time on the extracted comparator at ss_cold and ss_hot (signoff/comparator.toml)
        and in the converter's decision bench.
      - fixed: 2.17 ns at ss_cold and 2.33 ns at ss_hot in the converter's decision bench, and 2.17
-       and 2.32 ns for the comparator alone, in the CI run on 2233df7 (extracted comparator)
+       and 2.32 ns for the comparator alone, in the CI run on 79c549e (extracted comparator)
    * - 19
      - With the enable drivers on VDDA, a 50 mV supply step during integration pushes charge
        through every enabled gate into p and q, in proportion to the trim code. At tt that moves
@@ -254,8 +255,8 @@ cases it worked.
        It carries no DC current, so the units still see the whole supply.
      - supply_ripple (stretch, ripple bench at TRIM = 0, which does not reach this case); not
        measured at a large code.
-     - fixed in the schematic, not measured at a large code. The ripple row, at TRIM = 0, gave 0 to
-       1 LSB in the CI run on 2233df7.
+     - fixed in the schematic, not measured at a large code. The ripple row, at TRIM = 0, gave 1 LSB
+       at every corner in the CI run on 79c549e.
    * - 20
      - At ff, 1.62 V, 85 C vload is as at ff_hot but the pair's trim is weaker, projected 26.9 mV
        of range on the schematic before wiring.
@@ -263,7 +264,8 @@ cases it worked.
      - Run the crossing and keep it listed.
      - make crossings, recorded in the crossings note.
      - no fault: 29.7 / 30.7 mV at ff, 1.62 V, 85 C on the extracted comparator, above the 27.5 mV
-       aimed at (make crossings, which the CI run on 2233df7 does not include)
+       aimed at (make crossings before the arrays were split, which the CI run on 79c549e does not
+       include)
    * - 21
      - At ff, 1.98 V, -40 C the corner load may be nearly off while the pair is strong, so the
        mean step could reach 1.24 to 1.37 mV.
@@ -271,8 +273,8 @@ cases it worked.
      - Run the crossing and measure its step.
      - make crossings.
      - open: mean step 1.42 mV at ff, 1.98 V, -40 C (1.39 mV at ss, passives low) and worst trimmed
-       offset there -1.441 mV of 40 samples, from make crossings, which the CI run on 2233df7 does
-       not include (crossing_trim_step in signoff/pending)
+       offset there -1.441 mV of 40 samples, from make crossings before the arrays were split, which
+       the CI run on 79c549e does not include (crossing_trim_step in signoff/pending)
    * - 22
      - One decision per code leaves the residual exposed to comparator noise. With 0.3 mV rms and
        a 1.16 mV step, 1.8% of parts end outside 1.5 mV (a Monte Carlo of the search).
@@ -281,7 +283,7 @@ cases it worked.
        code by its counts. The n that a tester needs was left to the datasheet. CI's transients
        are noiseless and run n = 1.
      - tests/test_trim.py (counts and the nearer code); the noise estimate of the noise bench.
-     - datasheet written: its production trim takes one conversion per code. The CI run on 2233df7
+     - datasheet written: its production trim takes one conversion per code. The CI run on 79c549e
        gave a noise estimate of 0.072 to 0.128 mV rms, against the 0.3 mV of this case. The Monte
        Carlo of the search was not rerun at that noise.
    * - 23
@@ -290,7 +292,7 @@ cases it worked.
      - moderate
      - A 40 x 40 um MIM over 400/4 um of NMOS gate.
      - vload_drift (project row, every corner).
-     - fixed: vload within 1.01 mV at every corner in the CI run on 2233df7 (extracted comparator)
+     - fixed: vload within 1.01 mV at every corner in the CI run on 79c549e (extracted comparator)
    * - 24
      - vload holds still with supply only if the diode's well sits on VREF. With the well on VDDA
        it falls 57 to 66 mV from 1.62 to 1.98 V.
@@ -298,15 +300,15 @@ cases it worked.
      - The diode (XMV0) has its body on VREF in the netlist. tail_bias is not drawn yet, so the
        separate well is a note for its layout.
      - supply_shift (40 samples at tt).
-     - fixed in the schematic: supply shift at most 2.19 mV over 40 samples at tt in the CI run on
-       2233df7
+     - fixed in the schematic: supply shift at most 2.50 mV over 40 samples at tt in the CI run on
+       79c549e
    * - 25
      - The first overdrive table (-0.15 V at ss_cold to +0.6 V at ff_hot) does not match the kit,
        which gives a spread of 0.52 to 0.55 V at a fixed current.
      - minor
      - The load was sized from trim_range runs at every corner, not from the table.
      - trim_range at every corner.
-     - fixed: ranges of 29.7 to 38.1 mV over the four corners in the CI run on 2233df7
+     - fixed: ranges of 29.7 to 38.0 mV over the four corners in the CI run on 79c549e
    * - 26
      - The note said that u units load q while trim_p = u, which reads as if trim_p drove p. Built
        that way, the search would run the wrong way.
@@ -314,7 +316,7 @@ cases it worked.
      - trim_p drives the q-side array, as the netlist comments say. A planted fault swaps the two
        arrays' enables.
      - fault trim_sign (caught by trim_range_up); trim_range's signs at every corner.
-     - fixed: the fault is caught by trim_range_up in the CI run on 2233df7
+     - fixed: the fault is caught by trim_range_up in the CI run on 79c549e
 
 Found in the runs of the redesign
 ---------------------------------
@@ -340,14 +342,14 @@ These came out of the runs themselves rather than a reviewer's cases.
      - trim_range bisects from brackets around the expected trips, the wide bracket only as a
        fallback (doc/failures/trial_memory.rst). The node that remembers is not found yet.
      - trim_range at every corner; make trim-shift at ss_cold and ff_hot.
-     - fixed in the bench, cause open. trim_range met at every corner in the CI run on 2233df7.
+     - fixed in the bench, cause open. trim_range met at every corner in the CI run on 79c549e.
    * - 28
      - In the first clean-clone run three tt samples of the trim bench gave no figure: a residual
        printed in exponent form (-3.5e-05) reached argparse as an option.
      - moderate
      - The supply point's code and centre travel as one argument.
      - tests/test_trim_bench.py; the trim bench at tt in CI.
-     - fixed: every tt sample of the trim bench gave its figures in the CI run on 2233df7
+     - fixed: every tt sample of the trim bench gave its figures in the CI run on 79c549e
 
 Findings on the switching that holds the common mode
 ----------------------------------------------------
@@ -376,7 +378,7 @@ and a note of the change alone, and rows 30 to 34 are that review's findings.
        mode. The controller is unchanged. The model measures the trip point at that common mode and
        stops a run whose decisions leave the measured range.
      - sndr (model, 10 samples at ss_cold and ss_hot); code_error and model_agreement at every corner.
-     - closed: sndr 59.99 to 61.04 dB, code error at most 0.47 LSB (CI run on 2233df7)
+     - closed: sndr 60.14 to 61.04 dB, code error at most 0.46 LSB (CI run on 79c549e)
    * - 30
      - The rising half is pulled up through a PMOS whose VSG is VREF. At ss, -40 C a pfet_01v8 twice
        the NMOS width leaves 114 mV of the MSB step after 6.25 ns, 52 LSB.
@@ -385,38 +387,39 @@ and a note of the change alone, and rows 30 to 34 are that review's findings.
        behind a VDDA inverter a quarter of its size.
      - the model's array-step run (each step read before its comparator clock) and code_error at
        every corner.
-     - closed: code error 0.46 LSB and model agreement 1 LSB at ss_cold, where the pull-up is
-       weakest, in the CI run on 2233df7. Top plates read outside CI before each comparator clock of
-       the convert deck at tt and ff_hot follow the model's charge balance within 1 mV.
+     - closed: code error 0.003 LSB and model agreement 1 LSB at ss_cold, where the pull-up is
+       weakest, in the CI run on 79c549e. Top plates read outside CI before each comparator clock of
+       the convert deck at tt and ff_hot (before row 36's fix) followed the model's charge balance
+       within 1 mV. Row 36 has since given both halves the same 48 um lvt pull-up.
    * - 31
      - VREF now delivers the rising halves' charge, which the reset dumps to ground: about 426 unit
        charges per conversion against 266, or 28 uW against 18 uW at 5 MS/s.
      - minor
      - None needed. The power budget's DAC line grows by 11 uW.
      - power at tt.
-     - closed: 164.4 uW at tt, 36.1 uW of it from VREF (CI run on 2233df7)
+     - closed: 167.3 uW at tt, 37.0 uW of it from VREF (CI run on 79c549e)
    * - 32
      - The MSB step is now a sum of halves from both arrays, so the DNL sigma at code 511 grows from
        0.035 to 0.050 LSB at 0.22% unit sigma.
      - minor
      - Every half is its own set of units with its own draw, and the model reads each one.
      - sndr (model, every capacitor from the sample's own draw).
-     - accepted: sndr 59.99 to 61.04 dB with every capacitor from the sample's own draw in the CI
-       run on 2233df7 (model)
+     - accepted: sndr 60.14 to 61.04 dB with every capacitor from the sample's own draw in the CI
+       run on 79c549e (model)
    * - 33
      - Ten decisions per conversion now sit at 0.6 V common mode instead of one.
      - minor
      - None needed: decision time, noise and the trim were already measured at 0.6 V.
      - decision_time, comparator_noise, trimmed_offset.
      - accepted: decision time 2.17 to 2.33 ns, noise estimate 0.072 to 0.128 mV rms and every
-       trimmed offset within ±1.5 mV in the CI run on 2233df7
+       trimmed offset within ±1.5 mV in the CI run on 79c549e
    * - 34
      - Each array now takes 18 controls, and the other side's cross it.
      - minor
      - None yet. The arrays are schematics with an estimated top-plate wire, and the crossing is not
        extracted.
      - not covered
-     - open: not covered by the CI run on 2233df7
+     - open: not covered by the CI run on 79c549e
    * - 35
      - Over the eight conversions at ff_hot, nine of the 80 decisions, all among the last five of
        their conversion, went the wrong way for top plates 0.20 to 4.00 mV beyond the +0.684 mV trip
@@ -426,8 +429,9 @@ and a note of the change alone, and rows 30 to 34 are that review's findings.
      - The comparator's edge kicked the array held at VREF further than the one held at ground.
        The arrays' drivers were matched and VREF decoupled in each array (row 36).
      - model_agreement at every corner; make kick at ff_hot and tt, outside CI.
-     - closed: no decision against the top plates at ff_hot or tt (make kick on 217076f). See the
-       README's run for model_agreement.
+     - closed: no decision against the top plates at ff_hot or tt (make kick on 217076f), and
+       model_agreement met at every corner (1, 1, 0 and 1 LSB at tt, ss_cold, ss_hot and ff_hot) in
+       the CI run on 79c549e.
 
 Findings on the comparator's kick
 ---------------------------------
@@ -457,7 +461,8 @@ Rows 37 to 39 are its findings, and row 37's failing cases were then run.
        between the corners' 7.4 and 9.9), and each array has 3 x 300/4 um of MOS decoupling from
        VREF to VSS. Three recorded attempts in doc/failures/late_decisions.rst.
      - kick_p_vref and kick_n_vref (±0.3 mV) at every corner.
-     - met: within 0.14 mV at the four corners (signoff sim array_kick on 7b95e67).
+     - met: within 0.18 mV at the four corners in the CI run on 79c549e (-0.16 / +0.18 mV at tt,
+       -0.14 / +0.12 at ss_cold, +0.10 / -0.06 at ss_hot, +0.02 / -0.02 at ff_hot).
    * - 37
      - The pull-down's gate swings to VDD and the pull-up's only to VREF, so the match moves with
        the supply. The reviewer's straight-line projection gave -0.42, -0.35, -0.31 and +0.27 mV at
@@ -479,7 +484,7 @@ Rows 37 to 39 are its findings, and row 37's failing cases were then run.
      - The netlist states fingers of at most 10 um and carries a 3 ohm estimate in series for the
        fingered gates and channels.
      - kick_p_vref and kick_n_vref at every corner with the estimate in place.
-     - met in signoff sim array_kick on the commit that added the estimate; the arrays are not drawn,
+     - met in the CI run on 79c549e, whose netlist carries the estimate; the arrays are not drawn,
        so no extraction shows it yet.
    * - 39
      - The bit 8 control now loads the logic with 115 fF (the falling driver and the other array's
@@ -490,4 +495,5 @@ Rows 37 to 39 are its findings, and row 37's failing cases were then run.
      - The flow's constraints take 120 fF on every DAC control. The datasheet states VREF's
        decoupling and the 10 ohm source that the benches assume.
      - setup_slack and hold_slack in the flow bench.
-     - see the README's run.
+     - met: setup slack 0.093 ns and hold slack 0.145 ns in the CI run on 79c549e, with 120 fF on
+       every DAC control. The datasheet states the decoupling and the 10 ohm source.

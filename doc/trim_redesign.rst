@@ -76,8 +76,8 @@ Attempts
 --------
 
 Ranges are the trim_range bench's up and down figures in mV at ss_cold, tt, ss_hot and ff_hot
-(no mismatch): schematic runs, except the last row, which is the extracted comparator in the
-clean-clone CI run named in the README. The ratio is the largest over the smallest, and the largest
+(no mismatch): schematic runs, except the last row, which is the extracted comparator in
+the clean-clone CI run on 6073ff3, before the arrays were split. The ratio is the largest over the smallest, and the largest
 step is the largest range over its 31 or 32 codes.
 
 .. list-table::
@@ -180,13 +180,17 @@ load, so the ratio settles near 1.3. With the range at the weakest corner held a
 largest mean step is then about 1.16 mV, and the worst residual over 160 samples can reach that
 step. The target of 1.0 mV for the worst residual would need a ratio of 1.13 and is not met.
 
-As built and extracted, every one of the 160 samples ends within the limit (clean-clone CI run in
-the README): the worst residuals are -1.168 mV at tt, -0.973 mV at ss_cold, -1.051 mV at ss_hot
+As built and extracted, every one of the 160 samples ends within the limit (clean-clone CI run on 6073ff3,
+before the arrays were split): the worst residuals are -1.168 mV at tt, -0.973 mV at ss_cold, -1.051 mV at ss_hot
 and -1.012 mV at ff_hot, against a largest mean step of 1.20 mV at tt. The 40 samples of one more
 seed at ff_hot (``signoff sim signoff/cinsar.toml trim --corner ff_hot --samples 40 --seed 2``)
 end within -1.051 mV. At the crossings the trim is stronger than at any locked corner (doc/crossings.rst):
 its worst residual is -1.441 mV of 40 samples at ff, 1.98 V, -40 C, inside the limit by 0.06 mV
 (doc/failures/trim_step_cold.rst).
+
+With the split arrays and the fix of the kick (clean-clone CI run on 79c549e), whose trials carry
+other devices and so other mismatch draws, the worst residuals are -1.129 mV at tt, -0.934 mV at
+ss_cold, -1.012 mV at ss_hot and -1.012 mV at ff_hot, against a largest mean step of 1.19 mV at tt.
 
 Rails and the converter's own trim
 ----------------------------------

@@ -18,7 +18,7 @@ Two runs are recorded, each of the same eight samples:
   as committed later.
 - After: the redesigned trim as built (units 0.42/0.25 driven from vtrim, corner load 22/2), with
   the comparator as Magic extracted it, the trials of the CI run (one decision, KLU), commit
-  d47116e, whose design files are those of the clean-clone CI run in the README.
+  d47116e, whose design files are those of the clean-clone CI run on 6073ff3.
 
 Each sample took 815 to 1,076 CPU seconds (about 650 trials), two samples at a time.
 

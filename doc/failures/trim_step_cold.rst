@@ -6,7 +6,7 @@ What was seen
 
 The redesign aimed at a mean trim step of at most 1.2 mV wherever the trim is strongest. Over the
 locked corners the largest mean step, (up + down) / 63, is 1.20 mV at tt (trim_range bench,
-extracted comparator, CI run in the README). The crossings run (make crossings, extracted comparator, doc/crossings.rst) gave
+extracted comparator, clean-clone CI run on 6073ff3, before the arrays were split). The crossings run (make crossings, extracted comparator, doc/crossings.rst) gave
 1.42 mV at ff, 1.98 V, -40 C (ranges 44.0 and 45.5 mV) and 1.39 mV at ss with res and cap low,
 27 C (43.0 and 44.4 mV). The trim bench's 40 samples at the fast, cold crossing ended within
 -1.441 mV of zero, and 20 samples at slow with passives low within -1.246 mV: inside the ±1.5 mV

@@ -49,7 +49,7 @@ with estimated wire loads and junction areas, and the logic runs inside ngspice 
 ## Results
 
 All figures are from `signoff run signoff/cinsar.toml` and `signoff run signoff/comparator.toml`
-in the clean-clone CI run on commit 2233df7. The comparator, with its trim arrays, is simulated
+in the clean-clone CI run on commit 79c549e. The comparator, with its trim arrays, is simulated
 from its extraction (Magic, capacitance only); the sampling switch, the arrays, the tail bias, the
 SR latch and the logic's buffers are schematics. Rows marked model come from the real-number model
 with parameters from block runs at that corner and sample. The limits are the specification's.
@@ -58,27 +58,28 @@ figures as an integrator needs them.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | State |
 |---|---|---|---|---|---|---|
-| Trimmed offset, 40 samples (mV) | within ±1.5 | -1.168 to 0.004 | -0.895 to -0.035 | -0.895 to -0.035 | -1.090 to -0.035 | met |
-| Trim range up / down (mV) | at least 25 | 36.9 / 38.1 | 29.7 / 30.6 | 30.9 / 31.9 | 32.8 / 33.9 | met |
-| Supply shift, 40 samples (mV) | at most 5 | 0.08 to 2.19 | | | | met |
+| Trimmed offset, 40 samples (mV) | within ±1.5 | -1.129 to 0.004 | -0.934 to 0.004 | -1.012 to 0.004 | -1.012 to 0.004 | met |
+| Trim range up / down (mV) | at least 25 | 36.8 / 38.0 | 29.7 / 30.6 | 30.8 / 31.9 | 32.7 / 33.8 | met |
+| Supply shift, 40 samples (mV) | at most 5 | 0.09 to 2.50 | | | | met |
 | Decision time, 1 mV, trim fully loaded (ns) | at most 2.5 | | 2.17 | 2.33 | | met |
 | Decision time, comparator alone (ns) | at most 2.5 | | 2.17 | 2.32 | | met |
-| Code error from best-fit line (LSB) | 1 at tt, 2 elsewhere | 0.47 | 0.46 | 0.40 | 0.47 | met |
-| Analog power at 5 MS/s (uW) | at most 250 | 164 | | | | met |
-| Model against transistors, eight DC inputs (LSB) | at most 1 | 1 | 1 | 1 | 2 | missed at ff_hot |
-| SNDR, 10 samples, model (dB) | at least 55 | | 60.40 to 61.04 | 59.99 to 60.92 | | met |
+| Code error from best-fit line (LSB) | 1 at tt, 2 elsewhere | 0.46 | 0.003 | 0.003 | 0.41 | met |
+| Analog power at 5 MS/s (uW) | at most 250 | 167 | | | | met |
+| Model against transistors, eight DC inputs (LSB) | at most 1 | 1 | 1 | 0 | 1 | met |
+| Trip-point move, one array at VREF and the other at ground (mV) | ±0.3 (project row) | -0.16 / +0.18 | -0.14 / +0.12 | +0.10 / -0.06 | +0.02 / -0.02 | met |
+| SNDR, 10 samples, model (dB) | at least 55 | | 60.30 to 61.04 | 60.14 to 60.94 | | met |
 | Logic bench failures, 3,000 conversions | 0 | 0 | | | | met |
 | Unknown outputs after reset (Icarus) | 0 | 0 | | | | met |
-| Setup / hold slack, slow and fast, 5% derate (ns) | at least 0 | 0.110 / 0.144 | | | | met |
+| Setup / hold slack, slow and fast, 5% derate (ns) | at least 0 | 0.093 / 0.145 | | | | met |
 | Route violations | 0 | 0 | | | | met |
-| Logic power at 80 MHz (uW) | reported | 608 (fast corner) | | | | stretch |
+| Logic power at 80 MHz (uW) | reported | 598 (fast corner) | | | | stretch |
 | Comparator noise, .noise estimate (mV rms) | at most 0.6 (stretch) | 0.100 | 0.072 | 0.102 | 0.128 | stretch |
-| Output spread, 50 mV square ripple (LSB) | at most 2 (stretch) | 0 | 1 | 0 | 0 | stretch |
+| Output spread, 50 mV square ripple (LSB) | at most 2 (stretch) | 1 | 1 | 1 | 1 | stretch |
 
 The comparator runs in configuration signoff/comparator.toml (kind analog) for DRC, LVS,
 extraction and its own decision time, and in signoff/cinsar.toml (kind models) from that
-extraction, together with every other row. The strongest over weakest trim range is 38.1 / 29.7 =
-1.28 over the four corners. The worst residual, -1.168 mV at tt, is one local step of a transfer
+extraction, together with every other row. The strongest over weakest trim range is 38.0 / 29.7 =
+1.28 over the four corners. The worst residual, -1.129 mV at tt, is one local step of a transfer
 whose mean step there is 1.19 mV. The drawn comparator alone passes DRC in Magic and KLayout,
 matches its schematic in netgen and occupies 4,565 um2 (doc/layout.rst). The three planted faults
 of this configuration are caught: a sign slip of the trim (trim_range_up), a DAC bit drawn with
@@ -89,7 +90,7 @@ signoff/comparator.toml.
 The project also holds its own rows from the design review (doc/design_review.rst), each at its
 corners: decisions kept by the SR latch through every comparator reset (hold_errors, 0 at ss_cold
 and ss_hot); vload and vbias within 2 mV from the first to the last decision of a conversion
-(at most 1.01 and 0.65 mV, ff_hot); the sampling switch's HD3 tracking 2.4 MHz (-114.8 dBc at
+(at most 1.01 and 0.66 mV, ff_hot); the sampling switch's HD3 tracking 2.4 MHz (-114.8 dBc at
 worst, ss_cold); the largest terminal-pair voltage of the sampling switch at ff_hot (1.997 V
 against 1.98 V, open); and the latch headroom at ss_cold (0.111 V against 0.2 V, open).
 
@@ -105,12 +106,11 @@ make test        # unit tests, then signoff on every configuration, then the pen
 `make convert` takes about nine CPU minutes, the model's block runs included, and ends with the
 transistors' codes, the model's codes and the code error. `make test` is what CI runs (`.ci/run`),
 which prints the run's wall time and the CPU time of every process it waited for. Its clean-clone
-run on commit 2233df7, with an empty HOME, took 2,499 s on 8 cores and 247 CPU minutes. The same
-run on commit 38b9486, whose benches and figures are the same, took 3,880 s and 361 CPU minutes,
-with every bench about 40% slower per run on a busier host (a tt trim sample took 107 s of CPU
-against 83 s). The last run, on commit 3310b82 (the array-step run's trim enables through 1 kohm, otherwise the
-same), gave the same figures in 2,789 s and 275 CPU minutes. All three are over the 30 minutes and
-160 CPU minutes aimed at (ci_cpu in signoff/pending). The trim bench's 160 mismatch samples take over half of the CPU time.
+run on commit 79c549e, after the fix of the kick, with an empty HOME, took 2,871 s on 8 cores and
+281 CPU minutes, of which the trim bench's 160 mismatch samples took 145. Earlier runs took 2,499 s
+and 247 CPU minutes (2233df7), 3,880 s and 361 CPU minutes on a host about 40% slower per run
+(38b9486), and 2,789 s and 275 CPU minutes (3310b82). All are over the 30 minutes and 160 CPU
+minutes aimed at (ci_cpu in signoff/pending).
 
 ## Requirements
 
@@ -152,7 +152,7 @@ regenerates.
 
 | Bench | File | Figures | CPU per run |
 |---|---|---|---|
-| trim | benches/trim.py | offset_mv, shift_mv (tt) | about 36 s a sample, 74 s at tt with its two supply points |
+| trim | benches/trim.py | offset_mv, shift_mv (tt) | 37 to 51 s a sample, 78 to 102 s at tt with its two supply points |
 | trim_range | benches/trim_range.py | up_mv, down_mv | about 70 s (37 trials) |
 | array_kick | benches/array_kick.py | kick_p_vref_mv, kick_n_vref_mv: trip point with one array all at VREF and the other at ground, less the trials' own | about 2 min (39 trials) |
 | decision | benches/decision.sp | t_dec_ns, hold_errors, vload_drift_mv, vbias_drift_mv | about 1 min |
