@@ -37,8 +37,8 @@ generated:
 sizing:
 	$(PYTHON) sizing/sweep.py
 
-# Comparator layout (gdstk), and its picture (KLayout's Python)
-layout:
+# Comparator layout (gdstk, which deps installs), and its picture (KLayout's Python)
+layout: deps
 	$(PYTHON) layout/comparator.py
 
 layout-plot: layout
@@ -62,7 +62,8 @@ pytest: rtl
 
 # Main job: the eight DC inputs at tt, codes and code error
 # signoff sim exits non-zero when a row of the bench misses, so the printed codes decide here.
-convert: deps rtl
+# The bench simulates the extracted comparator, so the layout is drawn first.
+convert: deps rtl generated layout
 	-$(SIGNOFF) sim signoff/cinsar.toml convert --corner tt
 	@grep -q "^code_error_lsb = " $(CONVERT_LOG)/post.log
 	@cat $(CONVERT_LOG)/post.log
