@@ -100,8 +100,9 @@ buffer per DAC control in the trials): ``make converter-offset OFFSET_JOBS=8`` o
 tt and ff_hot, samples 1 to 8 of each, with the same extraction and schematics as above. No sample
 needed the wide bracket, and all 1887 shared devices drew the same values in both steps of every
 sample. The run took 14 minutes on eight cores and 103 CPU minutes, 6.0 to 6.7 CPU minutes a
-sample. The fix added devices to the deck, so sample k draws other values than sample k of the run
-before it, and the two tables compare as sets of samples, not row by row.
+sample. The fix changed the deck's devices (1887 shared devices against 1879 before), so sample k here
+is not the circuit and draw of sample k in the run before it, and the two tables compare as sets
+of samples, not row by row.
 
 ======  ======  ====  ==============  ===============  ===============
 Corner  Sample  Code  Residual (mV)   Transition (mV)  Difference (mV)

@@ -189,7 +189,7 @@ its worst residual is -1.441 mV of 40 samples at ff, 1.98 V, -40 C, inside the l
 (doc/failures/trim_step_cold.rst).
 
 With the split arrays and the fix of the kick (clean-clone CI run on 79c549e), whose trials carry
-other devices and so other mismatch draws, the worst residuals are -1.129 mV at tt, -0.934 mV at
+other devices, so that its samples are not those of the run on 6073ff3, the worst residuals are -1.129 mV at tt, -0.934 mV at
 ss_cold, -1.012 mV at ss_hot and -1.012 mV at ff_hot, against a largest mean step of 1.19 mV at tt.
 
 Rails and the converter's own trim

@@ -132,9 +132,10 @@ corner with a limit of ±0.3 mV (kick_p_vref, kick_n_vref). Three attempts were 
 
 Figures are the trip-point moves in mV with the p array and then the n array at VREF (array_kick,
 extracted comparator, schematic arrays, no mismatch). Runs of attempts 1 and 2 were made outside
-signoff with the same bench on netlists typed from each attempt, and so was the row before at tt,
-ss_cold and ss_hot (7e1ea68's arrays in the deck of 396722a). Attempt 3 is the one taken (signoff
-sim array_kick on 7b95e67).
+signoff with the same bench on netlists typed from each attempt. The row before was run again at all
+four corners with ``signoff sim signoff/cinsar.toml array_kick`` on a checkout of 9693e0c whose
+cells/cdac.spice was 7e1ea68's, and gave the figures in the table to the last digit shown. Attempt 3
+is the one taken (signoff sim array_kick on 7b95e67).
 
 The first attempt shows the main path. The lvt pull-up at VSG = VREF passes 7.4 (ss_hot) to 9.9
 (ss_cold) times less current per um than the NMOS at VGS = VDD, so the old pull-ups were four to

@@ -103,8 +103,9 @@ make convert     # converts the eight DC inputs at tt and prints the codes and t
 make test        # unit tests, then signoff on every configuration, then the pending list
 ```
 
-`make convert` takes about nine CPU minutes, the model's block runs included, and ends with the
-transistors' codes, the model's codes and the code error. `make test` is what CI runs (`.ci/run`),
+`make convert` draws the comparator, converts, runs the model's block runs and ends with the
+transistors' codes, the model's codes and the code error. In a fresh clone of b4da0d9 with an
+empty HOME it took 347 s and 5.8 CPU minutes. `make test` is what CI runs (`.ci/run`),
 which prints the run's wall time and the CPU time of every process it waited for. Its clean-clone
 run on commit 79c549e, after the fix of the kick, with an empty HOME, took 2,871 s on 8 cores and
 281 CPU minutes, of which the trim bench's 160 mismatch samples took 145. Earlier runs took 2,499 s
