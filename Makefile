@@ -42,12 +42,12 @@ layout: deps
 	$(PYTHON) layout/comparator.py
 
 layout-plot: layout
-	$${PYTHON_EXE:-python3} layout/plot.py
+	$${PYTHON_EXE:-python3} plots/comparator_layout.py
 
 # Trip point of the extracted comparator at ss_cold and ss_hot, every trim unit on (a few minutes, not in CI)
 layout-offset: layout
 	$(SIGNOFF) extract signoff/comparator.toml comparator
-	$(PYTHON) layout/offset.py ss_cold ss_hot
+	$(PYTHON) records/layout_offset.py ss_cold ss_hot
 
 # Controller through the stock ORFS flow into build/flow, routed, with its GDS (about 90 CPU seconds)
 flow:
@@ -98,7 +98,7 @@ crossings: rtl generated layout
 # Trim trials against half their step and a tenth of their reltol, eight ff_hot samples (not in CI)
 convergence: deps layout
 	$(SIGNOFF) extract signoff/cinsar.toml comparator
-	$(PYTHON) benches/convergence.py
+	$(PYTHON) records/convergence.py
 
 # Trip point at every trim code of eight samples at ff_hot and ss_hot, on the extracted comparator (not in CI)
 # The PNGs in doc/img came from runs that doc/trim_transfer.rst names; give a new run another image.
@@ -106,15 +106,15 @@ TRANSFER_IMAGE ?= build/trim_transfer/trim_transfer.png
 
 trim-transfer: deps layout
 	$(SIGNOFF) extract signoff/cinsar.toml comparator
-	$(PYTHON) benches/trim_transfer.py
-	$(PYTHON) benches/plot_transfer.py $(TRANSFER_IMAGE)
+	$(PYTHON) records/trim_transfer.py
+	$(PYTHON) plots/transfer.py $(TRANSFER_IMAGE)
 
 # Code density over 2^16 conversions and a 16,384-point spectrum on the model, with the block runs of
 # sndr samples 1 at ss_cold and ss_hot (about 6 CPU minutes, not in CI); results in build/model_records
 model-records: deps rtl generated layout
 	$(SIGNOFF) sim signoff/cinsar.toml sndr --corner ss_cold,ss_hot --samples 2 -j 2 --out build/model_records/sndr
-	$(PYTHON) benches/model_records.py build/model_records/sndr/spec/sndr/ss_cold_sample_1
-	$(PYTHON) benches/model_records.py build/model_records/sndr/spec/sndr/ss_hot_sample_1
+	$(PYTHON) records/model_records.py build/model_records/sndr/spec/sndr/ss_cold_sample_1
+	$(PYTHON) records/model_records.py build/model_records/sndr/spec/sndr/ss_hot_sample_1
 
 signoff: rtl generated layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status

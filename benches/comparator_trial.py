@@ -66,7 +66,7 @@ class ComparatorTrials:
         kit = env.folder / "kit_cells.spice"
         kit.write_text(kit_cells(KIT_CELLS))
         deck = (ROOT / "benches/comparator_trial.sp").read_text()
-        deck = deck.replace("$HEADER", env.header).replace("$NETLIST", env.netlist)
+        deck = deck.replace("$HEADER", env.header).replace("$NETLIST", env.netlist).replace("$ROOT", str(ROOT))
         deck += f".include {kit}\n"
         if options:
             deck += f".options {options}\n"

@@ -1,6 +1,7 @@
 * Cinsar comparator trial: sampled DAC arrays, one MSB-like decision every two clocks
 .include $HEADER
 .include $NETLIST
+.include $ROOT/benches/trial_dut.spice
 
 * trial timing: sample in cycle 0, decision in the low half of cycle 1
 .param tclk={1/fclk}
@@ -61,18 +62,10 @@ Rtn4 tn4_src trim_n4 1k
 Rtn5 tn5_src trim_n5 1k
 
 * DUT: switches, both arrays, comparator and latch
-Xswp vinp top_p sample vdda 0 bootstrap_switch
-Xswn vinn top_n sample vdda 0 bootstrap_switch
-Xdacp top_p dac_p dac_p dac_p dac_p dac_p dac_p dac_p dac_p dac_p
-+ dac_n dac_n dac_n dac_n dac_n dac_n dac_n dac_n dac_n vref vdda 0 cdac
-Xdacn top_n dac_n dac_n dac_n dac_n dac_n dac_n dac_n dac_n dac_n
-+ dac_p dac_p dac_p dac_p dac_p dac_p dac_p dac_p dac_p vref vdda 0 cdac
-Xbias vref vbias vload vtrim vdda 0 tail_bias
-Xcmp top_p top_n cmp_clk set_n reset_n vbias vload vtrim trim_p0 trim_p1 trim_p2 trim_p3 trim_p4 trim_p5
-+ trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 trim_n5 vdda 0 comparator
-Xlatch set_n reset_n q qb vdda 0 sr_latch
-Cq q 0 5f
-Cqb qb 0 5f
+Xdut vinp vinn sample cmp_clk dac_p dac_p dac_p dac_p dac_p dac_p dac_p dac_p dac_p
++ dac_n dac_n dac_n dac_n dac_n dac_n dac_n dac_n dac_n
++ trim_p0 trim_p1 trim_p2 trim_p3 trim_p4 trim_p5 trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 trim_n5
++ top_p top_n vbias vload q qb vref vdda 0 trial_dut
 Xbdacn dacn_src 0 0 vdda vdda dac_n sky130_fd_sc_hd__buf_2
 
 .ic v(q)=0 v(qb)={vdd}

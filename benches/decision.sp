@@ -1,4 +1,5 @@
 * Cinsar decision time and latch hold, comparator on the sampled DAC arrays
+.include $ROOT/benches/trial_dut.spice
 
 * conditions
 .param tclk={1/fclk}
@@ -31,18 +32,10 @@ Xblow low_src 0 0 vdda vdda dac_off sky130_fd_sc_hd__buf_2
 Xbhigh high_src 0 0 vdda vdda trim_on sky130_fd_sc_hd__buf_2
 
 * DUT: switches, both arrays with bottom plates at VREF, comparator with every trim unit on
-Xswp vinp top_p sample vdda 0 bootstrap_switch
-Xswn vinn top_n sample vdda 0 bootstrap_switch
-Xdacp top_p dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off
-+ dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off vref vdda 0 cdac
-Xdacn top_n dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off
-+ dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off vref vdda 0 cdac
-Xbias vref vbias vload vtrim vdda 0 tail_bias
-Xcmp top_p top_n cmp_clk set_n reset_n vbias vload vtrim trim_on trim_on trim_on trim_on trim_on trim_on
-+ trim_on trim_on trim_on trim_on trim_on trim_on vdda 0 comparator
-Xlatch set_n reset_n q qb vdda 0 sr_latch
-Cq q 0 5f
-Cqb qb 0 5f
+Xdut vinp vinn sample cmp_clk dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off
++ dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off
++ trim_on trim_on trim_on trim_on trim_on trim_on trim_on trim_on trim_on trim_on trim_on trim_on
++ top_p top_n vbias vload q qb vref vdda 0 trial_dut
 
 .ic v(q)=0 v(qb)={vdd}
 .options num_threads=1

@@ -3,9 +3,10 @@ import os
 from pathlib import Path
 
 from comparator_trial import ComparatorTrials, Environment
-from model_blocks import (BlockError, ModelParameters, array_steps, offsets_against_common_mode, read_capacitors,
-                          run_model)
+from model_blocks import BlockError, array_steps, offsets_against_common_mode, read_capacitors
 from switch_hd import switch_distortion
+
+from model.run import ModelParameters, run_model
 
 # convert runs at TRIM = 0, whose one-unit imbalance leaves the trip a fraction of a millivolt positive.
 # Every decision is taken at the input common mode, so the trip point is measured there only.

@@ -1,9 +1,8 @@
-"""Block runs that set the real-number model's parameters, and the model run itself."""
-import os
+"""Block runs that set the real-number model's parameters."""
 import re
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -11,10 +10,9 @@ import numpy as np
 from comparator_trial import KIT_CELLS, ROOT, kit_cells
 
 from cinsar.measure import MeasureError, bisect_trip
+from model.run import BITS, ArrayCapacitors
 
-BITS = 9
 COMMON_MODES = (0.6, 0.3, 0.15, 0.0)
-MODEL_SOURCES = [ROOT / "model/cinsar_model.sv", ROOT / "rtl/cinsar_logic.sv", ROOT / "benches/model_tb.sv"]
 
 # trip search against common mode
 TRIP_TOLERANCE_V = 0.2e-3
@@ -24,68 +22,6 @@ WIDE_V = 0.12
 
 class BlockError(RuntimeError):
     pass
-
-
-@dataclass
-class ArrayCapacitors:
-    """One array's capacitors summed per bit: those that fall from VREF on the side's own control (index 9 is
-    the unswitched unit) and those that rise from ground on the other side's."""
-    down: list
-    up: list
-
-
-@dataclass
-class ModelParameters:
-    vref: float
-    vcm: float
-    temp_c: float
-    vdd: float
-    sw_a1: float = 1.0
-    sw_a2: float = 0.0
-    sw_a3: float = 0.0
-    array_p: ArrayCapacitors = None
-    array_n: ArrayCapacitors = None
-    cpar_p: float = 0.0
-    cpar_n: float = 0.0
-    offsets: dict = field(default_factory=dict)
-    trim_ref: int = 0
-    trim_step: float = 1.2e-3
-    supply_slope: float = 0.0
-    noise_rms: float = 0.0
-
-    def plusargs(self):
-        args = {"vref": self.vref, "vcm": self.vcm, "temp_c": self.temp_c, "vdd_trim": self.vdd,
-                "sw_a1": self.sw_a1, "sw_a2": self.sw_a2, "sw_a3": self.sw_a3,
-                "cpar_p": self.cpar_p, "cpar_n": self.cpar_n,
-                "trim_ref": self.trim_ref, "trim_step": self.trim_step,
-                "supply_slope": self.supply_slope, "noise_rms": self.noise_rms}
-        for side, array in (("p", self.array_p), ("n", self.array_n)):
-            if len(array.down) != BITS + 1 or len(array.up) != BITS:
-                raise BlockError(f"array {side} has {len(array.down)} and {len(array.up)} capacitors")
-            for k, value in enumerate(array.down):
-                args[f"cap_{side}{k}"] = value
-            for k, value in enumerate(array.up):
-                args[f"cap_up_{side}{k}"] = value
-        if not self.offsets:
-            raise BlockError("no offset measured")
-        args["offset_points"] = len(self.offsets)
-        for index, cm in enumerate(sorted(self.offsets)):
-            args[f"offset_cm{index}"] = cm
-            args[f"offset_v{index}"] = self.offsets[cm]
-        return [f"+{name}={value:.9g}" for name, value in args.items()]
-
-    def full_scale(self):
-        """Differential input whose held value the array spans, peak: VREF times the switched capacitance over the
-        total, referred back through the sampling switch's a1 and a3."""
-        spans = []
-        for array, cpar in ((self.array_p, self.cpar_p), (self.array_n, self.cpar_n)):
-            switched = sum(array.down[:BITS]) + sum(array.up)
-            spans.append(self.vref * switched / (switched + array.down[BITS] + cpar))
-        span = float(np.mean(spans))
-        vd = span / self.sw_a1
-        for _ in range(4):
-            vd -= (self.sw_a1 * vd + self.sw_a3 * vd ** 3 / 4 - span) / (self.sw_a1 + 0.75 * self.sw_a3 * vd ** 2)
-        return vd
 
 
 # Capacitors of the sample's own draw
@@ -115,7 +51,7 @@ def units():
 def read_capacitors(spice):
     """Capacitance of every unit as ngspice drew it for this sample, for the p and n arrays."""
     arrays = []
-    for array in ("xdacp", "xdacn"):
+    for array in ("xdut.xdacp", "xdut.xdacn"):
         down, up = [0.0] * (BITS + 1), [0.0] * BITS
         for kind, bit, name in units():
             path = f"@c.{array}.{name}.c1[capacitance]"
@@ -191,7 +127,8 @@ def array_steps_deck(header, netlist, kit, vdd, vref, vcm, fclk):
     tclk = 1.0 / fclk
     frame = FRAME_CYCLES * tclk
     lines = ["* Cinsar array steps: three sampled inputs, each followed by the five largest bit switchings",
-             f".include {header}", f".include {netlist}", f".include {kit}",
+             f".include {header}", f".include {netlist}", f".include {ROOT / 'benches/trial_dut.spice'}",
+             f".include {kit}",
              f"Vdda vdda 0 {vdd}", f"Vref vref_src 0 {vref}", "Rref vref_src vref 10"]
 
     # input, one level per frame, changed while the previous frame converts
@@ -240,15 +177,9 @@ def array_steps_deck(header, netlist, kit, vdd, vref, vcm, fclk):
     trim_p = " ".join(f"trim_p{k}" for k in range(6))
     trim_n = " ".join(f"trim_n{k}" for k in range(6))
 
-    ctl = {side: " ".join(f"ctl_{side}{bit}" for bit in range(BITS)) for side in "pn"}
-    lines += ["Xswp vinp top_p sample vdda 0 bootstrap_switch",
-              "Xswn vinn top_n sample vdda 0 bootstrap_switch",
-              f"Xdacp top_p {ctl['p']} {ctl['n']} vref vdda 0 cdac",
-              f"Xdacn top_n {ctl['n']} {ctl['p']} vref vdda 0 cdac",
-              "Xbias vref vbias vload vtrim vdda 0 tail_bias",
-              f"Xcmp top_p top_n cmp_clk set_n reset_n vbias vload vtrim {trim_p} {trim_n} vdda 0 comparator",
-              "Xlatch set_n reset_n q qb vdda 0 sr_latch",
-              "Cq q 0 5f", "Cqb qb 0 5f",
+    ctl = " ".join(f"ctl_{side}{bit}" for side in "pn" for bit in range(BITS))
+    probed = "top_p top_n vbias vload q qb"
+    lines += [f"Xdut vinp vinn sample cmp_clk {ctl} {trim_p} {trim_n} {probed} vref vdda 0 trial_dut",
               ".ic v(q)=0 v(qb)={vdd}",
               ".options num_threads=1 reltol=1e-4",
               f".tran {MAX_STEP:.3e} {len(FRAMES) * frame:.6e} 0 {MAX_STEP:.3e}",
@@ -331,51 +262,6 @@ def noise_estimate(env):
     if run.returncode != 0 or len(found) != 1:
         raise BlockError(f"noise run failed, see {folder / 'ngspice.log'}")
     return 1e-3 * float(found[0])
-
-
-# Model run
-
-def run_model(parameters, inputs, folder, seed=1, noiseless=False):
-    """Codes of the model for each differential input (V), one conversion each, in order."""
-    plusargs = [f"+vdd={parameters.vdd:.6g}", *parameters.plusargs()]
-    return simulate_model(plusargs, parameters.vcm, inputs, folder, seed, noiseless)
-
-
-def simulate_model(plusargs, vcm, inputs, folder, seed=1, noiseless=False):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    image = folder / "model.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "model_tb", "-o", str(image),
-                            *map(str, MODEL_SOURCES)], capture_output=True, text=True)
-    if build.returncode != 0:
-        raise BlockError("model does not compile:\n" + build.stdout + build.stderr)
-
-    stimulus = folder / "inputs.txt"
-    stimulus.write_text("".join(f"{vcm + vd / 2:.9f} {vcm - vd / 2:.9f}\n" for vd in inputs))
-    args = ["vvp", "-n", str(image), f"+inputs={stimulus}", f"+count={len(inputs)}", f"+seed={seed}", *plusargs]
-    if noiseless:
-        args.append("+noiseless")
-    run = subprocess.run(args, capture_output=True, text=True)
-    (folder / "model.log").write_text(" ".join(args) + "\n" + run.stdout + run.stderr)
-    codes = {}
-    for line in run.stdout.splitlines():
-        match = re.match(r"^code (\d+) (\d+)$", line)
-        if match:
-            codes[int(match[1])] = int(match[2])
-    if run.returncode != 0 or sorted(codes) != list(range(len(inputs))):
-        raise BlockError(f"model run gave {len(codes)} of {len(inputs)} codes, see {folder / 'model.log'}")
-    return [codes[index] for index in range(len(inputs))]
-
-
-def logged_parameters(model_log):
-    """The plusargs of an earlier model run, from the first line of its model.log, less its stimulus."""
-    first = Path(model_log).read_text().splitlines()[0].split()
-    kept = [arg for arg in first if arg.startswith("+") and arg.split("=")[0] not in
-            ("+inputs", "+count", "+seed", "+noiseless")]
-    values = dict(arg[1:].split("=", 1) for arg in kept if "=" in arg)
-    if "vcm" not in values or "vdd" not in values:
-        raise BlockError(f"{model_log} names no vcm or vdd")
-    return kept, float(values["vcm"])
 
 
 def cpu_seconds():

@@ -6,12 +6,12 @@ import sys
 
 import numpy as np
 from comparator_trial import ComparatorTrials, Environment
-from model_blocks import (ModelParameters, array_steps, cpu_seconds, noise_estimate,
-                          offsets_against_common_mode, read_capacitors, run_model)
+from model_blocks import array_steps, cpu_seconds, noise_estimate, offsets_against_common_mode, read_capacitors
 from switch_hd import TONE_HZ, switch_distortion
 
 from cinsar.spectrum import harmonics, sndr_db
 from cinsar.trim import run_trim
+from model.run import ModelParameters, run_model
 
 POINTS = 1024
 SAMPLE_RATE = 5e6

@@ -168,7 +168,7 @@ Mismatch samples outside signoff
 
 signoff numbers the mismatch samples of a row from 1, and sample N is drawn with
 ``.option seed=N`` in its header.spice, after the corner's _mm section of the kit's library
-(MC_MM_SWITCH=1), with the corner's res and cap corners swapped in. benches/sample_run.py writes the
+(MC_MM_SWITCH=1), with the corner's res and cap corners swapped in. records/sample_run.py writes the
 same header and netlist into a run folder and sets the SIGNOFF_* variables, so a trim sample can be
 rerun alone. Its header for ff_hot sample 1 is identical to the one signoff wrote, and with the
 old settings it reproduced signoff's ff_hot samples 1 and 2 (codes 8 and -11, residuals -0.387 and
@@ -177,7 +177,7 @@ old settings it reproduced signoff's ff_hot samples 1 and 2 (codes 8 and -11, re
 Convergence table
 ~~~~~~~~~~~~~~~~~
 
-``make convergence`` runs benches/convergence.py. It repeats the trim bench's search and residual
+``make convergence`` runs records/convergence.py. It repeats the trim bench's search and residual
 and the trim_range bench's trips at codes 0, +31 and -32 for ff_hot samples 1 to 8, each in its own
 ngspice, once with the CI settings, once with half the maximum step and once with reltol at a
 tenth. The table below comes from that run on the first cut, on the schematic (build/convergence),

@@ -44,14 +44,15 @@ therefore gives the converter other draws than the trials, because the trials' d
 kit cells (two buf_2 and an and2_2) ahead of its DUT. With the converter deck as the trim-shift
 bench builds it, 1487 of the 1879 shared devices drew other values at ff_hot sample 1 (one input
 device's delvto was 92.6 mV in the trials and 111.9 mV in the converter). That comparison was a
-scratch run outside the project, on the header and netlist that benches/sample_run.py writes.
+scratch run outside the project, on the header and netlist that records/sample_run.py writes.
 
 The bench places the same cells, idle on a supply of their own, ahead of the converter, so that the
 draws run in step. It reads them from the trials' deck, so that they follow any cell added there. It then checks this on every run. It compares ngspice's expanded
 listing of both decks, element by element, over the switches, both arrays, the tail bias, the
 comparator and the latch (MOSFET delvto, MIM capacitor values and the poly resistors' model
-cards), and stops when any of them differs. In the run below all 1879 shared devices agreed on every
-sample.
+cards), and stops when any of them differs. Both decks name these blocks alike, since the trials'
+deck holds them in a subcircuit instance Xdut (benches/trial_dut.spice), as the converter's deck
+holds its top level. In the run below all 1879 shared devices agreed on every sample.
 
 Sample k of this record is sample k of the trim bench in signoff/cinsar.toml, and so one of the
 first eight samples of the trimmed_offset row. Its header is the trim bench's header, and its

@@ -9,7 +9,7 @@ size in the netlists is redrawn without touching the script.
 .. image:: img/comparator_layout.png
 
 The picture shows the layout as drawn at this revision (52.9 x 86.3 um). It is made by
-``layout/plot.py`` with KLayout's Python (``make layout-plot``).
+``plots/comparator_layout.py`` with KLayout's Python (``make layout-plot``).
 
 Rebuild and check
 -----------------
@@ -22,13 +22,13 @@ Rebuild and check
    python3 layout/balance.py                            # p/q and x/y capacitance, net by net
    make layout-offset                                   # trip point of the extracted comparator, minutes
 
-``make layout-offset`` is not part of CI. It bisects the trip point of the extracted comparator at
-ss_cold and ss_hot with every trim unit on, on the DAC's source impedance and the SR latch, one
-decision per clock. Each trial follows a decision of fixed sign, once high and once low, and the two
-results are averaged, so a memory of the last decision shows as their difference. The transient
-runs at a 10 ps step and the default tolerances. We have not checked how far the trip point moves
-with a finer step, so differences below about 0.1 mV between two runs should not be read as layout
-changes.
+``make layout-offset`` (records/layout_offset.py) is not part of CI. It bisects the trip point of
+the extracted comparator at ss_cold and ss_hot with every trim unit on, on the DAC's source
+impedance and the SR latch, one decision per clock. Each trial follows a decision of fixed sign,
+once high and once low, and the two results are averaged, so a memory of the last decision shows as
+their difference. The transient runs at a 10 ps step and the default tolerances. We have not checked
+how far the trip point moves with a finer step, so differences below about 0.1 mV between two runs
+should not be read as layout changes.
 
 Floorplan
 ---------

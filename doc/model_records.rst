@@ -4,7 +4,7 @@ Model records
 Two records are too long for CI, so `make model-records` runs them on the real-number model. It
 first runs the sndr bench at ss_cold and ss_hot for mismatch samples 1 and 2, which does the block
 runs (trim, trip point, the sample's capacitors, sampling gain and top-plate parasitic, noise and
-switch distortion) on the extracted comparator and the schematic arrays. benches/model_records.py
+switch distortion) on the extracted comparator and the schematic arrays. records/model_records.py
 then takes sample 1's model parameters from that run and converts:
 
 - a ramp from -1.02 to +1.02 times the sample's full scale in 65,536 conversions, about 64 per

@@ -3,13 +3,13 @@ Trim transfer at every code
 
 The production search leaves a residual of up to one local step, so what matters is the largest
 step of a sample's transfer near its final code, mismatch included. ``make trim-transfer`` runs
-benches/trim_transfer.py, which bisects the trip point at each of the 64 trim codes (to 0.05 mV, in
+records/trim_transfer.py, which bisects the trip point at each of the 64 trim codes (to 0.05 mV, in
 one ngspice for each sample, with the trim trials of the trim benches) for eight samples at ff_hot
 and ss_hot: the three samples that ended outside the limit in the last CI run of the first cut
 (ff_hot 35, ss_hot 28 and 19), three that passed (ff_hot 1 and 2, ss_hot 1), and each corner
 without mismatch. Each step is then split into its nominal part and its error, and the errors of
 each carry are pooled into an estimate of the unit's relative sigma in the operating regime.
-benches/plot_transfer.py draws one sample's transfer and step errors.
+plots/transfer.py draws one sample's transfer and step errors.
 
 Two runs are recorded, each of the same eight samples:
 
@@ -73,7 +73,7 @@ Unit mismatch in the operating regime
 A step at a carry of group k switches 2(2^(k+1) - 1) units. If the units' errors are independent,
 the step error's rms over the unit charge (half the mean step) divided by the square root of that
 count estimates the unit's relative sigma. Pooled over the three mismatch samples at each corner,
-against the mean step (``python3 benches/trim_transfer.py --report`` prints these and the same
+against the mean step (``python3 records/trim_transfer.py --report`` prints these and the same
 figures against the nominal transfer's own step pattern):
 
 ==========  ===========  ==========  =========  =========
@@ -109,7 +109,7 @@ Plots
 doc/img/trim_transfer_before.png and doc/img/trim_transfer_after.png show ff_hot sample 35, the
 worst sample before the redesign, from the two runs above: trip point against code (the red square
 is the code that the search keeps) and each step's error. They were written by
-``python3 benches/plot_transfer.py IMAGE --sample ff_hot:35``, the before image with ``--data``
+``python3 plots/transfer.py IMAGE --sample ff_hot:35``, the before image with ``--data``
 pointing at the first run's transfer.json. After the redesign the largest step error is on ss_hot
 sample 28 (+0.195 mV at code -1).
 

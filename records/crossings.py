@@ -123,7 +123,7 @@ def cell(value, specs, states):
 def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                           capture_output=True, text=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "rtl", "signoff"],
+    changed = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "model", "rtl", "signoff"],
                              cwd=ROOT, capture_output=True, text=True).stdout.strip()
     return head + (" with uncommitted changes to the design" if changed else "")
 

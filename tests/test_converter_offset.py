@@ -7,7 +7,6 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "records"))
 
 import converter_offset as bench  # noqa: E402
@@ -85,55 +84,48 @@ def test_run_log_garbled_fails(log):
         read_run(log)
 
 
-# draw check between the trials' deck and the converter's
+# draw check between the trials' deck and the converter's, both with their DUT as xdut
 TRIALS = [
     "* cinsar comparator trial",
-    "3071 : m.xcmp.x7.msky130_fd_pr__pfet_01v8_lvt q top_n tail tail xcmp.x7:plowvt_model l=  3.5e-01  delvto=  9.983405734382027e-02",
-    "3074 : .model xcmp.x7:plowvt_model.1 pmos level=54 vth0=-0.45",
-    "4180 : c.xdacp.xc8_0.c1 top_p xdacp.b8 c=    7.528723216155785e-15",
-    "4047 : .model xbias.xr1.x0:rbody_model r rsh=    2.785155997359561e+02     tnom=30",
+    "3071 : m.xdut.xcmp.x7.msky130_fd_pr__pfet_01v8_lvt q top_n xdut.xcmp.tail xdut.xcmp.tail "
+    "xdut.xcmp.x7:plowvt_model l=  3.5e-01  delvto=  9.983405734382027e-02",
+    "3074 : .model xdut.xcmp.x7:plowvt_model.1 pmos level=54 vth0=-0.45",
+    "4180 : c.xdut.xdacp.xc8_0.c1 top_p xdut.xdacp.b8 c=    7.528723216155785e-15",
+    "4047 : .model xdut.xbias.xr1.x0:rbody_model r rsh=    2.785155997359561e+02     tnom=30",
     "9310 : rinp inp_src vinp 100",
     "9400 : m.xbsample.x1.msky130_fd_pr__nfet_01v8 a b c d xbsample.x1:nshort_model delvto= 0.01",
+    "9500 : m.xcmp.x7.msky130_fd_pr__pfet_01v8_lvt a b c d xcmp.x7:plowvt_model delvto= 0.02",
 ]
 
 
-def converter_listing(lines):
-    out = []
-    for line in lines:
-        for old in ("m.x", "c.x", "model x"):
-            line = line.replace(old, old[:-1] + "xdut.x", 1)
-        out.append(line)
-    return out
-
-
 def test_draw_check_known_answer():
-    trials = bench.drawn_values(TRIALS)
+    trials = bench.drawn_values(TRIALS, "xdut.")
     assert set(trials) == {("m", "xcmp.x7.msky130_fd_pr__pfet_01v8_lvt"), ("c", "xdacp.xc8_0.c1"),
                            ("model", "xbias.xr1.x0:rbody_model")}
-    assert bench.same_draw(trials, bench.drawn_values(converter_listing(TRIALS), "xdut.")) == 3
+    assert bench.same_draw(trials, bench.drawn_values(list(TRIALS), "xdut.")) == 3
 
 
 def test_draw_check_fails_on_another_draw():
-    converter = converter_listing(TRIALS)
+    converter = list(TRIALS)
     converter[1] = converter[1].replace("9.983405734382027e-02", "9.909978000000000e-02")
     with pytest.raises(bench.DrawError):
-        bench.same_draw(bench.drawn_values(TRIALS), bench.drawn_values(converter, "xdut."))
+        bench.same_draw(bench.drawn_values(TRIALS, "xdut."), bench.drawn_values(converter, "xdut."))
 
 
 def test_draw_check_fails_on_a_missing_device():
-    converter = [line for line in converter_listing(TRIALS) if "rbody" not in line]
+    converter = [line for line in TRIALS if "rbody" not in line]
     with pytest.raises(bench.DrawError):
-        bench.same_draw(bench.drawn_values(TRIALS), bench.drawn_values(converter, "xdut."))
+        bench.same_draw(bench.drawn_values(TRIALS, "xdut."), bench.drawn_values(converter, "xdut."))
 
 
 def test_draw_check_fails_without_shared_devices():
     with pytest.raises(bench.DrawError):
-        bench.same_draw(bench.drawn_values(["* empty", "1 : rinp a b 100"]), {})
+        bench.same_draw(bench.drawn_values(["* empty", "1 : rinp a b 100"], "xdut."), {})
 
 
 def test_draw_check_fails_on_a_device_listed_twice():
     with pytest.raises(bench.DrawError):
-        bench.drawn_values(TRIALS + [TRIALS[3]])
+        bench.drawn_values(TRIALS + [TRIALS[3]], "xdut.")
 
 
 def test_idle_cells_follow_the_trials_deck_in_order():
@@ -142,7 +134,8 @@ Xa in 0 0 vdda vdda out sky130_fd_sc_hd__buf_2
 Xb a b 0 0 vdda vdda out sky130_fd_sc_hd__and2_2
 * DUT, with a comment line that names it
 Xc in 0 0 vdda vdda out sky130_fd_sc_hd__buf_2
-Xswp vinp top_p sample vdda 0 bootstrap_switch
+Xdut vinp vinn sample cmp_clk dac_p dac_p dac_p dac_p dac_p dac_p dac_p dac_p dac_p
++ top_p top_n vbias vload q qb vref vdda 0 trial_dut
 Xd in 0 0 vdda vdda out sky130_fd_sc_hd__buf_2
 """
     text = bench.ahead_cells(deck, "cells.spice")
@@ -153,4 +146,16 @@ Xd in 0 0 vdda vdda out sky130_fd_sc_hd__buf_2
 
 def test_idle_cells_need_cells_ahead_of_the_dut():
     with pytest.raises(bench.DrawError):
-        bench.ahead_cells("Xswp vinp top_p sample vdda 0 bootstrap_switch\nXd in 0 0 vdda vdda out sky130_fd_sc_hd__buf_2\n", "cells.spice")
+        bench.ahead_cells("Xdut vinp vinn sample cmp_clk top_p top_n q qb vref vdda 0 trial_dut\n"
+                          "Xd in 0 0 vdda vdda out sky130_fd_sc_hd__buf_2\n", "cells.spice")
+
+
+def test_idle_cells_need_the_dut():
+    with pytest.raises(bench.DrawError):
+        bench.ahead_cells("Xa in 0 0 vdda vdda out sky130_fd_sc_hd__buf_2\n", "cells.spice")
+
+
+def test_idle_cells_of_the_committed_trials_deck():
+    text = bench.ahead_cells(bench.TRIAL_DECK.read_text(), "cells.spice")
+    cells = [line.split()[-1] for line in text.splitlines() if line.startswith("Xahead")]
+    assert cells == ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__and2_2", "sky130_fd_sc_hd__buf_2"]

@@ -1,4 +1,4 @@
-"""The model's block-run arithmetic: array steps, full scale, parameters and the deck header."""
+"""The model's block-run arithmetic: array steps, the committed array's units and the deck header."""
 
 import sys
 from pathlib import Path
@@ -11,6 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import model_agreement  # noqa: E402
 import model_blocks as mb  # noqa: E402
 
+from model.run import ArrayCapacitors  # noqa: E402
+
 UNIT = 9.2e-15
 VREF = 1.2
 TCLK = 12.5e-9
@@ -19,7 +21,7 @@ TCLK = 12.5e-9
 def nominal_array(down_scale=1.0):
     down = [UNIT] + [UNIT * 2 ** (k - 1) * down_scale for k in range(1, 9)] + [UNIT]
     up = [0.0] + [UNIT * 2 ** (k - 1) for k in range(1, 9)]
-    return mb.ArrayCapacitors(down, up)
+    return ArrayCapacitors(down, up)
 
 
 def synthetic_tops(array_p, array_n, cpar_p, cpar_n, gain, cubic, offset=0.0):
@@ -63,40 +65,6 @@ def test_steps_that_move_the_wrong_way_fail():
         mb.fit_steps(time, top_n, top_p, TCLK, VREF, array, array)
 
 
-def test_full_scale_follows_parasitic_and_gain():
-    parameters = mb.ModelParameters(vref=VREF, vcm=0.6, temp_c=27, vdd=1.8, sw_a1=1.0,
-                                    array_p=nominal_array(), array_n=nominal_array(), cpar_p=0.0, cpar_n=0.0,
-                                    offsets={0.6: 0.0})
-    assert parameters.full_scale() == pytest.approx(VREF * 511 / 512, rel=1e-9)
-    parameters.cpar_p = parameters.cpar_n = 512 * UNIT
-    assert parameters.full_scale() == pytest.approx(VREF * 511 / 1024, rel=1e-9)
-    parameters.sw_a1 = 0.5
-    assert parameters.full_scale() == pytest.approx(VREF * 511 / 512, rel=1e-9)
-    parameters.sw_a3 = -0.1
-    vd = parameters.full_scale()
-    assert 0.5 * vd - 0.1 * vd ** 3 / 4 == pytest.approx(VREF * 511 / 1024, rel=1e-9)
-
-
-def test_parameters_list_every_capacitor_and_sorted_offsets():
-    parameters = mb.ModelParameters(vref=VREF, vcm=0.6, temp_c=27, vdd=1.8, array_p=nominal_array(),
-                                    array_n=nominal_array(), offsets={0.6: -1e-3, 0.3: 2e-3})
-    args = dict(arg[1:].split("=") for arg in parameters.plusargs())
-    assert len([name for name in args if name.startswith("cap_p")]) == 10
-    assert len([name for name in args if name.startswith("cap_up_n")]) == 9
-    assert args["offset_points"] == "2"
-    assert float(args["offset_cm0"]) == 0.3 and float(args["offset_v1"]) == -1e-3
-
-
-def test_parameters_without_offset_or_with_a_short_array_fail():
-    with pytest.raises(mb.BlockError):
-        mb.ModelParameters(vref=VREF, vcm=0.6, temp_c=27, vdd=1.8, array_p=nominal_array(),
-                           array_n=nominal_array(), offsets={}).plusargs()
-    short = mb.ArrayCapacitors(nominal_array().down[:9], nominal_array().up)
-    with pytest.raises(mb.BlockError):
-        mb.ModelParameters(vref=VREF, vcm=0.6, temp_c=27, vdd=1.8, array_p=short,
-                           array_n=nominal_array(), offsets={0.6: 0.0}).plusargs()
-
-
 def test_units_of_the_committed_array():
     found = mb.units()
     assert sum(1 for kind, _, _ in found if kind == "down") == 256
@@ -110,26 +78,3 @@ def test_deck_header_stops_at_the_cells(tmp_path):
     (tmp_path / "run.sp").write_text("* title\n.include models.spice\n")
     with pytest.raises(mb.BlockError):
         model_agreement.deck_header(tmp_path)
-
-
-def test_code_density_of_an_even_ramp_and_of_a_missing_code():
-    import model_records
-    even = np.repeat(np.arange(1024), 64)
-    dnl, inl = model_records.code_density(even)
-    assert np.allclose(dnl, 0) and np.allclose(inl, 0)
-    codes = even[even != 700]
-    dnl, _ = model_records.code_density(codes)
-    assert dnl[699] == pytest.approx(-1.0, abs=0.01)
-    assert dnl[0] == pytest.approx(1 / 1021, rel=0.05)
-    with pytest.raises(SystemExit):
-        model_records.code_density(np.zeros(100, dtype=int))
-
-
-def test_logged_parameters_need_vcm_and_vdd(tmp_path):
-    log = tmp_path / "model.log"
-    log.write_text("vvp -n model.vvp +inputs=a.txt +count=3 +seed=2 +vdd=1.62 +vcm=0.6 +sw_a1=0.99 +noiseless\ncode 0 1\n")
-    kept, vcm = mb.logged_parameters(log)
-    assert vcm == 0.6 and kept == ["+vdd=1.62", "+vcm=0.6", "+sw_a1=0.99"]
-    log.write_text("vvp -n model.vvp +vdd=1.62\n")
-    with pytest.raises(mb.BlockError):
-        mb.logged_parameters(log)

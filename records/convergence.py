@@ -10,6 +10,7 @@ from multiprocessing import get_context
 from pathlib import Path
 
 os.environ["OPENBLAS_NUM_THREADS"] = "1"
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import comparator_trial  # noqa: E402
 import sample_run  # noqa: E402

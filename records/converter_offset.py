@@ -7,13 +7,16 @@ import resource
 import subprocess
 import sys
 import time
+from pathlib import Path
 
-from comparator_trial import ROOT, ComparatorTrials, Environment, kit_cells
-from trim import trim_and_residual
-from trim_shift import BRACKET_V, TOLERANCE_V, Conversions
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from cinsar.measure import MeasureError, bisect_trip
-from cinsar.spice import SpiceError
+from comparator_trial import ROOT, ComparatorTrials, Environment, kit_cells  # noqa: E402
+from trim import trim_and_residual  # noqa: E402
+from trim_shift import BRACKET_V, TOLERANCE_V, Conversions  # noqa: E402
+
+from cinsar.measure import MeasureError, bisect_trip  # noqa: E402
+from cinsar.spice import SpiceError  # noqa: E402
 
 # Same transient settings as make trim-shift
 MAX_STEP = 200e-12
@@ -22,7 +25,8 @@ OPTIONS = "reltol=1e-4 trtol=1"
 # The trials remember large inputs, so the bisection starts close to the trim residual.
 NARROW_V = 5e-3
 
-# Blocks that the trim trials and the converter share, as the trials' deck names them
+# Blocks that the trim trials and the converter share, as both decks name them inside their DUT
+DUT = "xdut"
 SHARED = ("xswp", "xswn", "xdacp", "xdacn", "xbias", "xcmp", "xlatch")
 
 # ngspice draws the mismatch of each device in the order of the flattened deck, so one seed gives the
@@ -32,7 +36,7 @@ TRIAL_DECK = ROOT / "benches/comparator_trial.sp"
 
 
 def ahead_cells(deck_text, include):
-    """Idle copies of the kit cells that the trials' deck instantiates ahead of its first shared block."""
+    """Idle copies of the kit cells that the trials' deck instantiates ahead of its DUT."""
     lines = ["* idle kit cells that keep the mismatch draws in step with the trim trials",
              f".include {include}", "Vahead ahead_vdd 0 {vdd}"]
     count = 0
@@ -40,7 +44,7 @@ def ahead_cells(deck_text, include):
         words = line.split()
         if not words or not words[0].upper().startswith("X"):
             continue
-        if words[0].lower() in SHARED:
+        if words[0].lower() == DUT:
             break
         if not words[-1].startswith("sky130_fd_sc_hd__"):
             continue
@@ -50,6 +54,8 @@ def ahead_cells(deck_text, include):
         nets = ["0"] * inputs + ["0", "0", "ahead_vdd", "ahead_vdd", f"ahead{count}"]
         lines.append(f"Xahead{count} {' '.join(nets)} {words[-1]}")
         count += 1
+    else:
+        raise DrawError(f"the trials' deck has no {DUT} instance")
     if count == 0:
         raise DrawError("no kit cells found ahead of the DUT in the trials' deck")
     return "\n".join(lines) + "\n"
@@ -153,7 +159,7 @@ def main():
     cells = env.folder / "ahead_cells.spice"
     cells.write_text(kit_cells(["sky130_fd_sc_hd__and2_2"]))
     converter = Conversions(env, MAX_STEP, OPTIONS, ahead=ahead_cells(TRIAL_DECK.read_text(), cells))
-    shared = same_draw(drawn_values(trial_listing), drawn_values(listing(converter.spice), "xdut."))
+    shared = same_draw(drawn_values(trial_listing, f"{DUT}."), drawn_values(listing(converter.spice), f"{DUT}."))
 
     # the first conversion after the write may still carry the previous code
     converter.set_trim(code)

@@ -7,11 +7,11 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from model_blocks import logged_parameters, simulate_model
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from cinsar.spectrum import harmonics, sndr_db  # noqa: E402
+from model.run import logged_parameters, simulate_model  # noqa: E402
 
 # ramp over the whole range with about 64 conversions a code
 DENSITY_CONVERSIONS = 2 ** 16

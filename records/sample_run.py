@@ -17,15 +17,30 @@ def corners():
 
 def _section(path, name):
     text = path.read_text()
-    body = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", text, re.S | re.M)[1]
-    for line in body.split("\n"):
+    body = re.search(rf"^\.lib {name}[ \t]*\n(.*?)^\.endl", text, re.S | re.M)[1]
+    for line in body.splitlines():
         words = [word.strip("\"'") for word in line.split()]
         if line.startswith(".lib "):
             yield from _section(path.parent / words[1], words[2])
         elif line.startswith(".include "):
             yield f".include {path.parent / words[1]}"
-        elif line.startswith("."):
+        else:
             yield line
+
+
+def kit_models(corner, mismatch=False):
+    """The kit's .lib section for the corner's process, every line with its includes made absolute.
+
+    A corner that names res and cap gets those resistor and capacitor models in place of the nominal ones.
+    """
+    lines = list(_section(KIT / "sky130.lib.spice", corner["process"] + ("_mm" if mismatch else "")))
+    if "res" in corner or "cap" in corner:
+        res, cap = corner["res"], corner["cap"]
+        swaps = {"parameters_res_nom": f"parameters_res_{res}", "parameters_cap_nom": f"parameters_cap_{cap}",
+                 "res_typical__cap_typical": f"res_{res}__cap_{cap}"}
+        for nominal, swapped in swaps.items():
+            lines = [line.replace(nominal, swapped) for line in lines]
+    return lines
 
 
 def header(corner_name, seed=None, options=None):
@@ -34,13 +49,7 @@ def header(corner_name, seed=None, options=None):
     seed None is the plain corner; seed N is signoff's mismatch sample N, which it numbers from 1.
     """
     corner = corners()[corner_name]
-    section = corner["process"] + ("_mm" if seed else "")
-    lines = list(_section(KIT / "sky130.lib.spice", section))
-    if corner.get("res", "typ") != "typ":
-        text = "\n".join(lines)
-        text = text.replace("res_nom", f"res_{corner['res']}").replace("cap_nom", f"cap_{corner['cap']}")
-        text = text.replace("res_typical__cap_typical", f"res_{corner['res']}__cap_{corner['cap']}")
-        lines = text.split("\n")
+    lines = [line for line in kit_models(corner, mismatch=bool(seed)) if line.startswith(".")]
     if options is None:
         options = tomllib.loads(CONFIG.read_text()).get("spice", {}).get("options", "")
     label = f"{corner_name} sample {seed}" if seed else corner_name

@@ -12,9 +12,9 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from cinsar.spice import Ngspice, SpiceError  # noqa: E402
-from comparator_trial import KIT_LIBRARY, kit_cells  # noqa: E402
+from comparator_trial import kit_cells  # noqa: E402
+from sample_run import kit_models  # noqa: E402
 
-KIT_MODELS = KIT_LIBRARY.parents[3] / "libs.tech" / "combined"
 EXTRACTED = ROOT / "build" / "extracted" / "comparator.spice"
 LIMITS = ROOT / "signoff" / "comparator.limits.toml"
 WORK = ROOT / "build" / "offset"
@@ -26,24 +26,6 @@ CONDITION = 5e-3     # the decision before each trial, of either sign
 
 def corners():
     return {c["name"]: c for c in tomllib.loads(LIMITS.read_text())["corner"]}
-
-
-def header(corner):
-    """The kit's .lib section for the corner's process, with the corner's resistor and capacitor models."""
-    text = (KIT_MODELS / "sky130.lib.spice").read_text()
-    process = corner["process"]
-    section = text.split(f"\n.lib {process}\n", 1)[1].split(f"\n.endl {process}", 1)[0]
-    res, cap = corner.get("res", "nom"), corner.get("cap", "nom")
-    section = section.replace("parameters_res_nom", f"parameters_res_{res}")
-    section = section.replace("parameters_cap_nom", f"parameters_cap_{cap}")
-    rescap = {"nom": "typical"}
-    section = section.replace("res_typical__cap_typical", f"res_{rescap.get(res, res)}__cap_{rescap.get(cap, cap)}")
-    lines = []
-    for line in section.splitlines():
-        if line.startswith(".include "):
-            line = f".include {KIT_MODELS / line.split()[1]}"
-        lines.append(line)
-    return "\n".join(lines)
 
 
 def ports(path, cell):
@@ -64,8 +46,9 @@ def deck(corner, folder):
     nets.update({port: "trim_on" for port in ports(EXTRACTED, "comparator") if port.startswith("trim_")})
     comparator = instance("Xcmp", EXTRACTED, "comparator", nets)
     bias = instance("Xbias", ROOT / "cells" / "tail_bias.spice", "tail_bias", {"vss": "0"})
+    models = "\n".join(kit_models(corner))
     return f"""* Cinsar comparator trip point, extracted layout, every trim unit on
-{header(corner)}
+{models}
 .temp {corner["temp"]}
 .param vdd={corner["vdd"]} vref={params["vref"]} vcm={params["vcm"]} fclk={params["fclk"]}
 .include {EXTRACTED}

@@ -5,11 +5,14 @@ import re
 import subprocess
 import sys
 import time
+from pathlib import Path
 
-from comparator_trial import ROOT, Environment, kit_cells
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from cinsar.measure import bisect_trip
-from cinsar.spice import Ngspice, SpiceError
+from comparator_trial import ROOT, Environment, kit_cells  # noqa: E402
+
+from cinsar.measure import bisect_trip  # noqa: E402
+from cinsar.spice import Ngspice, SpiceError  # noqa: E402
 
 BRACKET_V = 0.2
 TOLERANCE_V = 0.05e-3
@@ -74,7 +77,7 @@ class Conversions:
     """Each trial holds the input over one whole conversion and reads DOUT[9] at its DVALID.
 
     ahead is deck text placed before the DUT, such as idle cells that keep a mismatch draw in step with
-    another deck (benches/converter_offset.py).
+    another deck (records/converter_offset.py).
     """
 
     def __init__(self, env, max_step, options, ahead=""):

@@ -151,6 +151,10 @@ regenerates.
 
 ## Testbenches
 
+CI runs the benches in benches/, which also holds the trim trials and block runs they share. The
+records below are in records/, the generators of the pictures in doc/img are in plots/, and model/
+holds the real-number model with its testbench and the code that runs it.
+
 | Bench | File | Figures | CPU per run |
 |---|---|---|---|
 | trim | benches/trim.py | offset_mv, shift_mv (tt) | 37 to 51 s a sample, 78 to 102 s at tt with its two supply points |
@@ -198,7 +202,8 @@ each side's cubic, every top plate follows its charge balance with each half-bit
 and the top-plate parasitic, and the comparator decides against a trip point that follows common
 mode, trim code and supply, plus seeded Gaussian noise and kT/C on each sample. Each parameter is a
 plusarg, and a missing one stops the run. So does a decision whose common mode lies more than 50 mV
-outside the trip points that were measured.
+outside the trip points that were measured. model/run.py compiles the model with its testbench
+(model/model_tb.sv) and reads back one code per conversion.
 
 The sndr and convert benches run their own block runs at their corner and sample, and share
 nothing: the trim search and the trip point at the input common mode on the trim trials, every

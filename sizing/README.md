@@ -14,7 +14,7 @@ Each device is swept in VGS at VDS = VDD/2 with W = 1 um, source and bulk on the
 | ft_ghz | gm / (2 pi Cgg) |
 | vth_v | the model's threshold at that bias, magnitude |
 
-The lengths are 0.15 and 0.5 um for nfet_01v8 and pfet_01v8, 0.35 and 0.5 um for pfet_01v8_lvt, and 0.15 um for nfet_01v8_lvt. doc/img/gmid.png plots gm/ID against current density for every device at tt.
+The lengths are 0.15 and 0.5 um for nfet_01v8 and pfet_01v8, 0.35 and 0.5 um for pfet_01v8_lvt, and 0.15 um for nfet_01v8_lvt. doc/img/gmid.png plots gm/ID against current density for every device at tt. sweep.py draws it with the PNG writer that the pictures in plots/ share (plots/png.py).
 
 ## Inverter and latch
 
