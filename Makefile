@@ -4,6 +4,9 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
 
+comma := ,
+space := $(subst ,, )
+
 RTL_SOURCES := $(wildcard rtl/*.sv)
 RTL_BUILD := build/rtl
 CONVERT_LOG := build/signoff/cinsar.sim.convert/spec/convert/tt
@@ -110,11 +113,12 @@ trim-transfer: deps layout
 	$(PYTHON) plots/transfer.py $(TRANSFER_IMAGE)
 
 # Code density over 2^16 conversions and a 16,384-point spectrum on the model, with the block runs of
-# sndr samples 1 at ss_cold and ss_hot (about 6 CPU minutes, not in CI); results in build/model_records
+# sndr sample 1 at each of MODEL_CORNERS (about 3 CPU minutes a corner, not in CI); results in build/model_records
+MODEL_CORNERS ?= ss_cold ss_hot
+
 model-records: deps rtl generated layout
-	$(SIGNOFF) sim signoff/cinsar.toml sndr --corner ss_cold,ss_hot --samples 2 -j 2 --out build/model_records/sndr
-	$(PYTHON) records/model_records.py build/model_records/sndr/spec/sndr/ss_cold_sample_1
-	$(PYTHON) records/model_records.py build/model_records/sndr/spec/sndr/ss_hot_sample_1
+	$(SIGNOFF) sim signoff/cinsar.toml sndr --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) --samples 2 -j 2 --out build/model_records/sndr
+	for corner in $(MODEL_CORNERS); do $(PYTHON) records/model_records.py build/model_records/sndr/spec/sndr/$${corner}_sample_1 || exit 1; done
 
 signoff: rtl generated layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status

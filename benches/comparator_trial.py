@@ -17,6 +17,11 @@ KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/s
 MAX_STEP = 200e-12
 OPTIONS = "reltol=1e-4 trtol=1 klu"
 
+# The trim and trim_range benches run most of CI's trials, so they take twice the truncation
+# tolerance. On the eight ff_hot samples of make convergence it moved no trip point by more than
+# 0.044 mV, at 15% less CPU. The other benches keep OPTIONS, so that their figures stay as they were.
+TRIM_OPTIONS = "reltol=1e-4 trtol=2 klu"
+
 
 def kit_cells(names):
     text = KIT_LIBRARY.read_text()
@@ -113,6 +118,17 @@ class ComparatorTrials:
         if self.code is not None:
             self.set_trim(self.code)
         self.set_arrays(*self.arrays)
+
+    def restart(self, vdd):
+        """A new transient at this supply, from its own operating point, on the same circuit and mismatch draw.
+
+        vtrim follows VDDA through a 0.44 us filter, so a supply stepped inside a transient would leave the
+        trim drivers at the old supply for many trials.
+        """
+        self.spice.command("delete all")
+        self.started = False
+        self.trials = 0
+        self.set_supply(vdd)
 
     def decide(self, differential):
         """One trial with inp - inn = differential around vcm; returns 1 if the comparator says inp > inn."""

@@ -12,6 +12,10 @@ from cinsar.measure import code_error_lsb, read_conversions, spread_lsb  # noqa:
 
 BENCHES = {"convert": 8, "ripple": 12}
 
+# ripple.sp's square ripple on VDDA, for the model: 50 mV, 7 MHz, 1 ns edges, rising at 20 ns and so
+# 22.5 ns ahead of the first conversion at 42.5 ns
+RIPPLE = ("+ripple_v=0.05", "+ripple_hz=7e6", "+ripple_edge_ps=1000", "+ripple_lead_ps=22500")
+
 
 def conversions(folder, name, vdd):
     data = np.loadtxt(folder / f"{name}.txt")
@@ -49,6 +53,14 @@ def main():
         for vin, code in found:
             groups.setdefault(round(vin, 2), []).append(code)
         print(f"spread_lsb = {spread_lsb(groups)}")
+
+        from model_agreement import model_codes
+        model = model_codes(folder, inputs, ripple=RIPPLE)
+        print("model codes: " + " ".join(str(code) for code in model))
+        model_groups = {}
+        for vin, code in zip(inputs, model):
+            model_groups.setdefault(round(vin, 2), []).append(code)
+        print(f"model_spread_lsb = {spread_lsb(model_groups)}")
 
 
 if __name__ == "__main__":

@@ -1,14 +1,13 @@
-"""The model's codes for the convert bench's inputs, with parameters from block runs at the same corner."""
+"""The model's codes for the convert and ripple benches' inputs, with parameters from block runs at the same corner."""
 import os
 from pathlib import Path
 
 from comparator_trial import ComparatorTrials, Environment
-from model_blocks import BlockError, array_steps, offsets_against_common_mode, read_capacitors
-from switch_hd import switch_distortion
+from model_blocks import BlockError, model_parameters, offsets_against_common_mode, read_capacitors, supply_slope
 
-from model.run import ModelParameters, run_model
+from model.run import run_model
 
-# convert runs at TRIM = 0, whose one-unit imbalance leaves the trip a fraction of a millivolt positive.
+# convert and ripple run at TRIM = 0, whose one-unit imbalance leaves the trip a fraction of a millivolt positive.
 # Every decision is taken at the input common mode, so the trip point is measured there only.
 TRIM_CODE = 0
 FIRST_CENTRE = 0.5e-3
@@ -27,7 +26,12 @@ def deck_header(folder):
     return "\n".join(lines[:lines.index(marker)]) + "\n"
 
 
-def model_codes(folder, inputs):
+def model_codes(folder, inputs, ripple=()):
+    """Codes of the noiseless model for the deck's inputs.
+
+    ripple holds the testbench's plusargs of a supply ripple. The trip point's slope against VDDA is then
+    measured too and passed to the model, which holds it at zero otherwise, since the supply is constant.
+    """
     header = Path(os.environ["SIGNOFF_HEADER"])
     if not header.exists():
         header.write_text(deck_header(folder))
@@ -41,18 +45,16 @@ def model_codes(folder, inputs):
     trials.decide(0.0)
     offsets = offsets_against_common_mode(trials, FIRST_CENTRE, FIRST_HALF_WIDTH, common_modes=(vcm,))
     env.vcm = vcm
-
-    steps = array_steps(env, array_p, array_n)
-    (env.folder / "switch").mkdir(exist_ok=True)
-    switch = switch_distortion(env.folder / "switch", env=env)
+    slope = 0.0
+    if ripple:
+        slope, trips = supply_slope(trials, TRIM_CODE, offsets[vcm])
+        for vdd, trip in trips.items():
+            print(f"model trip at {vdd:.2f} V: {1e3 * trip:.3f} mV")
+        print(f"model_supply_slope_mv_per_v = {1e3 * slope:.3f}")
 
     # noise off, since the transistors' transient is noiseless
-    parameters = ModelParameters(
-        vref=env.vref, vcm=vcm, temp_c=float(os.environ["SIGNOFF_TEMP"]), vdd=env.vdd,
-        sw_a1=steps.gain, sw_a2=switch["a2_per_v"], sw_a3=steps.cubic + switch["a3_per_v2"],
-        array_p=array_p, array_n=array_n, cpar_p=steps.cpar_p, cpar_n=steps.cpar_n,
-        offsets=offsets, trim_ref=TRIM_CODE, supply_slope=0.0, noise_rms=0.0)
+    parameters, steps = model_parameters(env, (array_p, array_n), offsets, TRIM_CODE, supply_slope=slope)
     for cm, offset in sorted(offsets.items(), reverse=True):
         print(f"model offset at {cm:.2f} V: {1e3 * offset:.3f} mV")
     print(f"model sampling gain {steps.gain:.5f}, cubic {steps.cubic:.5f} per V2, top-plate parasitic {1e15 * steps.cpar_p:.1f} / {1e15 * steps.cpar_n:.1f} fF")
-    return run_model(parameters, inputs, env.folder / "model", noiseless=True)
+    return run_model(parameters, inputs, env.folder / "model", noiseless=True, supply=ripple)

@@ -1,4 +1,5 @@
 """Block runs that set the real-number model's parameters."""
+import os
 import re
 import subprocess
 import sys
@@ -7,10 +8,12 @@ from pathlib import Path
 
 import numpy as np
 
-from comparator_trial import KIT_CELLS, ROOT, kit_cells
+from comparator_trial import KIT_CELLS, ROOT, ComparatorTrials, kit_cells
+from switch_hd import switch_distortion
 
 from cinsar.measure import MeasureError, bisect_trip
-from model.run import BITS, ArrayCapacitors
+from cinsar.trim import run_trim
+from model.run import BITS, ArrayCapacitors, ModelParameters
 
 COMMON_MODES = (0.6, 0.3, 0.15, 0.0)
 
@@ -88,6 +91,33 @@ def offsets_against_common_mode(trials, first_centre=0.0, first_half_width=NEAR_
         offsets[cm] = trip_at(trials, centre, half_width)
         centre, half_width = offsets[cm], NEAR_V
     return offsets
+
+
+# Comparator trip point against supply
+
+SLOPE_SUPPLIES_V = (1.62, 1.98)
+SLOPE_HALF_WIDTH = 2e-3
+SLOPE_TOLERANCE_V = 0.05e-3
+
+
+def supply_slope(trials, code, centre):
+    """Trip-point move per volt of VDDA with the code kept, from a new transient at each end of the supply range.
+
+    Each end is bisected as finely as the trim bench's supply points, because the move over the range is a
+    few tenths of a millivolt. The trials are left at the higher supply.
+    """
+    trips = {}
+    for vdd in SLOPE_SUPPLIES_V:
+        trials.restart(vdd)
+        trials.set_trim(code)
+        trials.decide(0.0)
+        try:
+            trips[vdd] = bisect_trip(trials.decide, centre - SLOPE_HALF_WIDTH, centre + SLOPE_HALF_WIDTH,
+                                     SLOPE_TOLERANCE_V)
+        except MeasureError:
+            trips[vdd] = bisect_trip(trials.decide, -WIDE_V, WIDE_V, SLOPE_TOLERANCE_V)
+    low, high = SLOPE_SUPPLIES_V
+    return (trips[high] - trips[low]) / (high - low), trips
 
 
 # Array steps and sampling gain
@@ -264,6 +294,56 @@ def noise_estimate(env):
     return 1e-3 * float(found[0])
 
 
+# Parameters of one mismatch sample
+
+# The trial code is kept for every decision of the run, so the trim step only names the model's
+# sensitivity to a code it never leaves.
+NOMINAL_TRIM_STEP = 1.2e-3
+
+# The arrays hold the comparator's common mode at the input's for every decision (bit 0 lowers it by
+# about 1 mV), so the trip point is measured there only. The search leaves it up to one step below zero.
+RESIDUAL_CENTRE = -1.0e-3
+RESIDUAL_HALF_WIDTH = 2.0e-3
+
+
+def sample_parameters(env):
+    """The model's parameters for this corner and sample, with the code that the production search keeps.
+
+    Returns the parameters, the code and the array-step fit.
+    """
+    vcm = env.vcm
+    trials = ComparatorTrials(env)
+    array_p, array_n = read_capacitors(trials.spice)
+    code = run_trim(trials.set_trim, lambda: trials.decide(0.0), n=1).code
+    trials.set_trim(code)
+    trials.decide(0.0)
+    offsets = offsets_against_common_mode(trials, RESIDUAL_CENTRE, RESIDUAL_HALF_WIDTH, common_modes=(vcm,))
+    env.vcm = vcm
+
+    noise = noise_estimate(env)
+    parameters, steps = model_parameters(env, (array_p, array_n), offsets, code, noise_rms=noise)
+    return parameters, code, steps
+
+
+def model_parameters(env, arrays, offsets, code, supply_slope=0.0, noise_rms=0.0):
+    """The model's parameters from the trials' figures and this corner's array-step and switch runs.
+
+    Returns the parameters and the array-step fit.
+    """
+    array_p, array_n = arrays
+    steps = array_steps(env, array_p, array_n)
+    (env.folder / "switch").mkdir(exist_ok=True)
+    switch = switch_distortion(env.folder / "switch", env=env)
+
+    parameters = ModelParameters(
+        vref=env.vref, vcm=env.vcm, temp_c=float(os.environ["SIGNOFF_TEMP"]), vdd=env.vdd,
+        sw_a1=steps.gain, sw_a2=switch["a2_per_v"], sw_a3=steps.cubic + switch["a3_per_v2"],
+        array_p=array_p, array_n=array_n, cpar_p=steps.cpar_p, cpar_n=steps.cpar_n,
+        offsets=offsets, trim_ref=code, trim_step=NOMINAL_TRIM_STEP, supply_slope=supply_slope,
+        noise_rms=noise_rms)
+    return parameters, steps
+
+
 def cpu_seconds():
     import resource
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -272,4 +352,4 @@ def cpu_seconds():
 
 
 if __name__ == "__main__":
-    sys.exit("model_blocks is imported by the sndr and convert benches")
+    sys.exit("model_blocks is imported by the sndr, linearity, convert and ripple benches")

@@ -2,7 +2,9 @@ Convergence of the trim trials
 ==============================
 
 The trim and trim_range benches run their comparator trials with these transient settings, set in
-benches/comparator_trial.py (MAX_STEP and OPTIONS) and used by nothing else:
+benches/comparator_trial.py (MAX_STEP and TRIM_OPTIONS). The other benches that run trials
+(array_kick, sndr, the model's block runs in convert and ripple) keep the earlier OPTIONS, which
+differ only in trtol = 1, so that their figures stay as they were.
 
 .. list-table::
    :header-rows: 1
@@ -17,7 +19,7 @@ benches/comparator_trial.py (MAX_STEP and OPTIONS) and used by nothing else:
      - 1e-4
      - 1e-3 (default)
    * - trtol
-     - 1
+     - 2 (trim and trim_range), 1 (other benches)
      - 7 (default)
    * - Maximum step
      - 200 ps
@@ -29,12 +31,112 @@ benches/comparator_trial.py (MAX_STEP and OPTIONS) and used by nothing else:
      - one clock of sampling, one decision
      - one clock of sampling, two decisions
    * - Trim sample, CPU
-     - about 40 s (extracted comparator)
+     - about 38 s (extracted comparator)
      - about 33 s (schematic)
 
 With these settings, halving the maximum step or tightening reltol to 1e-5 moves no trip point by
-more than one step of the benches' own bisection (0.049 mV), on eight ff_hot samples, both on the
-redesigned comparator as extracted and on the schematic before the redesign.
+more than one step of the benches' own bisection (0.049 mV), on eight ff_hot samples, on the
+comparator as extracted and on the schematic before the redesign, and trtol = 2 moves none by
+more than 0.044 mV against trtol = 1.
+
+Profile of one trial
+--------------------
+
+ngspice's ``rusage all`` after the trim search and residual of ff_hot sample 1 (23 trials, CI
+settings with trtol = 1, extracted comparator, commit 763dab1's design, on a machine loaded with
+six other runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Figure
+   * - Devices
+     - 482 MOSFETs (300 in the extracted comparator with its trim array), 1,024 MIM units, 324
+       extracted parasitic capacitors and no extracted resistors
+   * - Matrix
+     - 2,592 equations, 18,198 non-zeros after 2,506 of fill-in
+   * - Netlist load
+     - 3.0 s, of which 2.7 s expanding subcircuits and parameters
+   * - Transient
+     - 39.1 s: 28.4 s loading the matrix (device evaluation), 5.5 s factoring, 1.6 s solving and
+       1.7 s in truncation-error control
+   * - Time points
+     - 12,770, of which 2,756 rejected, and 42,625 Newton iterations (3.3 a point)
+   * - Saved vectors
+     - q and qb only
+
+A trial is 25 ns. Of its roughly 435 accepted points, about 120 fall in the 2.5 ns after the
+sample's rising edge (the top plates leave the last decision's state for the input), 95 around the
+hold edge, 90 around the decision and 18 at the idle clock edge of the sampling cycle. The quiet
+stretches, 16 ns in all, take about 100 points at the 200 ps cap.
+
+Device evaluation is three quarters of the time, so the count of devices and of Newton iterations
+sets the cost. The device count cannot drop without changing the samples: every MOSFET and every
+MIM unit draws its own mismatch in netlist order, so removing or merging one would give every
+sample a new draw. The parasitic capacitors are linear and add no node. What was tried on ff_hot
+sample 1 alone, each against 1.70 s a trial for the CI settings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - CPU s a trial
+     - Outcome
+   * - ``bypass=1``
+     - 1.61
+     - 5%, about the machine's spread, not pursued
+   * - reltol 3e-4, trtol 0.333 (same truncation tolerance, looser Newton)
+     - 1.77
+     - slower
+   * - maximum step 500 ps
+     - 1.78
+     - no gain
+   * - maximum step 1 ns
+     - 1.62
+     - run through make convergence (below)
+   * - trtol 2
+     - 1.45
+     - run through make convergence (below), taken for the trim benches
+
+Twice the truncation tolerance
+------------------------------
+
+``make convergence`` with ``--try`` on commit 763dab1 (build/convergence of that run), trim search
+and residual and the trim_range trips for ff_hot samples 1 to 8, two runs at a time on a machine
+shared with five other runs. Moves in mV against the CI settings of that commit (trtol = 1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Largest move of a trip point
+     - Trim sample, CPU s
+     - trim_range sample, CPU s
+   * - trtol 1, 200 ps (reference)
+     - 
+     - 44.1
+     - 74.6
+   * - trtol 2, 200 ps
+     - 0.044 (code +31 of samples 2 and 6)
+     - 37.7
+     - 63.8
+   * - trtol 1, 1 ns
+     - 0.044 (code -32 of sample 3)
+     - 39.1
+     - 70.4
+
+Every other trip point of the 24 stayed where it was. Sample 1 kept code 4 under both new settings
+and code 5 under the reference, because its trip at code 5 lies 0.004 mV above zero, so its
+residual reads -1.012 mV instead of +0.004 mV. That is the flip near zero that the convergence table of the first cut
+shows below, and any setting can show it. We took trtol = 2 for the trim and trim_range benches,
+which save 15% of their CPU, and did not run the two together.
+
+The trim bench's two supply points at tt now run in the bench's own ngspice: a new transient at
+each supply starts from its own operating point, with the same circuit and mismatch draw. On tt
+samples 1 and 2 it gave the same trip points to the digit as the earlier runs in separate
+processes (-1.035 and -0.910 mV, 0.035 and -0.527 mV). The two points took 34 CPU seconds in the
+bench's own ngspice against 47 s of wall time in two processes of their own.
 
 On the extracted comparator
 ---------------------------

@@ -93,12 +93,15 @@ of this record and does not fail CI. Mismatch is left out (``--samples 0``).
 Results
 -------
 
-The figures below come from one ``make crossings`` run on commit ed3b5eb (its uncommitted changes
-were the trim transfer scripts and notes, none of them in a netlist), with the comparator as Magic
-extracted it and the other blocks as schematics. Mismatch is left out, except in the last row: the
-trim bench's 40 samples at the fast, cold crossing (``signoff sim signoff/cinsar.toml trim --corner
-ff_hot --at temp=-40 --samples 40``) and 20 at slow with passives low (records/crossings.toml, the
-ss_passives_low corner), also on the extracted comparator. The run took 46.6 CPU minutes, 35.7
+The figures below come from one ``make crossings`` run on commit 763dab1, the design of the
+clean-clone CI runs on 79c549e and 763dab1 with the arrays split for switching that holds the
+common mode. Its uncommitted changes were the convert bench's model agreement and power added to
+the record's figures and a third worker for the trim transfer record, none of them in a netlist.
+The comparator is as Magic extracted it and the other blocks are schematics. Mismatch is left out,
+except in the last row: the trim bench's 40 samples at the fast, cold crossing (``signoff sim
+signoff/cinsar.toml trim --corner ff_hot --at temp=-40 --samples 40``) and 20 at slow with passives
+low (records/crossings.toml, the ss_passives_low corner), also on the extracted comparator, run on
+TRIMCOMMIT with the trim benches' present settings. The crossings run took 45.2 CPU minutes, 28.4
 minutes wall, on a machine shared with other runs.
 
 .. list-table::
@@ -149,10 +152,10 @@ minutes wall, on a machine shared with other runs.
      - 0.09595
    * - decision.t_dec_ns (ns)
      - decision_time, at most 2.5 (set at ss_cold, ss_hot)
-     - 2.171
-     - 1.718
-     - 1.282
-     - 1.775
+     - 2.168
+     - 1.717
+     - 1.284
+     - 1.777
      - 1.721
    * - decision.hold_errors
      - latch_hold, at most 0 (set at ss_cold, ss_hot)
@@ -163,70 +166,82 @@ minutes wall, on a machine shared with other runs.
      - 0
    * - trim_range.up_mv (mV)
      - trim_range_up, at least 25
-     - 29.83
-     - 29.69
-     - 44.04
-     - 30.18
-     - 43.02
+     - 29.74
+     - 29.44
+     - 43.63
+     - 30.01
+     - 42.62
    * - trim_range.down_mv (mV)
      - trim_range_down, at least 25
-     - 30.67
-     - 30.66
-     - 45.51
-     - 31.25
-     - 44.38
+     - 30.58
+     - 30.45
+     - 45.08
+     - 30.97
+     - 43.94
    * - convert.code_error_lsb (LSB)
      - code_error_typical, at most 1 (set at tt); code_error, at most 2
-     - 0.55
-     - 0.449
-     - 0.427
-     - 0.4
-     - 0.004
+     - 0.003
+     - 0.401
+     - 0.48
+     - 0.455
+     - 0.463
+   * - convert.model_diff_lsb (LSB)
+     - model_agreement, at most 1
+     - 1
+     - 1
+     - 1
+     - 0
+     - 1
+   * - convert.power_uw (uW)
+     - power, at most 250 (set at tt)
+     - 127.9
+     - 168.0
+     - 184.3
+     - 179.7
+     - 158.5
    * - trim step, mean of 63 (mV)
      - 
-     - 0.960
      - 0.958
-     - 1.421
-     - 0.975
-     - 1.387
+     - 0.951
+     - 1.408
+     - 0.968
+     - 1.374
    * - trim.offset_mv, worst of the samples (mV)
      - trimmed_offset, within 1.5
      - the locked corner, in the README
      - not run
-     - -1.441 (40 samples)
+     - TRIMFF
      - not run
-     - -1.246 (20 samples)
+     - TRIMSS
 
 What the crossings show:
 
 * The sampling switch misses switch_stress at the fast, cold crossing with 2.002 V, the same
-  sample-edge overshoot as the open row at ff_hot (1.997 V, signoff/pending). The switch did not
-  change in the trim redesign, so its figures are those of the earlier run.
+  sample-edge overshoot as the open row at ff_hot (1.997 V, signoff/pending).
 * The latch headroom misses at slow and cold with 0.111 V against 0.2 V, the open latch_headroom
   row (doc/failures/latch_headroom.rst). Decisions there take 2.17 ns. Every other crossing leaves
   at least 0.41 V.
-* The trim range holds at every crossing (29.7 mV at least). It is strongest at the fast, cold,
-  1.98 V crossing (45.5 mV, a mean step of 1.42 mV) and at slow with passives low (44.4 mV, 1.39
+* The trim range holds at every crossing (29.4 mV at least). It is strongest at the fast, cold,
+  1.98 V crossing (45.1 mV, a mean step of 1.41 mV) and at slow with passives low (43.9 mV, 1.37
   mV), against the 1.2 mV step aimed at in the redesign. The corner load's rail is VREF less a PMOS
   VSG, and the load's own threshold rises when cold, so the load is off when cold at every process
   and the fast, cold crossing keeps the bare trim's strength. Low resistors raise the tail bias
   current, and with it the input pair's ID/gm and the trim. Strongest over weakest range at the
-  crossings is 45.5 / 29.7 = 1.53, against 1.28 over the locked corners.
-* The trimmed offset still meets its limit at both strong crossings: the worst of 40 samples at
-  fast, cold, 1.98 V is -1.441 mV, and the worst of 20 at slow with passives low is -1.246 mV. Both
-  exceed the 1.0 mV aimed at, which stands in signoff/pending (trim_margin, crossing_trim_step).
-* The trim_range figures of the crossings run were bisected from +/-0.2 V. At the slow corners
-  that start reads the trip at code 0 about 0.55 mV low (doc/failures/trial_memory.rst), so
-  trim_range was run again at every crossing with the present bench (``signoff sim`` with the same
-  ``--corner`` and ``--at`` as above, extracted comparator). The slow, cold crossing, which is the
-  locked ss_cold corner, moved to 29.83 / 30.67 mV (clean-clone CI run on 6073ff3), and the table above
-  shows those figures. The other four moved by 0.03 mV at most: 29.70 / 30.67, 43.98 / 45.52,
-  30.18 / 31.19 and 42.97 / 44.33 mV.
-* Decision time, latch hold, noise and code error meet their rows at every crossing.
+  crossings is 45.1 / 29.4 = 1.53, against 1.28 over the locked corners.
+* TRIMBULLET
+* The whole converter meets code_error at every crossing (0.48 LSB at most), and the model agrees
+  with the transistors to 1 LSB at each (model_agreement), with the model's block runs at the
+  crossing. The analog power stays under the 250 uW that the specification sets at tt, 184.3 uW at
+  the fast, cold, 1.98 V crossing at most.
+* Decision time, latch hold and noise meet their rows at every crossing.
+* Against the run before the arrays were split (ed3b5eb), the switch, headroom, noise and decision
+  figures moved by 0.004 ns at most, and the trim ranges by 0.1 to 0.4 mV, the comparator's load
+  now being the split arrays.
 
-Not run at the crossings: the supply points of the trim bench (shift_mv), the ripple bench, the
-trim bench at the three other crossings, and the mismatch samples of every other bench. The sndr
-and model rows have no bench yet.
+Not run at the crossings: the supply points of the trim bench (shift_mv), the ripple, sndr,
+linearity and array_kick benches (array_kick was run at three crossings outside CI, kick_crossings
+in signoff/pending), the trim bench at the three other crossings, and the mismatch samples of every
+other bench.
 
 Before the redesign
 ~~~~~~~~~~~~~~~~~~~

@@ -45,6 +45,46 @@ module model_tb;
         #30000 rst_n = 1'b1;
     end
 
+    // square ripple on the supply around +vdd, in the phase that the ripple bench gives it at the first
+    // conversion; the comparator reads vdd at each of its clock edges
+    real ripple_v;
+    real ripple_hz;
+    real ripple_edge_ps;
+    real ripple_lead_ps;
+    real ripple_start_ps;
+    real vdd_mean;
+
+    function automatic real rippled(input real t_ps);
+        real period_ps = 1.0e12 / ripple_hz;
+        real phase_ps = t_ps - period_ps * $floor(t_ps / period_ps);
+        real low = vdd_mean - ripple_v / 2;
+        if (t_ps < 0.0)
+            return low;
+        if (phase_ps < ripple_edge_ps)
+            return low + ripple_v * phase_ps / ripple_edge_ps;
+        if (phase_ps < period_ps / 2)
+            return low + ripple_v;
+        if (phase_ps < period_ps / 2 + ripple_edge_ps)
+            return low + ripple_v * (1.0 - (phase_ps - period_ps / 2) / ripple_edge_ps);
+        return low;
+    endfunction
+
+    initial begin
+        if ($value$plusargs("ripple_v=%f", ripple_v)) begin
+            if (!$value$plusargs("ripple_hz=%f", ripple_hz) || !$value$plusargs("ripple_edge_ps=%f", ripple_edge_ps)
+                || !$value$plusargs("ripple_lead_ps=%f", ripple_lead_ps))
+                $fatal(1, "a ripple needs +ripple_hz, +ripple_edge_ps and +ripple_lead_ps");
+            void'($value$plusargs("vdd=%f", vdd_mean));
+            vdd = rippled(-1.0);
+            @(posedge dut.sample);
+            ripple_start_ps = $realtime - ripple_lead_ps;
+            forever begin
+                vdd = rippled($realtime - ripple_start_ps);
+                #100;
+            end
+        end
+    end
+
     // The first conversion after reset gives no DVALID, so it converts the first input once more.
     integer conversion = -1;
     integer printed = 0;

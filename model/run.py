@@ -77,9 +77,12 @@ class ModelParameters:
         return vd
 
 
-def run_model(parameters, inputs, folder, seed=1, noiseless=False):
-    """Codes of the model for each differential input (V), one conversion each, in order."""
-    plusargs = [f"+vdd={parameters.vdd:.6g}", *parameters.plusargs()]
+def run_model(parameters, inputs, folder, seed=1, noiseless=False, supply=()):
+    """Codes of the model for each differential input (V), one conversion each, in order.
+
+    supply adds the testbench's plusargs of a ripple on VDDA around parameters.vdd.
+    """
+    plusargs = [f"+vdd={parameters.vdd:.6g}", *parameters.plusargs(), *supply]
     return simulate_model(plusargs, parameters.vcm, inputs, folder, seed, noiseless)
 
 
@@ -118,3 +121,14 @@ def logged_parameters(model_log):
     if "vcm" not in values or "vdd" not in values:
         raise ModelError(f"{model_log} names no vcm or vdd")
     return kept, float(values["vcm"])
+
+
+def code_density(codes):
+    """DNL and INL (LSB) of codes 1 to 1022 from a ramp's hit counts; the end codes take the overdrive."""
+    hits = np.bincount(np.asarray(codes, dtype=int), minlength=1024)[1:1023].astype(float)
+    if hits.sum() == 0:
+        raise ModelError("no codes between 1 and 1022")
+    dnl = hits / hits.mean() - 1
+    inl = np.cumsum(dnl)
+    inl -= np.polyval(np.polyfit(np.arange(inl.size), inl, 1), np.arange(inl.size))
+    return dnl, inl

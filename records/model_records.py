@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from cinsar.spectrum import harmonics, sndr_db  # noqa: E402
-from model.run import logged_parameters, simulate_model  # noqa: E402
+from model.run import code_density, logged_parameters, simulate_model  # noqa: E402
 
 # ramp over the whole range with about 64 conversions a code
 DENSITY_CONVERSIONS = 2 ** 16
@@ -20,17 +20,6 @@ DENSITY_OVERDRIVE = 1.02
 # coherent tone near Nyquist, 1 dB below full scale
 SPECTRUM_POINTS = 2 ** 14
 SPECTRUM_CYCLES = 7853
-
-
-def code_density(codes):
-    """DNL and INL (LSB) of codes 1 to 1022 from a ramp's hit counts; the end codes take the overdrive."""
-    hits = np.bincount(np.asarray(codes, dtype=int), minlength=1024)[1:1023].astype(float)
-    if hits.sum() == 0:
-        raise SystemExit("no codes between 1 and 1022")
-    dnl = hits / hits.mean() - 1
-    inl = np.cumsum(dnl)
-    inl -= np.polyval(np.polyfit(np.arange(inl.size), inl, 1), np.arange(inl.size))
-    return dnl, inl
 
 
 def main():

@@ -8,11 +8,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "records"))
 
-import model_records  # noqa: E402
-
-from model.run import ArrayCapacitors, ModelError, ModelParameters, logged_parameters  # noqa: E402
+from model.run import ArrayCapacitors, ModelError, ModelParameters, code_density, logged_parameters  # noqa: E402
 
 UNIT = 9.2e-15
 VREF = 1.2
@@ -60,14 +57,14 @@ def test_parameters_without_offset_or_with_a_short_array_fail():
 
 def test_code_density_of_an_even_ramp_and_of_a_missing_code():
     even = np.repeat(np.arange(1024), 64)
-    dnl, inl = model_records.code_density(even)
+    dnl, inl = code_density(even)
     assert np.allclose(dnl, 0) and np.allclose(inl, 0)
     codes = even[even != 700]
-    dnl, _ = model_records.code_density(codes)
+    dnl, _ = code_density(codes)
     assert dnl[699] == pytest.approx(-1.0, abs=0.01)
     assert dnl[0] == pytest.approx(1 / 1021, rel=0.05)
-    with pytest.raises(SystemExit):
-        model_records.code_density(np.zeros(100, dtype=int))
+    with pytest.raises(ModelError):
+        code_density(np.zeros(100, dtype=int))
 
 
 def test_logged_parameters_need_vcm_and_vdd(tmp_path):
