@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from cinsar.measure import code_error_lsb, read_conversions, spread_lsb  # noqa: E402
 
-BENCHES = {"convert": 8, "ripple": 12}
+BENCHES = {"convert": 8, "ripple": 6}
 
 # ripple.sp's square ripple on VDDA, for the model: 50 mV, 7 MHz, 1 ns edges, rising at 20 ns and so
 # 22.5 ns ahead of the first conversion at 42.5 ns

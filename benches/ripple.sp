@@ -17,15 +17,14 @@ Rdda vdda_src vdda 0.5
 Rddd vddd_src vddd 0.5
 Rref vref_src vref 10
 
-* three differential levels, four conversions each, through 100 ohm
-* Each level is set in the middle of the conversion before the first one that samples it.
-.param vd0=-0.8 vd1=0 vd2=0.8
+* two differential levels, three conversions each, through 100 ohm
+* Each level is set in the middle of the conversion before the first one that samples it. Mid-scale
+* and a fourth conversion a level never widened the spread at any corner, so the record leaves them out.
+.param vd0=-0.8 vd1=0.8
 Vinp inp_src 0 pwl(0 {vcm+vd0/2}
-+ 945n {vcm+vd0/2} 946n {vcm+vd1/2}
-+ 1745n {vcm+vd1/2} 1746n {vcm+vd2/2})
++ 745n {vcm+vd0/2} 746n {vcm+vd1/2})
 Vinn inn_src 0 pwl(0 {vcm-vd0/2}
-+ 945n {vcm-vd0/2} 946n {vcm-vd1/2}
-+ 1745n {vcm-vd1/2} 1746n {vcm-vd2/2})
++ 745n {vcm-vd0/2} 746n {vcm-vd1/2})
 Rinp inp_src vinp 100
 Rinn inn_src vinn 100
 
@@ -62,7 +61,7 @@ Cd9 dout9 0 5f
 Cdv dvalid 0 5f
 
 .options num_threads=1
-.tran 1n 2650n 0 50p
+.tran 1n 1450n 0 50p
 
 .control
 set num_threads=1

@@ -577,3 +577,36 @@ trials' cheaper setting, trtol = 1 and a 200 ps cap, the convert bench on the ex
 gave ss_hot codes one lower at four of its eight inputs (30 167 305 442 579 717 854 991 against
 31 168 305 443 580 717 854 991), so that setting is not used for the converter's benches. Which of
 the two is nearer the converged codes was not run.
+
+The converter's benches
+-----------------------
+
+The convert bench was run with its step cap halved and doubled (``signoff sim`` of copies of
+benches/convert.sp that differ only in the .tran line, commit 763dab1's design, extracted
+comparator). Codes of the eight DC inputs and the analog power against the 50 ps cap of CI:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 25 ps
+     - 100 ps
+   * - tt
+     - same codes, power 167.251 against 167.254 uW
+     - third input 303 against 302, power 167.213 uW
+   * - ss_cold
+     - stopped at 624 ns, timestep too small on the logic supply's branch
+     - same codes, power 127.923 against 127.928 uW
+   * - ss_hot
+     - stopped at 511 ns, the same way
+     - same codes, power 151.412 against 151.428 uW
+   * - ff_hot
+     - same codes, power 230.870 against 230.869 uW
+     - same codes, power 230.834 uW
+
+The 50 ps cap gives the half step's codes and power to 0.003 uW at tt and ff_hot. At the slow
+corners the half step does not finish: ngspice cuts the step to nothing at a falling clock edge,
+on the branch of the logic's supply, so halving cannot show convergence there. The 100 ps cap took
+261 s at tt against 336 s for 50 ps in the CI run on 763dab1, on differently loaded machines, but
+it moves a code at tt, so CI keeps 50 ps. The ripple bench, which is the same converter, keeps it
+too.

@@ -213,9 +213,8 @@ transistors' within 1 LSB, so the transistor converter spans the same to about t
 inputs shorted, one conversion per code, keeping the highest code that still reads 1. The residual
 therefore lies within one step below zero, which is why every figure is negative or near zero.
 
-(3) Measured before the arrays were split, in the records of doc/trim_transfer.rst. The comparator
-and its trim are unchanged by the split, and the trim and trim_range figures above are from the
-split arrays.
+(3) From make trim-transfer on the split arrays (commit 763dab1's design, extracted comparator), in
+the records of doc/trim_transfer.rst. The run before the split gave the same largest step.
 
 .. figure:: img/residuals.png
 

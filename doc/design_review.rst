@@ -203,9 +203,8 @@ is a fault seen in a run.
      - vload_drift and vbias_drift (project rows, every corner, decision bench). TRIM = -32 and
        +31 through the real 16-cycle sequence against the trials (make trim-shift).
      - fixed: at most 1.01 mV (vload) and 0.66 mV (vbias), both at ff_hot, in the CI run on 79c549e
-       (extracted comparator). make trim-shift, run outside CI before the arrays were split, came
-       within 0.18 mV of the trials at ff_hot and 0.44 mV at ss_cold (0.98 mV before row 27 was
-       fixed).
+       (extracted comparator). make trim-shift on the split arrays (763dab1's design) came within
+       0.22 mV of the trials at ff_hot and 0.28 mV at ss_cold (0.98 mV before row 27 was fixed).
    * - 17
      - The whole run took about 140 CPU minutes. A later machine may have two cores, and the
        layout, the model and the flow were still to come, against a CI limit of 120 minutes.
@@ -347,9 +346,11 @@ These came out of the runs themselves rather than a reviewer's cases.
      - In the first clean-clone run three tt samples of the trim bench gave no figure: a residual
        printed in exponent form (-3.5e-05) reached argparse as an option.
      - moderate
-     - The supply point's code and centre travel as one argument.
-     - tests/test_trim_bench.py; the trim bench at tt in CI.
-     - fixed: every tt sample of the trim bench gave its figures in the CI run on 79c549e
+     - The supply point's code and centre traveled as one argument, tested by a unit test. Since
+       03def07 the supply points run in the bench's own ngspice, so nothing travels and the test
+       went with the hand-over.
+     - the trim bench at tt in CI.
+     - fixed: every tt sample of the trim bench gave its figures in the CI run on CIRUN
 
 Findings on the switching that holds the common mode
 ----------------------------------------------------

@@ -203,8 +203,8 @@ moved by at most 1.01 mV (ff_hot) and vbias by at most 0.66 mV. In the first cut
 
 make trim-shift runs the whole converter, logic included, with a held input and TRIM at 0, +31 and
 -32, and bisects the input at which DOUT[9] changes, one conversion per trial. It then runs the
-trim trials of the trim_range bench on the same corner and netlist. On the extracted comparator,
-with the trim_range bench as it is now (commit 131857f):
+trim trials of the trim_range bench on the same corner and netlist. On the extracted comparator
+with the split arrays (commit 763dab1's design and benches, 1,303 and 1,255 CPU seconds):
 
 .. list-table::
    :header-rows: 1
@@ -214,16 +214,18 @@ with the trim_range bench as it is now (commit 131857f):
      - Trials, up / down (mV)
      - Difference, up / down (mV)
    * - ss_cold
-     - 30.18 / 31.10
-     - 29.83 / 30.67
-     - +0.34 / +0.44
+     - 29.88 / 30.86
+     - 29.74 / 30.58
+     - +0.14 / +0.28
    * - ff_hot
-     - 33.11 / 34.23
-     - 32.95 / 34.05
-     - +0.15 / +0.18
+     - 32.91 / 33.94
+     - 32.69 / 33.79
+     - +0.22 / +0.15
 
 Both corners hold the 0.5 mV aimed at. At TRIM = 0 the converter's zero-input transition and the
-trials' trip point are +0.513 and +0.527 mV at ss_cold and +0.708 and +0.684 mV at ff_hot.
+trials' trip point are +0.513 and +0.527 mV at ss_cold and +0.659 and +0.684 mV at ff_hot. Before
+the arrays were split (commit 131857f) the differences were +0.34 / +0.44 mV at ss_cold and +0.15 /
++0.18 mV at ff_hot.
 
 The first run missed at ss_cold: the trials gave 30.42 / 30.13 mV, a down difference of +0.98 mV,
 with their trip point at code 0 at -0.02 mV. Ruled out on the way: the trial length and the trim

@@ -58,6 +58,26 @@ ff_hot   none    nominal  1.065      1.016     1.141     +0.076       -9    -1  
 ss_hot   none    nominal  1.004      0.953     1.141     +0.137       -17   -1     -0.392
 =======  ======  =======  =========  ========  ========  ===========  ====  =====  ========
 
+On the split arrays (``make trim-transfer`` on commit 763dab1's design, extracted comparator, the
+trials' settings of that commit with trtol = 1, 1,131 to 1,189 CPU seconds a sample, three at a time):
+
+=======  ======  =======  =========  ========  ========  ===========  ====  =====  ========
+Corner   Sample  In CI    Mean step  Min step  Max step  Worst error  At    Code   Residual
+=======  ======  =======  =========  ========  ========  ===========  ====  =====  ========
+ff_hot   35      failed   1.069      1.016     1.172     +0.103       -17   -4     -0.911
+ff_hot   1       passed   1.050      1.016     1.141     +0.091       7     4      -1.026
+ff_hot   2       passed   1.029      0.984     1.109     +0.080       -9    1      -0.069
+ss_hot   28      failed   1.007      0.953     1.047     -0.054       -26   3      -0.058
+ss_hot   19      failed   0.990      0.953     1.141     +0.150       -17   0      -0.253
+ss_hot   1       passed   0.990      0.922     1.141     +0.151       -17   3      -1.011
+ff_hot   none    nominal  1.056      1.016     1.141     +0.084       -9    -1     -0.409
+ss_hot   none    nominal  0.999      0.953     1.109     +0.111       -17   -1     -0.401
+=======  ======  =======  =========  ========  ========  ===========  ====  =====  ========
+
+The split arrays change the codes that the samples keep, since a sample's draws are not those of
+the earlier netlist, but not the steps: the largest is again
+1.172 mV, the smallest 0.922 mV, and no step error exceeds 0.16 mV.
+
 The before run reproduces the first cut's failure: ff_hot sample 35 keeps code -1 with a residual
 of -2.903 mV (-2.93 mV in that CI run), because the major carry at code -1 steps by 3.12 mV. Two
 samples even have a step below zero, a transfer that is not monotonic. After the redesign the
@@ -76,22 +96,22 @@ count estimates the unit's relative sigma. Pooled over the three mismatch sample
 against the mean step (``python3 records/trim_transfer.py --report`` prints these and the same
 figures against the nominal transfer's own step pattern):
 
-==========  ===========  ==========  =========  =========
-Carry       Units        Steps       Before     After
-==========  ===========  ==========  =========  =========
-ff_hot, 0   2            96          5.3%       2.6%
-ff_hot, 1   6            48          8.3%       1.2%
-ff_hot, 2   14           24          10.5%      1.0%
-ff_hot, 3   30           12          8.3%       2.2%
-ff_hot, 4   62           6           23.3%      1.7%
-ff_hot, 5   126          3           17.1%      0.5%
-ff_hot      all                      14.4%      1.6%
-ss_hot, 0   2            96          13.5%      2.8%
-ss_hot, 3   30           12          17.8%      3.3%
-ss_hot, 4   62           6           15.4%      2.8%
-ss_hot, 5   126          3           9.0%       2.1%
-ss_hot      all                      13.0%      2.4%
-==========  ===========  ==========  =========  =========
+==========  ===========  ==========  =========  =========  ============
+Carry       Units        Steps       Before     After      Split arrays
+==========  ===========  ==========  =========  =========  ============
+ff_hot, 0   2            96          5.3%       2.6%       2.7%
+ff_hot, 1   6            48          8.3%       1.2%       1.3%
+ff_hot, 2   14           24          10.5%      1.0%       0.9%
+ff_hot, 3   30           12          8.3%       2.2%       2.6%
+ff_hot, 4   62           6           23.3%      1.7%       1.9%
+ff_hot, 5   126          3           17.1%      0.5%       0.2%
+ff_hot      all                      14.4%      1.6%       1.8%
+ss_hot, 0   2            96          13.5%      2.8%       3.0%
+ss_hot, 3   30           12          17.8%      3.3%       1.2%
+ss_hot, 4   62           6           15.4%      2.8%       2.5%
+ss_hot, 5   126          3           9.0%       2.1%       1.4%
+ss_hot      all                      13.0%      2.4%       2.0%
+==========  ===========  ==========  =========  =========  ============
 
 Before the redesign the unit's effective charge spread by 13 to 14%, far more than its gate area
 explains, because an enabled unit lost its channel part-way through integration and took its
@@ -112,5 +132,8 @@ is the code that the search keeps) and each step's error. They were written by
 ``python3 plots/transfer.py IMAGE --sample ff_hot:35``, the before image with ``--data``
 pointing at the first run's transfer.json. After the redesign the largest step error is on ss_hot
 sample 28 (+0.195 mV at code -1).
+
+The images were not drawn again from the run on the split arrays, whose ff_hot sample 35 has its
+largest error at code -17 (+0.103 mV).
 
 Not run: transfers at ss_cold, tt or the crossings, and more than three mismatch samples a corner.

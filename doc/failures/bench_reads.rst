@@ -19,6 +19,9 @@ It first passed them as two arguments, and in the first clean-clone run of the e
 comparator three of the 40 tt samples stopped with an argparse error: a residual such as
 -3.5e-05 V, printed in exponent form, does not look like a negative number to argparse and was
 read as an option. The three samples gave no trimmed offset and no supply shift. The two values
-now travel as one argument, ``--supply-point=CODE,CENTRE`` (benches/trim.py), and
-tests/test_trim_bench.py round-trips negative exponent forms. The eight tt samples that were rerun
+then traveled as one argument, ``--supply-point=CODE,CENTRE``, and a unit test round-tripped
+negative exponent forms. The eight tt samples that were rerun
 with the change gave shifts of 0.08 to 1.78 mV.
+
+Since 03def07 the supply points run as new transients in the bench's own ngspice, so the hand-over
+and its test are gone.

@@ -205,13 +205,17 @@ plusarg, and a missing one stops the run. So does a decision whose common mode l
 outside the trip points that were measured. model/run.py compiles the model with its testbench
 (model/model_tb.sv) and reads back one code per conversion.
 
-The sndr and convert benches run their own block runs at their corner and sample, and share
-nothing: the trim search and the trip point at the input common mode on the trim trials, every
-capacitor of the sample's draw as ngspice drew it, the sampling gain, its cubic term and each
-array's top-plate parasitic from a run that samples three levels and switches the five largest
-bits (benches/model_blocks.py), the comparator's .noise estimate and the switch's tracking
-distortion. Both benches hold the supply, so they give the model's supply term no value of its own
-(model_supply in signoff/pending).
+The sndr, linearity, convert and ripple benches run their own block runs at their corner and
+sample, and share nothing: the trim search (sndr and linearity) or TRIM = 0 (convert and ripple),
+the trip point at the input common mode on the trim trials, every capacitor of the sample's draw as
+ngspice drew it, the sampling gain, its cubic term and each array's top-plate parasitic from a run
+that samples three levels and switches the five largest bits (benches/model_blocks.py), the
+comparator's .noise estimate (sndr and linearity) and the switch's tracking distortion. The ripple
+bench also measures the trip point at 1.62 and 1.98 V with its code kept, each in a transient that
+starts at that supply, and gives the model that slope. It then runs the model with the deck's 50 mV
+square ripple on its supply, in the same phase against the conversions, and prints the model's
+spread beside the transistors'. The other benches hold the supply at the corner's, where the
+model's supply term is zero.
 
 ## Trim procedure
 
