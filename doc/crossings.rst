@@ -101,7 +101,7 @@ The comparator is as Magic extracted it and the other blocks are schematics. Mis
 except in the last row: the trim bench's 40 samples at the fast, cold crossing (``signoff sim
 signoff/cinsar.toml trim --corner ff_hot --at temp=-40 --samples 40``) and 20 at slow with passives
 low (records/crossings.toml, the ss_passives_low corner), also on the extracted comparator, run on
-TRIMCOMMIT with the trim benches' present settings. The crossings run took 45.2 CPU minutes, 28.4
+commit 03def07 with the trim benches' present settings (trtol = 2). The crossings run took 45.2 CPU minutes, 28.4
 minutes wall, on a machine shared with other runs.
 
 .. list-table::
@@ -210,9 +210,9 @@ minutes wall, on a machine shared with other runs.
      - trimmed_offset, within 1.5
      - the locked corner, in the README
      - not run
-     - TRIMFF
+     - -1.441 (40 samples)
      - not run
-     - TRIMSS
+     - -1.402 (20 samples)
 
 What the crossings show:
 
@@ -228,7 +228,11 @@ What the crossings show:
   and the fast, cold crossing keeps the bare trim's strength. Low resistors raise the tail bias
   current, and with it the input pair's ID/gm and the trim. Strongest over weakest range at the
   crossings is 45.1 / 29.4 = 1.53, against 1.28 over the locked corners.
-* TRIMBULLET
+* The trimmed offset still meets its limit at both strong crossings: the worst of 40 samples at
+  fast, cold, 1.98 V is -1.441 mV, as before the split, and the worst of 20 at slow with passives
+  low is -1.402 mV (-1.246 mV before the split, on other draws). Both exceed the 1.0 mV aimed at,
+  which stands in signoff/pending (trim_margin, crossing_trim_step). The 60 samples took 41 and 39
+  CPU seconds each on average.
 * The whole converter meets code_error at every crossing (0.48 LSB at most), and the model agrees
   with the transistors to 1 LSB at each (model_agreement), with the model's block runs at the
   crossing. The analog power stays under the 250 uW that the specification sets at tt, 184.3 uW at

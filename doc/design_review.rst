@@ -262,18 +262,17 @@ cases it worked.
      - moderate
      - Run the crossing and keep it listed.
      - make crossings, recorded in the crossings note.
-     - no fault: 29.7 / 30.7 mV at ff, 1.62 V, 85 C on the extracted comparator, above the 27.5 mV
-       aimed at (make crossings before the arrays were split, which the CI run on 79c549e does not
-       include)
+     - no fault: 29.4 / 30.5 mV at ff, 1.62 V, 85 C on the extracted comparator, above the 27.5 mV
+       aimed at (make crossings on the split arrays, 763dab1's design)
    * - 21
      - At ff, 1.98 V, -40 C the corner load may be nearly off while the pair is strong, so the
        mean step could reach 1.24 to 1.37 mV.
      - moderate
      - Run the crossing and measure its step.
      - make crossings.
-     - open: mean step 1.42 mV at ff, 1.98 V, -40 C (1.39 mV at ss, passives low) and worst trimmed
-       offset there -1.441 mV of 40 samples, from make crossings before the arrays were split, which
-       the CI run on 79c549e does not include (crossing_trim_step in signoff/pending)
+     - open: mean step 1.41 mV at ff, 1.98 V, -40 C (1.37 mV at ss, passives low) and worst trimmed
+       offset there -1.441 mV of 40 samples (-1.402 mV of 20 at ss, passives low), from make
+       crossings and the trim bench on the split arrays (crossing_trim_step in signoff/pending)
    * - 22
      - One decision per code leaves the residual exposed to comparator noise. With 0.3 mV rms and
        a 1.16 mV step, 1.8% of parts end outside 1.5 mV (a Monte Carlo of the search).

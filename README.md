@@ -183,16 +183,17 @@ Records that CI does not run are make targets:
 | make converter-offset | the converter's zero-input transition with the production trim code against the trim residual, eight samples at tt and ff_hot | doc/converter_offset.rst |
 | make crossings | each block's shortest bench at the crossings of supply, temperature and passives | doc/crossings.rst |
 | make layout-offset | the extracted comparator's trip point with every trim unit on | doc/layout.rst |
-| make model-records | code density over 2^16 conversions and a 16,384-point spectrum on the model, with the block runs of two sndr samples | doc/model_records.rst |
+| make model-records | code density over 2^16 conversions and a 16,384-point spectrum on the model, with the block runs of two sndr samples at each of MODEL_CORNERS | doc/model_records.rst |
 | make flow | the controller through the stock OpenROAD flow alone | doc/logic_flow.rst |
 
 The trim and trim_range benches keep one ngspice alive through its shared library and pause the
 transient between trials. Each trial samples the input for one clock and decides in the next, as
 the converter's MSB is. The production search (cinsar/trim.py) runs on those trials as a tester
 runs it, then the residual offset is found by bisection to 0.05 mV. At tt the offset with the kept
-code is found again at 1.62 and 1.98 V, each in a transient that starts at that supply, because the
-trim drivers' filtered supply would otherwise lag a step. The trials run with reltol 1e-4, trtol 1
-and steps of at most 200 ps, and make convergence shows that they converge.
+code is found again at 1.62 and 1.98 V, each in a new transient of the same ngspice that starts at
+that supply, because the trim drivers' filtered supply would otherwise lag a step. The trials run
+with reltol 1e-4, trtol 2 and steps of at most 200 ps, and make convergence shows that they
+converge. The other benches that run trials keep trtol 1.
 
 ## Real-number model
 
