@@ -17,10 +17,10 @@ KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/s
 MAX_STEP = 200e-12
 OPTIONS = "reltol=1e-4 trtol=1 klu"
 
-# The trim and trim_range benches run most of CI's trials, so they take twice the truncation
-# tolerance. On the eight ff_hot samples of make convergence it moved no trip point by more than
-# 0.044 mV, at 15% less CPU. The other benches keep OPTIONS, so that their figures stay as they were.
-TRIM_OPTIONS = "reltol=1e-4 trtol=2 klu"
+# The trim and trim_range benches run most of CI's trials, so they lift the cap to 1 ns. On eight
+# samples at ff_hot and eight at ss_cold that moved no trip point by more than 0.048 mV, where half
+# the 200 ps cap moved them by 0.039 mV. The other benches keep MAX_STEP, so their figures stay put.
+TRIM_MAX_STEP = 1e-9
 
 
 def kit_cells(names):

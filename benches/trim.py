@@ -4,7 +4,7 @@ import resource
 import sys
 import time
 
-from comparator_trial import TRIM_OPTIONS, ComparatorTrials, Environment
+from comparator_trial import TRIM_MAX_STEP, ComparatorTrials, Environment
 
 from cinsar.measure import MeasureError, bisect_trip, peak_to_peak
 from cinsar.trim import run_trim
@@ -48,7 +48,7 @@ def supply_point(trials, vdd, code, centre):
 def main():
     started = time.process_time()
     env = Environment()
-    trials = ComparatorTrials(env, options=TRIM_OPTIONS)
+    trials = ComparatorTrials(env, max_step=TRIM_MAX_STEP)
     code, offset = trim_and_residual(trials)
     print(f"code = {code}")
     print(f"offset_mv = {1e3 * offset:.3f}")

@@ -2,7 +2,7 @@
 """Trim range: trip point at codes 0, +31 and -32 of the comparator on its sampled DAC arrays."""
 import sys
 
-from comparator_trial import TRIM_OPTIONS, ComparatorTrials, Environment
+from comparator_trial import TRIM_MAX_STEP, ComparatorTrials, Environment
 
 from cinsar.measure import MeasureError, bisect_trip
 
@@ -37,7 +37,7 @@ def range_trips(trials):
 
 def main():
     env = Environment()
-    trials = ComparatorTrials(env, options=TRIM_OPTIONS)
+    trials = ComparatorTrials(env, max_step=TRIM_MAX_STEP)
     trips = range_trips(trials)
     for name, code in (("zero", 0), ("top", 31), ("bottom", -32)):
         print(f"trip_{name}_mv = {1e3 * trips[code]:.3f}")

@@ -2,9 +2,9 @@ Convergence of the trim trials
 ==============================
 
 The trim and trim_range benches run their comparator trials with these transient settings, set in
-benches/comparator_trial.py (MAX_STEP and TRIM_OPTIONS). The other benches that run trials
-(array_kick, sndr, the model's block runs in convert and ripple) keep the earlier OPTIONS, which
-differ only in trtol = 1, so that their figures stay as they were.
+benches/comparator_trial.py (TRIM_MAX_STEP and OPTIONS). The other benches that run trials
+(array_kick, sndr, linearity and the model's block runs in convert and ripple) keep the 200 ps cap
+(MAX_STEP), so that their figures stay as they were.
 
 .. list-table::
    :header-rows: 1
@@ -19,10 +19,10 @@ differ only in trtol = 1, so that their figures stay as they were.
      - 1e-4
      - 1e-3 (default)
    * - trtol
-     - 2 (trim and trim_range), 1 (other benches)
+     - 1
      - 7 (default)
    * - Maximum step
-     - 200 ps
+     - 1 ns (trim and trim_range), 200 ps (other benches)
      - 50 ps
    * - Sparse solver
      - KLU
@@ -31,13 +31,14 @@ differ only in trtol = 1, so that their figures stay as they were.
      - one clock of sampling, one decision
      - one clock of sampling, two decisions
    * - Trim sample, CPU
-     - about 38 s (extracted comparator)
+     - about 40 s (extracted comparator)
      - about 33 s (schematic)
 
-With these settings, halving the maximum step or tightening reltol to 1e-5 moves no trip point by
-more than one step of the benches' own bisection (0.049 mV), on eight ff_hot samples, on the
-comparator as extracted and on the schematic before the redesign, and trtol = 2 moves none by
-more than 0.044 mV against trtol = 1.
+With a 200 ps cap, halving it or tightening reltol to 1e-5 moves no trip point by more than one
+step of the benches' own bisection (0.049 mV), on eight ff_hot samples, on the comparator as
+extracted and on the schematic before the redesign, and halving it moves none by more than 0.039
+mV on eight ss_cold samples. The 1 ns cap of the trim benches moves none by more than 0.048 mV
+against the 200 ps cap at either corner.
 
 Profile of one trial
 --------------------
@@ -94,43 +95,60 @@ sample 1 alone, each against 1.70 s a trial for the CI settings:
      - no gain
    * - maximum step 1 ns
      - 1.62
-     - run through make convergence (below)
+     - run through make convergence (below), taken for the trim benches
    * - trtol 2
      - 1.45
-     - run through make convergence (below), taken for the trim benches
+     - run through make convergence (below), moved trips at ss_cold, not taken
 
-Twice the truncation tolerance
-------------------------------
+A longer step cap
+-----------------
 
-``make convergence`` with ``--try`` on commit 763dab1 (build/convergence of that run), trim search
-and residual and the trim_range trips for ff_hot samples 1 to 8, two runs at a time on a machine
-shared with five other runs. Moves in mV against the CI settings of that commit (trtol = 1):
+``make convergence`` with ``--try`` on commits 763dab1 (ff_hot) and f9d3cd9 (ss_cold), whose
+design is the same, trim search and residual and the trim_range trips for samples 1 to 8, two or
+eight runs at a time on a shared machine. Largest moves in mV against the CI settings of that commit (200 ps, trtol 1), and mean CPU
+seconds of a trim and a trim_range sample:
 
 .. list-table::
    :header-rows: 1
 
    * - Setting
-     - Largest move of a trip point
-     - Trim sample, CPU s
-     - trim_range sample, CPU s
-   * - trtol 1, 200 ps (reference)
+     - ff_hot, largest move
+     - ss_cold, largest move
+     - CPU, ff_hot
+     - CPU, ss_cold
+   * - 200 ps, trtol 1 (reference)
      - 
-     - 44.1
-     - 74.6
-   * - trtol 2, 200 ps
-     - 0.044 (code +31 of samples 2 and 6)
-     - 37.7
-     - 63.8
-   * - trtol 1, 1 ns
+     - 
+     - 44.1 / 74.6
+     - 48.9 / 81.8
+   * - 100 ps, trtol 1
+     - 0.049 (d47116e, above)
+     - 0.039
+     - 
+     - 53.1 / 91.0
+   * - 1 ns, trtol 1
      - 0.044 (code -32 of sample 3)
-     - 39.1
-     - 70.4
+     - 0.048 (code -32 of sample 5)
+     - 39.1 / 70.4
+     - 40.0 / 64.6
+   * - 200 ps, trtol 2
+     - 0.044 (code +31 of samples 2 and 6)
+     - 0.132 (code +31 of sample 5)
+     - 37.7 / 63.8
+     - 41.0 / 68.3
 
-Every other trip point of the 24 stayed where it was. Sample 1 kept code 4 under both new settings
-and code 5 under the reference, because its trip at code 5 lies 0.004 mV above zero, so its
-residual reads -1.012 mV instead of +0.004 mV. That is the flip near zero that the convergence table of the first cut
-shows below, and any setting can show it. We took trtol = 2 for the trim and trim_range benches,
-which save 15% of their CPU, and did not run the two together.
+Sample 1 at ff_hot kept code 4 under both new settings and code 5 under the reference, because its
+trip at code 5 lies 0.004 mV above zero, so its residual reads -1.012 mV instead of +0.004 mV. That
+is the flip near zero that the convergence table of the first cut shows below, and any setting can
+show it.
+
+trtol = 2 was taken first, on the ff_hot samples alone. The clean-clone CI run on 4d77cd3 then
+moved ss_cold residuals by up to 0.195 mV at the same code (sample 21, -0.504 to -0.309 mV), and the
+ss_cold samples above confirmed it, while half the step moved nothing there by more than 0.039 mV,
+so trtol went back to 1. Why the slow, cold corner needs the tighter tolerance was not looked into.
+The 1 ns cap stays within the bisection's 0.05 mV at both corners and saves 11 to 18% of a trim
+sample and 6 to 21% of a trim_range sample, so the trim benches take it. The two together were not
+run, and neither was the 1 ns cap at ss_hot or tt.
 
 The trim bench's two supply points at tt now run in the bench's own ngspice: a new transient at
 each supply starts from its own operating point, with the same circuit and mismatch draw. On tt

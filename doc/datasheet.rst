@@ -126,10 +126,16 @@ Characteristics
      - convert, every corner
    * - SNDR, 2.3975 MHz at 1 dB below full scale
      - 60.14
-     - 60.76
+     - 60.62
      - 61.04
      - dB
-     - model, 10 samples each at ss_cold and ss_hot; typical is their mean, tt is not run
+     - model, 10 samples each at ss_cold and ss_hot in CI; typical is the mean of two samples at tt (60.43 and 60.81) from make model-records, which gave 60.39 and 60.43 at ff_hot
+   * - DNL / INL, ramp of 32,768 conversions
+     - 
+     - DNLTT
+     - 
+     - LSB
+     - model, linearity bench at tt, two samples; make model-records gives -0.08 to +0.08 / -0.38 to +0.33 over 65,536 conversions at tt sample 1
    * - Comparator offset after trim, 160 samples
      - -1.129
      - -0.57
@@ -248,8 +254,8 @@ moves by when the supply later changes.
 Not specified
 -------------
 
-- Linearity over all codes (DNL and INL) comes only from the model (make model-records), with no
-  transistor run behind it.
+- Linearity over all codes (DNL and INL) comes only from the model, in CI's linearity row at tt and
+  in make model-records, with no transistor run behind it.
 - The arrays hold the comparator's kick alike at the four corners (within 0.18 mV of trip point
   with one array all at VREF and the other at ground), but not at every crossing of supply and
   temperature. At ff, -40 C, 1.98 V the same state moves the trip point by 0.59 mV, a quarter of an

@@ -27,7 +27,7 @@ def reltol_of(options):
 
 
 def settings():
-    step, options = comparator_trial.MAX_STEP, comparator_trial.TRIM_OPTIONS
+    step, options = comparator_trial.TRIM_MAX_STEP, comparator_trial.OPTIONS
     tighter = re.sub(r"\s*\breltol\s*=\s*\S+", "", options) + f" reltol={reltol_of(options) / 10:g}"
     return {
         "ci": (step, options),

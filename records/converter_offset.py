@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from comparator_trial import ROOT, TRIM_OPTIONS, ComparatorTrials, Environment, kit_cells  # noqa: E402
+from comparator_trial import ROOT, TRIM_MAX_STEP, ComparatorTrials, Environment, kit_cells  # noqa: E402
 from trim import trim_and_residual  # noqa: E402
 from trim_shift import BRACKET_V, TOLERANCE_V, Conversions  # noqa: E402
 
@@ -122,7 +122,7 @@ def search_trim():
     It runs in a process of its own because libngspice holds one circuit per process.
     """
     env = Environment()
-    trials = ComparatorTrials(env, options=TRIM_OPTIONS)
+    trials = ComparatorTrials(env, max_step=TRIM_MAX_STEP)
     code, residual = trim_and_residual(trials)
     (env.folder / "listing.txt").write_text("\n".join(listing(trials.spice)) + "\n")
     print(f"code = {code}")

@@ -47,7 +47,7 @@ def measure(job):
     corner, seed, _ = job
     sample_run.prepare(RUN / f"{corner}_{seed or 'nominal'}", corner, seed)
     started = time.process_time()
-    trials = comparator_trial.ComparatorTrials(comparator_trial.Environment(), options=comparator_trial.TRIM_OPTIONS)
+    trials = comparator_trial.ComparatorTrials(comparator_trial.Environment(), max_step=comparator_trial.TRIM_MAX_STEP)
     trips = []
     for code in range(TRIM_MIN, TRIM_MAX + 1):
         trials.set_trim(code)
@@ -165,7 +165,7 @@ def main():
                 runs.append(run)
         order = {(corner, seed): index for index, (corner, seed, _) in enumerate(SAMPLES)}
         runs.sort(key=lambda run: order[(run["corner"], run["seed"])])
-        settings = {"max_step": comparator_trial.MAX_STEP, "options": comparator_trial.TRIM_OPTIONS}
+        settings = {"max_step": comparator_trial.TRIM_MAX_STEP, "options": comparator_trial.OPTIONS}
         RUN.mkdir(parents=True, exist_ok=True)
         DATA.write_text(json.dumps({"settings": settings, "runs": runs}, indent=1))
     report(json.loads(DATA.read_text()))
