@@ -101,8 +101,8 @@ The comparator is as Magic extracted it and the other blocks are schematics. Mis
 except in the last row: the trim bench's 40 samples at the fast, cold crossing (``signoff sim
 signoff/cinsar.toml trim --corner ff_hot --at temp=-40 --samples 40``) and 20 at slow with passives
 low (records/crossings.toml, the ss_passives_low corner), also on the extracted comparator, run on
-commit 03def07 with the trim benches' present settings (trtol = 2). The crossings run took 45.2 CPU minutes, 28.4
-minutes wall, on a machine shared with other runs.
+commit fa6236d with the trim benches' present settings (1 ns step cap). The crossings run took
+45.2 CPU minutes, 28.4 minutes wall, on a machine shared with other runs.
 
 .. list-table::
    :header-rows: 1
@@ -210,7 +210,7 @@ minutes wall, on a machine shared with other runs.
      - trimmed_offset, within 1.5
      - the locked corner, in the README
      - not run
-     - -1.441 (40 samples)
+     - -1.402 (40 samples)
      - not run
      - -1.402 (20 samples)
 
@@ -229,10 +229,10 @@ What the crossings show:
   current, and with it the input pair's ID/gm and the trim. Strongest over weakest range at the
   crossings is 45.1 / 29.4 = 1.53, against 1.28 over the locked corners.
 * The trimmed offset still meets its limit at both strong crossings: the worst of 40 samples at
-  fast, cold, 1.98 V is -1.441 mV, as before the split, and the worst of 20 at slow with passives
-  low is -1.402 mV (-1.246 mV before the split, on other draws). Both exceed the 1.0 mV aimed at,
-  which stands in signoff/pending (trim_margin, crossing_trim_step). The 60 samples took 41 and 39
-  CPU seconds each on average.
+  fast, cold, 1.98 V is -1.402 mV (-1.441 mV before the split), and the worst of 20 at slow with
+  passives low is also -1.402 mV (-1.246 mV before the split, on other draws). Both exceed the 1.0
+  mV aimed at, which stands in signoff/pending (trim_margin, crossing_trim_step). The samples took
+  43 CPU seconds each on average, eight at a time.
 * The whole converter meets code_error at every crossing (0.48 LSB at most), and the model agrees
   with the transistors to 1 LSB at each (model_agreement), with the model's block runs at the
   crossing. The analog power stays under the 250 uW that the specification sets at tt, 184.3 uW at

@@ -271,7 +271,7 @@ cases it worked.
      - Run the crossing and measure its step.
      - make crossings.
      - open: mean step 1.41 mV at ff, 1.98 V, -40 C (1.37 mV at ss, passives low) and worst trimmed
-       offset there -1.441 mV of 40 samples (-1.402 mV of 20 at ss, passives low), from make
+       offset there -1.402 mV of 40 samples (-1.402 mV of 20 at ss, passives low), from make
        crossings and the trim bench on the split arrays (crossing_trim_step in signoff/pending)
    * - 22
      - One decision per code leaves the residual exposed to comparator noise. With 0.3 mV rms and

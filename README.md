@@ -192,8 +192,8 @@ the converter's MSB is. The production search (cinsar/trim.py) runs on those tri
 runs it, then the residual offset is found by bisection to 0.05 mV. At tt the offset with the kept
 code is found again at 1.62 and 1.98 V, each in a new transient of the same ngspice that starts at
 that supply, because the trim drivers' filtered supply would otherwise lag a step. The trials run
-with reltol 1e-4, trtol 2 and steps of at most 200 ps, and make convergence shows that they
-converge. The other benches that run trials keep trtol 1.
+with reltol 1e-4, trtol 1 and steps of at most 1 ns, and make convergence shows that they
+converge. The other benches that run trials keep a 200 ps cap.
 
 ## Real-number model
 
