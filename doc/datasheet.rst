@@ -8,7 +8,7 @@ the input common mode. The comparator's offset is trimmed in production through 
 TRIM input. The macro runs from one 1.8 V supply shared with the modem's logic, a 1.2 V reference
 and an 80 MHz clock.
 
-Unless a row says otherwise, figures come from the clean-clone CI run on commit 79c549e
+Unless a row says otherwise, figures come from the clean-clone CI run on commit e5cecc0
 (``signoff run signoff/cinsar.toml``), in which the comparator with its trim arrays is simulated
 from its Magic extraction and the other analog blocks from their schematics with estimated wire
 loads. Rows marked *model* come from the real-number model (model/cinsar_model.sv) with parameters
@@ -132,7 +132,7 @@ Characteristics
      - model, 10 samples each at ss_cold and ss_hot in CI; typical is the mean of two samples at tt (60.43 and 60.81) from make model-records, which gave 60.39 and 60.43 at ff_hot
    * - DNL / INL, ramp of 32,768 conversions
      - 
-     - DNLTT
+     - -0.141 to +0.145 / -0.363 to +0.373
      - 
      - LSB
      - model, linearity bench at tt, two samples; make model-records gives -0.08 to +0.08 / -0.38 to +0.33 over 65,536 conversions at tt sample 1
@@ -266,5 +266,7 @@ Not specified
 - Input bandwidth and SNDR against input frequency are not simulated. The sndr bench uses one tone.
 - Noise is a .noise estimate, since the transient runs are noiseless.
 - Output spread with a 50 mV square ripple on the shared supply is 1 LSB at every corner (stretch row) and
-  was run at TRIM = 0 only.
+  was run at TRIM = 0 only. The model, given the trip point's measured supply slope (0.17 to 0.52
+  mV/V) and the same ripple, shows no spread, so the transistors' spread comes from a path that the
+  model does not carry.
 - The arrays are schematics with an estimated top-plate wire and are not drawn.

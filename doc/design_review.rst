@@ -212,8 +212,9 @@ is a fault seen in a run.
      - Faults aim at short rows (trim sign at trim_range, dropped via at LVS). The CPU total is
        printed by .ci/run and recorded with each run.
      - the CPU total of the last clean-clone run.
-     - open: 281 CPU minutes and 2,871 s on 8 cores in the CI run on 79c549e (ci_cpu in
-       signoff/pending)
+     - open: 229 CPU minutes and 1,919 s on 8 cores in the CI run on e5cecc0, after the DAC weight
+       fault moved to the model's linearity row, the ripple record was halved and the trim benches
+       took a 1 ns step cap (ci_cpu in signoff/pending)
 
 Review of the trim redesign
 ---------------------------
@@ -349,7 +350,7 @@ These came out of the runs themselves rather than a reviewer's cases.
        03def07 the supply points run in the bench's own ngspice, so nothing travels and the test
        went with the hand-over.
      - the trim bench at tt in CI.
-     - fixed: every tt sample of the trim bench gave its figures in the CI run on CIRUN
+     - fixed: every tt sample of the trim bench gave its figures in the CI run on e5cecc0
 
 Findings on the switching that holds the common mode
 ----------------------------------------------------

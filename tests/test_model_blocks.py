@@ -78,3 +78,33 @@ def test_deck_header_stops_at_the_cells(tmp_path):
     (tmp_path / "run.sp").write_text("* title\n.include models.spice\n")
     with pytest.raises(mb.BlockError):
         model_agreement.deck_header(tmp_path)
+
+
+class SupplyComparator:
+    """Trials whose trip point moves linearly with the supply of the transient in progress."""
+
+    def __init__(self, trip_at_18, slope):
+        self.trip_at_18 = trip_at_18
+        self.slope = slope
+        self.vdd = 1.8
+        self.restarts = []
+        self.code = None
+
+    def restart(self, vdd):
+        self.vdd = vdd
+        self.restarts.append(vdd)
+
+    def set_trim(self, code):
+        self.code = code
+
+    def decide(self, differential):
+        return int(differential > self.trip_at_18 + self.slope * (self.vdd - 1.8))
+
+
+@pytest.mark.parametrize("slope", [0.26e-3, -5e-3, 20e-3])
+def test_supply_slope_restarts_at_each_end_and_gives_back_the_slope(slope):
+    trials = SupplyComparator(0.7e-3, slope)
+    measured, trips = mb.supply_slope(trials, 0, 0.7e-3)
+    assert trials.restarts == [1.62, 1.98] and trials.code == 0
+    assert measured == pytest.approx(slope, abs=2 * mb.SLOPE_TOLERANCE_V / 0.36)
+    assert trips[1.98] - trips[1.62] == pytest.approx(0.36 * slope, abs=2 * mb.SLOPE_TOLERANCE_V)

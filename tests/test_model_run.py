@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.run import ArrayCapacitors, ModelError, ModelParameters, code_density, logged_parameters  # noqa: E402
+from model.run import ArrayCapacitors, ModelError, ModelParameters, code_density, logged_parameters, run_model  # noqa: E402
 
 UNIT = 9.2e-15
 VREF = 1.2
@@ -75,3 +75,22 @@ def test_logged_parameters_need_vcm_and_vdd(tmp_path):
     log.write_text("vvp -n model.vvp +vdd=1.62\n")
     with pytest.raises(ModelError):
         logged_parameters(log)
+
+
+def test_supply_ripple_reaches_the_comparator(tmp_path):
+    # a steep supply term turns the ripple into a code that alternates
+    parameters = ModelParameters(vref=VREF, vcm=0.6, temp_c=27, vdd=1.8, array_p=nominal_array(),
+                                 array_n=nominal_array(), offsets={0.6: 0.0}, supply_slope=0.1)
+    inputs = [0.4] * 12
+    ripple = ("+ripple_v=0.05", "+ripple_hz=7e6", "+ripple_edge_ps=1000", "+ripple_lead_ps=22500")
+    held = run_model(parameters, inputs, tmp_path / "held", noiseless=True)
+    rippled = run_model(parameters, inputs, tmp_path / "rippled", noiseless=True, supply=ripple)
+    assert len(set(held)) == 1
+    assert max(rippled) - min(rippled) == 2 and min(rippled) < held[0] < max(rippled)
+
+
+def test_ripple_needs_all_of_its_plusargs(tmp_path):
+    parameters = ModelParameters(vref=VREF, vcm=0.6, temp_c=27, vdd=1.8, array_p=nominal_array(),
+                                 array_n=nominal_array(), offsets={0.6: 0.0})
+    with pytest.raises(ModelError):
+        run_model(parameters, [0.1], tmp_path, noiseless=True, supply=("+ripple_v=0.05",))

@@ -49,7 +49,7 @@ with estimated wire loads and junction areas, and the logic runs inside ngspice 
 ## Results
 
 All figures are from `signoff run signoff/cinsar.toml` and `signoff run signoff/comparator.toml`
-in the clean-clone CI run on commit 79c549e. The comparator, with its trim arrays, is simulated
+in the clean-clone CI run on commit e5cecc0. The comparator, with its trim arrays, is simulated
 from its extraction (Magic, capacitance only); the sampling switch, the arrays, the tail bias, the
 SR latch and the logic's buffers are schematics. Rows marked model come from the real-number model
 with parameters from block runs at that corner and sample. The limits are the specification's.
@@ -58,7 +58,7 @@ figures as an integrator needs them.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | State |
 |---|---|---|---|---|---|---|
-| Trimmed offset, 40 samples (mV) | within ±1.5 | -1.129 to 0.004 | -0.934 to 0.004 | -1.012 to 0.004 | -1.012 to 0.004 | met |
+| Trimmed offset, 40 samples (mV) | within ±1.5 | -1.129 to 0.004 | -0.934 to 0.004 | -1.012 to 0.004 | -1.012 to -0.035 | met |
 | Trim range up / down (mV) | at least 25 | 36.8 / 38.0 | 29.7 / 30.6 | 30.8 / 31.9 | 32.7 / 33.8 | met |
 | Supply shift, 40 samples (mV) | at most 5 | 0.09 to 2.50 | | | | met |
 | Decision time, 1 mV, trim fully loaded (ns) | at most 2.5 | | 2.17 | 2.33 | | met |
@@ -74,7 +74,7 @@ figures as an integrator needs them.
 | Route violations | 0 | 0 | | | | met |
 | Logic power at 80 MHz (uW) | reported | 598 (fast corner) | | | | stretch |
 | Comparator noise, .noise estimate (mV rms) | at most 0.6 (stretch) | 0.100 | 0.072 | 0.102 | 0.128 | stretch |
-| Output spread, 50 mV square ripple (LSB) | at most 2 (stretch) | 1 | 1 | 1 | 1 | stretch |
+| Output spread, 50 mV square ripple (LSB) | at most 2 (stretch) | 1 (model 0) | 1 (model 0) | 1 (model 0) | 1 (model 0) | stretch |
 
 The comparator runs in configuration signoff/comparator.toml (kind analog) for DRC, LVS,
 extraction and its own decision time, and in signoff/cinsar.toml (kind models) from that
@@ -82,9 +82,9 @@ extraction, together with every other row. The strongest over weakest trim range
 1.28 over the four corners. The worst residual, -1.129 mV at tt, is one local step of a transfer
 whose mean step there is 1.19 mV. The drawn comparator alone passes DRC in Magic and KLayout,
 matches its schematic in netgen and occupies 4,565 um2 (doc/layout.rst). The three planted faults
-of this configuration are caught: a sign slip of the trim (trim_range_up), a DAC bit drawn with
-half its falling units (sndr, 26.4 dB), and a controller that switches the DAC bit of the wrong
-cycle (logic_bench, 2,482 failures). A drawing slip of the layout is caught by LVS in
+of this configuration are caught: a sign slip of the trim (trim_range_up, -0.015 mV), a DAC bit
+drawn with half its falling units (model_dnl, 16.6 LSB), and a controller that switches the DAC bit
+of the wrong cycle (logic_bench, 2,482 failures). A drawing slip of the layout is caught by LVS in
 signoff/comparator.toml.
 
 The project also holds its own rows from the design review (doc/design_review.rst), each at its
@@ -92,7 +92,16 @@ corners: decisions kept by the SR latch through every comparator reset (hold_err
 and ss_hot); vload and vbias within 2 mV from the first to the last decision of a conversion
 (at most 1.01 and 0.66 mV, ff_hot); the sampling switch's HD3 tracking 2.4 MHz (-114.8 dBc at
 worst, ss_cold); the largest terminal-pair voltage of the sampling switch at ff_hot (1.997 V
-against 1.98 V, open); and the latch headroom at ss_cold (0.111 V against 0.2 V, open).
+against 1.98 V, open); the latch headroom at ss_cold (0.111 V against 0.2 V, open); and the
+model's DNL and INL at tt from a code-density ramp of 32,768 conversions on two samples' own block
+runs (-0.141 to +0.145 LSB and -0.363 to +0.373 LSB, within ±0.5 and ±1 LSB).
+
+The ripple bench converts six inputs with a 50 mV square ripple on the shared supply, and its post
+script runs the model with the same ripple and the trip point's supply slope measured at that
+corner (0.17 to 0.52 mV/V). The model's codes do not move (spread 0 at every corner), since that
+slope moves the trip point by at most 26 uV, while the transistors' spread is 1 LSB at every corner.
+So the model's supply term is the comparator's alone, and the transistors' spread comes from
+another path that the model does not carry and that no run has located.
 
 ## Quick start
 
@@ -107,11 +116,10 @@ make test        # unit tests, then signoff on every configuration, then the pen
 transistors' codes, the model's codes and the code error. In a fresh clone of b4da0d9 with an
 empty HOME it took 347 s and 5.8 CPU minutes. `make test` is what CI runs (`.ci/run`),
 which prints the run's wall time and the CPU time of every process it waited for. Its clean-clone
-run on commit 79c549e, after the fix of the kick, with an empty HOME, took 2,871 s on 8 cores and
-281 CPU minutes, of which the trim bench's 160 mismatch samples took 145. Earlier runs took 2,499 s
-and 247 CPU minutes (2233df7), 3,880 s and 361 CPU minutes on a host about 40% slower per run
-(38b9486), and 2,789 s and 275 CPU minutes (3310b82). All are over the 30 minutes and 160 CPU
-minutes aimed at (ci_cpu in signoff/pending).
+run on commit e5cecc0, with an empty HOME, took 1,919 s on 8 cores and 229 CPU minutes, of which
+the trim bench's 160 mismatch samples took 131. The run on 763dab1, before the trim benches' longer
+step cap, the shorter ripple record and the linearity row, took 3,051 s and 301 CPU minutes. Both
+are over the 30 minutes and 160 CPU minutes aimed at (ci_cpu in signoff/pending).
 
 ## Requirements
 
@@ -157,15 +165,16 @@ holds the real-number model with its testbench and the code that runs it.
 
 | Bench | File | Figures | CPU per run |
 |---|---|---|---|
-| trim | benches/trim.py | offset_mv, shift_mv (tt) | 37 to 51 s a sample, 78 to 102 s at tt with its two supply points |
-| trim_range | benches/trim_range.py | up_mv, down_mv | about 70 s (37 trials) |
-| array_kick | benches/array_kick.py | kick_p_vref_mv, kick_n_vref_mv: trip point with one array all at VREF and the other at ground, less the trials' own | about 2 min (39 trials) |
+| trim | benches/trim.py | offset_mv, shift_mv (tt) | 34 to 53 s a sample, 68 to 93 s at tt with its two supply points |
+| trim_range | benches/trim_range.py | up_mv, down_mv | about 60 s (37 trials) |
+| array_kick | benches/array_kick.py | kick_p_vref_mv, kick_n_vref_mv: trip point with one array all at VREF and the other at ground, less the trials' own | about 70 s (39 trials) |
 | decision | benches/decision.sp | t_dec_ns, hold_errors, vload_drift_mv, vbias_drift_mv | about 1 min |
-| convert | benches/convert.sp, benches/model_agreement.py | code_error_lsb, power_uw, model_diff_lsb | about 7 min, and 1.5 min for the model's block runs |
-| sndr | benches/sndr.py | sndr_db, full_scale_v, tone_v (model) | about 55 s a sample |
+| convert | benches/convert.sp, benches/model_agreement.py | code_error_lsb, power_uw, model_diff_lsb | about 4.8 min, and 1 min for the model's block runs |
+| sndr | benches/sndr.py | sndr_db, full_scale_v, tone_v (model) | about 75 s a sample |
+| linearity | benches/linearity.py | dnl_lsb, inl_lsb (model, code density of a 32,768-conversion ramp) | about 105 s a sample |
 | switch_hd | benches/switch_hd.py | hd2_dbc, hd3_dbc of one side tracking 2.4 MHz | seconds |
 | flow | benches/flow.py, flow/ | setup_slack_ns, hold_slack_ns, route_violations, logic_power_uw | about 1.5 min |
-| ripple | benches/ripple.sp | spread_lsb | about 5 min |
+| ripple | benches/ripple.sp, benches/model_agreement.py | spread_lsb of six conversions; model_spread_lsb, the model's with the measured supply slope | about 4 min, and 1.4 min for the model's block runs |
 | noise | benches/noise.sp | noise_est_mv (.noise estimate) | seconds |
 | headroom | benches/headroom.sp | headroom_saturated_v and its parts | seconds |
 | bootstrap_switch | benches/bootstrap_switch.sp | vpair_max_v, ron_ohm | seconds |
