@@ -148,7 +148,9 @@ ss_cold samples above confirmed it, while half the step moved nothing there by m
 so trtol went back to 1. Why the slow, cold corner needs the tighter tolerance was not looked into.
 The 1 ns cap stays within the bisection's 0.05 mV at both corners and saves 11 to 18% of a trim
 sample and 6 to 21% of a trim_range sample, so the trim benches take it. The two together were not
-run, and neither was the 1 ns cap at ss_hot or tt.
+run, and neither was make convergence at ss_hot or tt. Over all 160 samples, the clean-clone CI run
+on e5cecc0 with the 1 ns cap kept every trimmed offset and supply shift within 0.04 mV of the run
+on 763dab1, apart from ff_hot sample 1, whose trip at code 5 lies 0.004 mV above zero.
 
 The trim bench's two supply points at tt now run in the bench's own ngspice: a new transient at
 each supply starts from its own operating point, with the same circuit and mismatch draw. On tt

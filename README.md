@@ -82,7 +82,7 @@ extraction, together with every other row. The strongest over weakest trim range
 1.28 over the four corners. The worst residual, -1.129 mV at tt, is one local step of a transfer
 whose mean step there is 1.19 mV. The drawn comparator alone passes DRC in Magic and KLayout,
 matches its schematic in netgen and occupies 4,565 um2 (doc/layout.rst). The three planted faults
-of this configuration are caught: a sign slip of the trim (trim_range_up, -0.015 mV), a DAC bit
+of this configuration are caught: a sign slip of the trim (trim_range_up, -0.034 mV), a DAC bit
 drawn with half its falling units (model_dnl, 16.6 LSB), and a controller that switches the DAC bit
 of the wrong cycle (logic_bench, 2,482 failures). A drawing slip of the layout is caught by LVS in
 signoff/comparator.toml.
