@@ -117,7 +117,9 @@ transistors' codes, the model's codes and the code error. In a fresh clone of b4
 empty HOME it took 347 s and 5.8 CPU minutes. `make test` is what CI runs (`.ci/run`),
 which prints the run's wall time and the CPU time of every process it waited for. Its clean-clone
 run on commit e5cecc0, with an empty HOME, took 1,919 s on 8 cores and 229 CPU minutes, of which
-the trim bench's 160 mismatch samples took 131. The run on 763dab1, before the trim benches' longer
+the trim bench's 160 mismatch samples took 131. Two later runs of the same benches took 1,861 s and
+217 CPU minutes (b831d45) and 2,130 s and 253 CPU minutes (95f45d3, on a host whose processes each
+took about a fifth more CPU). The run on 763dab1, before the trim benches' longer
 step cap, the shorter ripple record and the linearity row, took 3,051 s and 301 CPU minutes. Both
 are over the 30 minutes and 160 CPU minutes aimed at (ci_cpu in signoff/pending).
 
