@@ -13,8 +13,18 @@ from cinsar.measure import code_error_lsb, read_conversions, spread_lsb  # noqa:
 BENCHES = {"convert": 8, "ripple": 6}
 
 # ripple.sp's square ripple on VDDA, for the model: 50 mV, 7 MHz, 1 ns edges, rising at 20 ns and so
-# 22.5 ns ahead of the first conversion at 42.5 ns
+# 22.5 ns ahead of the first conversion at 42.5 ns. The deck's own lines are checked against these,
+# so that an edit of one cannot leave the model a different ripple.
 RIPPLE = ("+ripple_v=0.05", "+ripple_hz=7e6", "+ripple_edge_ps=1000", "+ripple_lead_ps=22500")
+RIPPLE_DECK_LINES = (".param ripple=50m",
+                     "Vsupply supply 0 pulse({vdd-ripple/2} {vdd+ripple/2} 20n 1n 1n {1/14meg-1n} {1/7meg})")
+
+
+def check_ripple_deck(deck_text):
+    lines = [line.strip() for line in deck_text.splitlines()]
+    missing = [line for line in RIPPLE_DECK_LINES if line not in lines]
+    if missing:
+        raise SystemExit("the deck's ripple is not the one given to the model; no line: " + "; ".join(missing))
 
 
 def conversions(folder, name, vdd):
@@ -55,6 +65,7 @@ def main():
         print(f"spread_lsb = {spread_lsb(groups)}")
 
         from model_agreement import model_codes
+        check_ripple_deck((folder / "run.sp").read_text())
         model = model_codes(folder, inputs, ripple=RIPPLE)
         print("model codes: " + " ".join(str(code) for code in model))
         model_groups = {}

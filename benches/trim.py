@@ -2,7 +2,6 @@
 """Production trim search on the comparator with its sampled DAC arrays, then the residual offset."""
 import resource
 import sys
-import time
 
 from comparator_trial import TRIM_MAX_STEP, ComparatorTrials, Environment
 
@@ -46,7 +45,6 @@ def supply_point(trials, vdd, code, centre):
 
 
 def main():
-    started = time.process_time()
     env = Environment()
     trials = ComparatorTrials(env, max_step=TRIM_MAX_STEP)
     code, offset = trim_and_residual(trials)

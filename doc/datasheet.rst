@@ -129,13 +129,13 @@ Characteristics
      - 60.62
      - 61.04
      - dB
-     - model, 10 samples each at ss_cold and ss_hot in CI; typical is the mean of two samples at tt (60.43 and 60.81) from make model-records, which gave 60.39 and 60.43 at ff_hot
+     - model, 10 samples each at ss_cold and ss_hot in CI; typical is the mean of two samples at tt (60.43 and 60.81) from make model-records on 03def07, which gave 60.39 and 60.43 at ff_hot
    * - DNL / INL, ramp of 32,768 conversions
      - 
      - -0.141 to +0.145 / -0.363 to +0.373
      - 
      - LSB
-     - model, linearity bench at tt, two samples; make model-records gives -0.08 to +0.08 / -0.38 to +0.33 over 65,536 conversions at tt sample 1
+     - model, linearity bench at tt, two samples; make model-records on 03def07 gives -0.08 to +0.08 / -0.38 to +0.33 over 65,536 conversions at tt sample 1
    * - Comparator offset after trim, 160 samples
      - -1.129
      - -0.57

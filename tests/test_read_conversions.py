@@ -1,3 +1,6 @@
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -61,3 +64,13 @@ def test_kick_at_the_tracking_edge_is_not_read():
     fall = np.flatnonzero((sample[:-1] > VDD / 2) & (sample[1:] <= VDD / 2))[0] + 1
     vdiff[fall] = 0.45
     assert read_conversions(time, dvalid, bits, sample, vdiff, VDD)[0][0] == pytest.approx(0.5)
+
+
+def test_ripple_deck_matches_the_model_ripple():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import convert_post
+
+    deck = (Path(__file__).resolve().parent.parent / "benches/ripple.sp").read_text()
+    convert_post.check_ripple_deck(deck)
+    with pytest.raises(SystemExit):
+        convert_post.check_ripple_deck(deck.replace(".param ripple=50m", ".param ripple=100m"))
