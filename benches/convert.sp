@@ -37,7 +37,7 @@ Vinn inn_src 0 pwl(0 {vcm-vd0/2}
 Rinp inp_src vinp 100
 Rinn inn_src vinn 100
 
-* clock, reset and a TRIM of 0, through 50 ohm
+* clock, reset, a TRIM of 0 and TRACK low, through 50 ohm
 * RST_N stays low over two clock edges, because Icarus starts it at 0 and sees no falling edge.
 * The first conversion then starts at 42.5 ns.
 Vclk clk_src 0 pulse(0 {vdd} 5n {tedge} {tedge} {tclk/2-tedge} {tclk})
@@ -51,10 +51,12 @@ Rtrim2 trim_src trim2 50
 Rtrim3 trim_src trim3 50
 Rtrim4 trim_src trim4 50
 Rtrim5 trim_src trim5 50
+Rtrack trim_src track 50
 
 * converter
-Xdut vinp vinn vref vdda vddd 0 clk rst_n trim0 trim1 trim2 trim3 trim4 trim5
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dvalid cinsar
+Xdut vinp vinn vref vdda vddd 0 clk rst_n trim0 trim1 trim2 trim3 trim4 trim5 track
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dvalid
++ trim_out0 trim_out1 trim_out2 trim_out3 trim_out4 trim_out5 cinsar
 
 * output pins into 5 fF each
 Cd0 dout0 0 5f

@@ -14,6 +14,8 @@ module logic_check;
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic [5:0] trim = 6'd0;
+    logic       track = 1'b0;
+    logic [5:0] trim_out;
     real        vinp = 0.6;
     real        vinn = 0.6;
     real        vdd = 1.8;
@@ -21,8 +23,8 @@ module logic_check;
     logic       dvalid;
 
     cinsar_model dut (
-        .clk(clk), .rst_n(rst_n), .trim(trim), .vinp(vinp), .vinn(vinn), .vdd(vdd),
-        .dout(dout), .dvalid(dvalid)
+        .clk(clk), .rst_n(rst_n), .trim(trim), .track(track), .vinp(vinp), .vinn(vinn), .vdd(vdd),
+        .trim_out(trim_out), .dout(dout), .dvalid(dvalid)
     );
 
     always #HalfPeriod clk = ~clk;

@@ -6,28 +6,30 @@ module logic_reset;
     logic       rst_n = 1'b1;
     logic       cmp = 1'b0;
     logic [5:0] trim = 6'd0;
-    logic       sample, cmp_clk, dvalid;
+    logic       track = 1'b0;
+    logic       sample, cmp_clk, plate_short, dvalid;
     logic [8:0] dac_p, dac_n;
-    logic [5:0] trim_p, trim_n;
+    logic [5:0] trim_p, trim_n, trim_out;
     logic [9:0] dout;
-    logic [42:0] outputs;
+    logic [49:0] outputs;
     integer     worst = 0;
     integer     unknown;
     integer     bit_index;
     integer     seed = 7;
 
     cinsar_logic dut (
-        .clk(clk), .rst_n(rst_n), .cmp(cmp), .trim(trim), .sample(sample), .cmp_clk(cmp_clk),
-        .dac_p(dac_p), .dac_n(dac_n), .trim_p(trim_p), .trim_n(trim_n), .dout(dout), .dvalid(dvalid)
+        .clk(clk), .rst_n(rst_n), .cmp(cmp), .trim(trim), .track(track), .sample(sample), .cmp_clk(cmp_clk),
+        .plate_short(plate_short), .dac_p(dac_p), .dac_n(dac_n), .trim_p(trim_p), .trim_n(trim_n),
+        .trim_out(trim_out), .dout(dout), .dvalid(dvalid)
     );
 
     always #6250 clk = ~clk;
 
     // count bit by bit, since $isunknown on a concatenation misreads in Icarus
     task automatic check;
-        outputs = {sample, cmp_clk, dac_p, dac_n, trim_p, trim_n, dout, dvalid};
+        outputs = {sample, cmp_clk, plate_short, dac_p, dac_n, trim_p, trim_n, trim_out, dout, dvalid};
         unknown = 0;
-        for (bit_index = 0; bit_index < 43; bit_index++)
+        for (bit_index = 0; bit_index < 50; bit_index++)
             if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
                 unknown++;
         if (unknown > worst)

@@ -8,9 +8,11 @@ module cinsar_model (
     input  logic       clk,
     input  logic       rst_n,
     input  logic [5:0] trim,
+    input  logic       track,
     input  real        vinp,
     input  real        vinn,
     input  real        vdd,
+    output logic [5:0] trim_out,
     output logic [9:0] dout,
     output logic       dvalid
 );
@@ -21,6 +23,7 @@ module cinsar_model (
     // controller
     logic       sample;
     logic       cmp_clk;
+    logic       plate_short;
     logic       cmp;
     logic [8:0] dac_p;
     logic [8:0] dac_n;
@@ -28,9 +31,9 @@ module cinsar_model (
     logic [5:0] trim_n;
 
     cinsar_logic logic_core (
-        .clk(clk), .rst_n(rst_n), .cmp(cmp), .trim(trim),
-        .sample(sample), .cmp_clk(cmp_clk), .dac_p(dac_p), .dac_n(dac_n),
-        .trim_p(trim_p), .trim_n(trim_n), .dout(dout), .dvalid(dvalid)
+        .clk(clk), .rst_n(rst_n), .cmp(cmp), .trim(trim), .track(track),
+        .sample(sample), .cmp_clk(cmp_clk), .plate_short(plate_short), .dac_p(dac_p), .dac_n(dac_n),
+        .trim_p(trim_p), .trim_n(trim_n), .trim_out(trim_out), .dout(dout), .dvalid(dvalid)
     );
 
     // parameters
@@ -207,9 +210,14 @@ module cinsar_model (
     real threshold;
     logic decision;
 
+    // With the short closed the arrays are back in reset and both plates settle to their charge-weighted mean.
     always @(posedge cmp_clk) begin
         top_p = top_plate(held_p, dac_p, dac_n, 1'b0);
         top_n = top_plate(held_n, dac_n, dac_p, 1'b1);
+        if (plate_short) begin
+            top_p = (total(1'b0) * top_p + total(1'b1) * top_n) / (total(1'b0) + total(1'b1));
+            top_n = top_p;
+        end
         threshold = trip_point(0.5 * (top_p + top_n), int'(trim_p) - 32, vdd);
         if (noise_on)
             threshold += noise_rms * gaussian();

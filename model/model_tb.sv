@@ -6,6 +6,8 @@ module model_tb;
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic [5:0] trim = '0;
+    logic       track = 1'b0;
+    logic [5:0] trim_out;
     real        vinp;
     real        vinn;
     real        vdd;

@@ -63,9 +63,12 @@ Rtrim2 trim2_src trim2 50
 Rtrim3 trim3_src trim3 50
 Rtrim4 trim4_src trim4 50
 Rtrim5 trim5_src trim5 50
+Vtrack track_src 0 0
+Rtrack track_src track 50
 
-Xdut vinp vinn vref vdda vddd 0 clk rst_n trim0 trim1 trim2 trim3 trim4 trim5
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dvalid cinsar
+Xdut vinp vinn vref vdda vddd 0 clk rst_n trim0 trim1 trim2 trim3 trim4 trim5 track
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dvalid
++ trim_out0 trim_out1 trim_out2 trim_out3 trim_out4 trim_out5 cinsar
 Cd9 dout9 0 5f
 Cdv dvalid 0 5f
 

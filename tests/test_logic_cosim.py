@@ -21,7 +21,7 @@ CODE = 0x2A5
 
 SIGNALS = (["clk", "sample", "cmp_clk"] + [f"dac_p{i}" for i in range(9)] + [f"dac_n{i}" for i in range(9)]
            + [f"trim_p{i}" for i in range(6)] + [f"trim_n{i}" for i in range(6)]
-           + [f"dout{i}" for i in range(10)] + ["dvalid"])
+           + [f"dout{i}" for i in range(10)] + ["dvalid", "plate_short"] + [f"trim_out{i}" for i in range(6)])
 
 # TRIM in force from cycle 2 of each conversion on, and the u expected on trim_p
 TRIM_STEPS = [(0, 0), (1, -32), (3, -1), (5, 0), (7, 31)]
@@ -105,15 +105,18 @@ def test_dac_bit_order(waves):
     for conversion in range(8):
         assert word(waves, "dac_p", 9, in_cycle(conversion, 1)) == 0
         assert word(waves, "dac_n", 9, in_cycle(conversion, 1)) == 0
-        assert word(waves, "dac_p", 9, in_cycle(conversion, 14)) == CODE >> 1
-        assert word(waves, "dac_n", 9, in_cycle(conversion, 14)) == ~(CODE >> 1) & 0x1FF
+        assert word(waves, "dac_p", 9, in_cycle(conversion, 13)) == CODE >> 1
+        assert word(waves, "dac_n", 9, in_cycle(conversion, 13)) == ~(CODE >> 1) & 0x1FF
+        assert word(waves, "dac_p", 9, in_cycle(conversion, 14)) == 0
+        assert word(waves, "dac_n", 9, in_cycle(conversion, 14)) == 0
 
 
 def test_sample_and_comparator_clock(waves):
     for conversion in range(8):
         for cycle in range(16):
             assert level(waves, "sample", in_cycle(conversion, cycle)) == int(cycle < 4)
-            assert level(waves, "cmp_clk", in_cycle(conversion, cycle, 0.75)) == int(4 <= cycle <= 13)
+            assert level(waves, "cmp_clk", in_cycle(conversion, cycle, 0.75)) == int(4 <= cycle <= 13 or cycle == 15)
+            assert level(waves, "plate_short", in_cycle(conversion, cycle)) == int(cycle >= 14)
             assert level(waves, "cmp_clk", in_cycle(conversion, cycle, 0.25)) == 0
 
 
@@ -126,3 +129,4 @@ def test_trim_bit_order(waves, first, trim):
             when = in_cycle(conversion, cycle)
             assert word(waves, "trim_p", 6, when) == expected, f"trim_p in conversion {conversion} cycle {cycle}"
             assert word(waves, "trim_n", 6, when) == 63 - expected, f"trim_n in conversion {conversion} cycle {cycle}"
+            assert word(waves, "trim_out", 6, when) == trim & 0x3F, f"trim_out in conversion {conversion} cycle {cycle}"

@@ -28,17 +28,22 @@ Vtrim3 trim3 0 pwl(0 0 542.5n 0 542.6n {vdd} 942.5n {vdd} 942.6n 0 1342.5n 0 134
 Vtrim4 trim4 0 pwl(0 0 542.5n 0 542.6n {vdd} 942.5n {vdd} 942.6n 0 1342.5n 0 1342.6n {vdd})
 Vtrim5 trim5 0 pwl(0 0 142.5n 0 142.6n {vdd} 942.5n {vdd} 942.6n 0)
 
-Xlogic clk rst_n cmp trim0 trim1 trim2 trim3 trim4 trim5 sample cmp_clk
+* TRACK held low, so the trim drivers carry TRIM through the shorted decision too
+Vtrack track 0 0
+
+Xlogic clk rst_n cmp trim0 trim1 trim2 trim3 trim4 trim5 track sample cmp_clk plate_short
 + dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_p5 dac_p6 dac_p7 dac_p8
 + dac_n0 dac_n1 dac_n2 dac_n3 dac_n4 dac_n5 dac_n6 dac_n7 dac_n8
 + trim_p0 trim_p1 trim_p2 trim_p3 trim_p4 trim_p5
 + trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 trim_n5
++ trim_out0 trim_out1 trim_out2 trim_out3 trim_out4 trim_out5
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
 + dvalid vddd 0 cinsar_logic
 
 * Loads, about one gate input and a short wire each
 Csample sample 0 5f
 Ccmp_clk cmp_clk 0 5f
+Cplate_short plate_short 0 5f
 Cdac_p0 dac_p0 0 5f
 Cdac_p1 dac_p1 0 5f
 Cdac_p2 dac_p2 0 5f
@@ -69,6 +74,12 @@ Ctrim_n2 trim_n2 0 5f
 Ctrim_n3 trim_n3 0 5f
 Ctrim_n4 trim_n4 0 5f
 Ctrim_n5 trim_n5 0 5f
+Ctrim_out0 trim_out0 0 5f
+Ctrim_out1 trim_out1 0 5f
+Ctrim_out2 trim_out2 0 5f
+Ctrim_out3 trim_out3 0 5f
+Ctrim_out4 trim_out4 0 5f
+Ctrim_out5 trim_out5 0 5f
 Cdout0 dout0 0 5f
 Cdout1 dout1 0 5f
 Cdout2 dout2 0 5f
@@ -88,6 +99,7 @@ Cdvalid dvalid 0 5f
 + v(trim_n0) v(trim_n1) v(trim_n2) v(trim_n3) v(trim_n4) v(trim_n5)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 + v(dvalid)
++ v(plate_short) v(trim_out0) v(trim_out1) v(trim_out2) v(trim_out3) v(trim_out4) v(trim_out5)
 
 .tran 100p 1650n 0 1n
 
@@ -101,5 +113,6 @@ wrdata cosim_bitorder.txt v(clk) v(sample) v(cmp_clk)
 + v(trim_n0) v(trim_n1) v(trim_n2) v(trim_n3) v(trim_n4) v(trim_n5)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 + v(dvalid)
++ v(plate_short) v(trim_out0) v(trim_out1) v(trim_out2) v(trim_out3) v(trim_out4) v(trim_out5)
 .endc
 .end

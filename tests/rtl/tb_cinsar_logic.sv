@@ -9,20 +9,23 @@ module tb_cinsar_logic;
     logic       rst_n = 1'b1;
     logic       cmp = 1'b0;
     logic [5:0] trim = 6'd0;
+    logic       track = 1'b0;
     logic       sample;
     logic       cmp_clk;
+    logic       plate_short;
     logic [8:0] dac_p;
     logic [8:0] dac_n;
     logic [5:0] trim_p;
     logic [5:0] trim_n;
+    logic [5:0] trim_out;
     logic [9:0] dout;
     logic       dvalid;
 
     cinsar_logic dut (.*);
 
     // Icarus returns 1 from $isunknown on any concatenation, so the outputs are gathered in one vector first.
-    logic [52:0] every_output;
-    assign every_output = {sample, cmp_clk, dac_p, dac_n, trim_p, trim_n, dout, dvalid};
+    logic [49:0] every_output;
+    assign every_output = {sample, cmp_clk, plate_short, dac_p, dac_n, trim_p, trim_n, trim_out, dout, dvalid};
 
     always #(ClockPeriod / 2) clk = ~clk;
 
@@ -50,8 +53,14 @@ module tb_cinsar_logic;
         return difference > 0;
     endfunction
 
+    // The plates are shorted in cycle 15, where the decision follows the comparator's own offset.
+    int unsigned shorted_seed = 3;
+
     always @(posedge cmp_clk)
-        cmp <= #0.5 decide(code, dac_p, dac_n);
+        if (plate_short)
+            cmp <= #0.5 $urandom(shorted_seed) % 2;
+        else
+            cmp <= #0.5 decide(code, dac_p, dac_n);
 
     // Edge count since reset release and trim history
     always @(posedge clk or negedge rst_n) begin
@@ -86,10 +95,19 @@ module tb_cinsar_logic;
             if (phase() < 4 && (dac_p != 0 || dac_n != 0))
                 fail($sformatf("DAC switched while sampling (p %b, n %b)", dac_p, dac_n));
 
-            if (edges != 0 && phase() >= 14) begin
+            if (plate_short !== (edges != 0 && phase() >= 14))
+                fail($sformatf("plate_short = %b in cycle %0d", plate_short, phase()));
+
+            if (edges != 0 && phase() == 13) begin
                 if (dac_p !== code[9:1] || dac_n !== ~code[9:1])
                     fail($sformatf("DAC pattern p %b n %b after code %0d", dac_p, dac_n, code));
             end
+
+            if (phase() >= 14 && (dac_p != 0 || dac_n != 0))
+                fail($sformatf("DAC not back in reset with the plates shorted (p %b, n %b)", dac_p, dac_n));
+
+            if (trim_out !== (trim_p ^ 6'b100000))
+                fail($sformatf("trim_out %b with trim_p %b and TRACK low", trim_out, trim_p));
 
             if (trim_n !== ~trim_p)
                 fail($sformatf("trim_n %b is not the complement of trim_p %b", trim_n, trim_p));
@@ -113,10 +131,10 @@ module tb_cinsar_logic;
         last_dout = dout;
     end
 
-    // Comparator clock: high only in the low half of cycles 4 to 13
+    // Comparator clock: high only in the low half of cycles 4 to 13 and 15
     always @(posedge cmp_clk) begin
         compare_pulses++;
-        if (clk !== 1'b0 || phase() < 4 || phase() > 13)
+        if (clk !== 1'b0 || phase() < 4 || phase() == 14)
             fail($sformatf("cmp_clk rose in cycle %0d with clk = %b", phase(), clk));
     end
 
@@ -125,7 +143,7 @@ module tb_cinsar_logic;
         if (cmp_clk !== 1'b0)
             fail("cmp_clk high in the first half of a cycle");
         if (rst_n && edges > 1 && phase() == 0) begin
-            if (compare_pulses != 10)
+            if (compare_pulses != 11)
                 fail($sformatf("%0d comparator pulses in one conversion", compare_pulses));
             compare_pulses = 0;
         end
@@ -150,7 +168,7 @@ module tb_cinsar_logic;
         #1;
         if ($isunknown(every_output))
             fail($sformatf("unknown value on an output during reset: %b", every_output));
-        if ({sample, cmp_clk, dac_p, dac_n, dout, dvalid} !== '0 || trim_p !== 6'd32 || trim_n !== 6'd31)
+        if ({sample, cmp_clk, plate_short, dac_p, dac_n, dout, dvalid} !== '0 || trim_p !== 6'd32 || trim_n !== 6'd31)
             fail("reset values");
         last_trim_p = trim_p;
         last_dout = dout;
@@ -190,7 +208,7 @@ module tb_cinsar_logic;
         wait_cycle(8);
         #1 rst_n = 1'b0;
         #1;
-        if ({sample, cmp_clk, dac_p, dac_n, dout, dvalid} !== '0 || trim_p !== 6'd32)
+        if ({sample, cmp_clk, plate_short, dac_p, dac_n, dout, dvalid} !== '0 || trim_p !== 6'd32)
             fail("values after a reset in mid-conversion");
         checked_codes = 0;
         compare_pulses = 0;

@@ -11,12 +11,15 @@ module tb_trim_tester;
     logic       rst_n = 1'b1;
     logic       cmp = 1'b0;
     logic [5:0] trim = 6'd0;
+    logic       track = 1'b0;
     logic       sample;
     logic       cmp_clk;
+    logic       plate_short;
     logic [8:0] dac_p;
     logic [8:0] dac_n;
     logic [5:0] trim_p;
     logic [5:0] trim_n;
+    logic [5:0] trim_out;
     logic [9:0] dout;
     logic       dvalid;
 
