@@ -58,6 +58,10 @@ Pins
      - in
      - digital
      - signed trim code, two's complement, -32 to +31, asynchronous to CLK
+   * - TRACK
+     - in
+     - digital
+     - high runs the background trim tracking loop, low keeps the TRIM code; asynchronous to CLK
    * - DOUT[9:0]
      - out
      - digital
@@ -66,6 +70,10 @@ Pins
      - out
      - digital
      - high for one CLK cycle when DOUT changes
+   * - TRIM_OUT[5:0]
+     - out
+     - digital
+     - signed trim code in force, two's complement, changed only at the edge into cycle 2
 
 Timing
 ------
@@ -83,8 +91,14 @@ The macro converts continuously. Cycle 0 of each conversion starts on a rising C
      - the inputs are held (sampling instant)
    * - 4 to 13
      - ten decisions, MSB first, one in the second half of each cycle
+   * - edge into 14
+     - the last decision is captured, both arrays return to reset and the top plates are shorted
    * - edge into 15
      - DOUT is loaded and DVALID rises for one cycle, 11 cycles (137.5 ns) after the sampling instant
+   * - 15
+     - the comparator decides once more on the shorted plates (the shorted decision)
+   * - edge into 0
+     - the short opens as the inputs start to track again
 
 DVALID first rises in the second conversion after reset, since the sampling switches' boost
 capacitors charge during the first. TRIM passes two synchroniser flops and is loaded once per

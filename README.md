@@ -12,10 +12,11 @@ runs each conversion in 16 clocks of 80 MHz. Comparator offset is trimmed in pro
 ```
  VINP -[100R]- bootstrap_switch -+- top_p ---+-> comparator -> sr_latch -> cmp --+
                                  |  cdac     |      ^ cmp_clk   ^ trim_p/trim_n   |
- VINN -[100R]- bootstrap_switch -+- top_n ---+      ^ vbias, vload, vtrim         |
-                                    cdac            ^ tail_bias <- VREF, VDDA     v
-        sample, cmp_clk, dac_p[8:0], dac_n[8:0], trim_p, trim_n  <-  cinsar_logic <- CLK, RST_N, TRIM[5:0]
-                                                                                  -> DOUT[9:0], DVALID
+      plate_short -> short_switch|           |      ^ vbias, vload, vtrim         |
+                                 |  cdac     |      ^ tail_bias <- VREF, VDDA     |
+ VINN -[100R]- bootstrap_switch -+- top_n ---+                                    v
+      sample, cmp_clk, plate_short, dac_p/dac_n[8:0], trim_p/trim_n  <-  cinsar_logic <- CLK, RST_N, TRIM[5:0], TRACK
+                                                                                  -> DOUT[9:0], DVALID, TRIM_OUT[5:0]
 ```
 
 The split came from the model's first block runs. With plain monotonic switching the last decisions
@@ -43,8 +44,10 @@ with estimated wire loads and junction areas, and the logic runs inside ngspice 
 | CLK | in | 80 MHz clock, 16 clocks per conversion |
 | RST_N | in | asynchronous reset, active low, held over at least two clock edges |
 | TRIM[5:0] | in | signed trim code, -32 to +31, loaded at cycle 2 of each conversion |
+| TRACK | in | high runs the background trim tracking loop, low keeps the TRIM pins' code |
 | DOUT[9:0] | out | result, offset binary (512 at zero input) |
 | DVALID | out | high for one clock when DOUT changes, from the second conversion after reset |
+| TRIM_OUT[5:0] | out | signed trim code in force, which changes only at cycle 2 |
 
 ## Results
 
