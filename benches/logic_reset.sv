@@ -1,6 +1,7 @@
 `timescale 1ps / 1ps
 
-// Reset test of cinsar_logic: every output bit must be known from the first check inside reset onwards.
+// Reset test of cinsar_logic: every output bit must be known from the first check inside reset onwards, with TRACK
+// low and then high.
 module logic_reset;
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -16,6 +17,9 @@ module logic_reset;
     integer     unknown;
     integer     bit_index;
     integer     seed = 7;
+    bit         strobed = 1'b0;
+
+    localparam int SearchConversions = 10;
 
     cinsar_logic dut (
         .clk(clk), .rst_n(rst_n), .cmp(cmp), .trim(trim), .track(track), .sample(sample), .cmp_clk(cmp_clk),
@@ -24,6 +28,10 @@ module logic_reset;
     );
 
     always #6250 clk = ~clk;
+
+    always @(posedge cmp_clk)
+        if (track && rst_n)
+            strobed = 1'b1;
 
     // count bit by bit, since $isunknown on a concatenation misreads in Icarus
     task automatic check;
@@ -45,6 +53,25 @@ module logic_reset;
         repeat (64) begin
             @(negedge clk);
             cmp = $urandom(seed) & 1;
+            check();
+        end
+
+        // TRACK high through reset and the search, cmp unknown until the comparator's first strobe
+        // cmp takes a value 2.3 ns after each strobe edge from then on, as the comparator's latch does.
+        @(negedge clk);
+        rst_n = 1'b0;
+        cmp = 1'bx;
+        #1000 track = 1'b1;
+        check();
+        repeat (2) @(posedge clk);
+        #1000 check();
+        rst_n = 1'b1;
+        repeat (16 * SearchConversions) begin
+            @(negedge clk);
+            check();
+            #2300;
+            if (strobed)
+                cmp = $urandom(seed) & 1;
             check();
         end
         $display("unknown_outputs = %0d", worst);

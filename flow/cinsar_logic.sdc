@@ -16,13 +16,13 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Drivers and loads
-# The SoC pins (clk, rst_n, trim, dout, dvalid) see a buf_4 and 10 fF. The analog pins sit next to the blocks they
-# drive, so their loads are the blocks' own gates: the comparator's clock inverter and trim drivers (10 fF), the MSB
-# DAC driver with the other array's rising-half inverter (115 fF, charge of a 0 to 1.8 V step at tt) and both
-# sampling switches with their edge-slowing capacitors (2 x 150 fF).
-set soc_inputs [get_ports {rst_n trim[*]}]
-set soc_outputs [get_ports {dout[*] dvalid}]
-set analog_outputs [get_ports {sample dac_p[*] dac_n[*] trim_p[*] trim_n[*]}]
+# The SoC pins (clk, rst_n, trim, track, dout, dvalid, trim_out) see a buf_4 and 10 fF. The analog pins sit next to
+# the blocks they drive, so their loads are the blocks' own gates: the comparator's clock inverter and trim drivers
+# (10 fF), the MSB DAC driver with the other array's rising-half inverter (115 fF, charge of a 0 to 1.8 V step at tt),
+# both sampling switches with their edge-slowing capacitors (2 x 150 fF) and the plate short's gate with its wire.
+set soc_inputs [get_ports {rst_n trim[*] track}]
+set soc_outputs [get_ports {dout[*] dvalid trim_out[*]}]
+set analog_outputs [get_ports {sample plate_short dac_p[*] dac_n[*] trim_p[*] trim_n[*]}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X $soc_inputs
@@ -31,6 +31,10 @@ set_load 0.01 $soc_outputs
 set_load 0.01 [get_ports {trim_p[*] trim_n[*] cmp_clk}]
 set_load 0.12 [get_ports {dac_p[*] dac_n[*]}]
 set_load 0.3 [get_ports sample]
+
+# The short's 8/0.15 nfet gate is about 12 fF (1.2 um2 of 4.15 nm oxide and its overlap), and its wire from the macro
+# edge is taken as up to 100 um of met2 at the platform's 0.136 fF/um, so 30 fF in all.
+set_load 0.03 [get_ports plate_short]
 
 # Port budgets
 # Budgets count from the registers' mean clock arrival, so they hold whatever insertion delay the tree ends with.
@@ -52,12 +56,13 @@ set_output_delay {*}$outside -min 0.0 $analog_outputs
 set_input_delay -clock cmp_clk -max 3.0 [get_ports cmp]
 set_input_delay -clock cmp_clk -min 0.2 [get_ports cmp]
 
-# TRIM is written by the tester with no relation to CLK and enters the two-flop synchroniser. Its wire to the first
-# stage is bounded, and hold is not checked because the second stage takes any late change. The zero input delay only
-# names the clock.
-set_input_delay -clock CLK 0.0 [get_ports {trim[*]}]
-set_max_delay -ignore_clock_latency 2.0 -from [get_ports {trim[*]}]
-set_false_path -hold -from [get_ports {trim[*]}]
+# TRIM and TRACK are written by the tester or the SoC with no relation to CLK and enter two-flop synchronisers. Their
+# wires to the first stage are bounded, and hold is not checked because the second stage takes any late change. The
+# zero input delay only names the clock.
+set async_inputs [get_ports {trim[*] track}]
+set_input_delay -clock CLK 0.0 $async_inputs
+set_max_delay -ignore_clock_latency 2.0 -from $async_inputs
+set_false_path -hold -from $async_inputs
 
 # Comparator clock gate
 # OpenSTA infers no clock-gating check where the gate takes the clock uninverted and the enable inverted (nor2b), so

@@ -14,8 +14,8 @@ export SDC_FILE = $(CINSAR_ROOT)/flow/cinsar_logic.sdc
 export ABC_CLOCK_PERIOD_IN_PS = 12500
 
 # Floorplan
-export DIE_AREA = 0 0 90 90
-export CORE_AREA = 5 5 85 85
+export DIE_AREA = 0 0 115 115
+export CORE_AREA = 5 5 110 110
 export PLACE_DENSITY = 0.5
 
 # Timing corners

@@ -174,8 +174,9 @@ module cinsar_logic (
             probe_code = code == CodeMin ? code : code - 6'd1;
     end
 
-    // The shorted decision counts only where a cycle-15 cmp_clk fired, never at the first edge after reset.
-    assign shorted_decision = cycle == LastCycle && compare_en;
+    // The shorted decision counts only where a cycle-15 cmp_clk fired, never at the first edge after reset. primed
+    // marks that, as compare_en does, but compare_en must drive the clock gate alone for the gate check in the SDC.
+    assign shorted_decision = cycle == LastCycle && primed;
 
     // Offset loop and acquisition
     always_ff @(posedge clk or negedge rst_n) begin
