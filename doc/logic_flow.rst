@@ -17,8 +17,8 @@ Running it
    python3 -m pytest -q tests/test_flow_reports.py    # the bench's report readers
 
 ``run_flow.py`` empties ``build/flow`` first, so every run starts from the RTL (``--keep`` reuses
-the stages that are up to date). OpenROAD runs with two threads. A run takes about 70 s of wall
-time and 90 s of CPU time. The routed database and the GDS are
+the stages that are up to date). OpenROAD runs with two threads. A run takes about 140 s of wall
+time and 185 s of CPU time. The routed database and the GDS are
 ``build/flow/results/sky130hd/cinsar_logic/base/6_final.odb`` and ``6_final.gds``, and neither is
 committed.
 
@@ -50,7 +50,7 @@ Flow settings
    * - Variable
      - Value
    * - DIE_AREA, CORE_AREA
-     - 90 x 90 um, core 80 x 80 um
+     - 115 x 115 um, core 105 x 105 um
    * - PLACE_DENSITY
      - 0.5
    * - CORNERS
@@ -106,10 +106,18 @@ from the mean clock arrival at the registers.
      - output 0 min, 3.75 max
      - 10 fF
      - captured by SoC registers on CLK
-   * - trim[5:0]
+   * - trim[5:0], track
      - 2.0 to the first synchroniser stage, no hold check
      - buf_4
-     - written by the tester with no relation to CLK
+     - written by the tester or the SoC with no relation to CLK
+   * - trim_out[5:0]
+     - output 0 min, 3.75 max
+     - 10 fF
+     - read by the SoC on CLK
+   * - plate_short
+     - output 0 min, 10.5 max
+     - 30 fF
+     - the short's nfet gate and its wire
    * - cmp
      - input 0.2 min, 3.0 max, from cmp_clk
      - nand2_1
@@ -132,7 +140,10 @@ from the mean clock arrival at the registers.
      - the comparator's clock inverter
 
 The SoC pins get 30% of the period outside the macro. The analog pins sit next to the blocks they
-drive, so their loads are those blocks' gates. Their 10.5 ns output budget means that a new code must
+drive, so their loads are those blocks' gates. The plate short's load is an estimate. Its 8 x 0.15 um
+nfet gate is 1.2 um2 of 4.15 nm oxide, about 10 fF, and its overlap adds about 2 fF. We allow up to
+100 um of met2 from the macro's edge at the platform's 0.136 fF/um (``setRC.tcl``), 14 fF, and round
+the sum up to 30 fF. Their 10.5 ns output budget means that a new code must
 reach the pin within 2 ns of the rising edge, which leaves the DAC the rest of the high phase to
 settle before the comparator fires at the falling edge.
 
@@ -151,13 +162,79 @@ falling CLK edge opens the gate, and change no sooner than 0.1 ns after the risi
 it. A data check counts from the edge before the launch, so two multicycle exceptions move setup
 onto the next falling edge and hold onto the launching edge. The checks have 4.75 ns of setup slack
 at the slow corner and 0.16 ns of hold slack at the fast corner. The SDC stops with an error if
-compare_en drives anything but one nor2b, because the check names the gate's pins.
+compare_en drives anything but one nor2b, because the check names the gate's pins. For that reason
+the tracking loop takes the cycle-15 decision on ``primed`` rather than on compare_en.
 
 Results
 -------
 
-The figures below come from ``signoff sim signoff/cinsar.toml flow --corner tt``, run on the commit
-that adds this document. Its flow took 73 s of wall time and 95 s of CPU time.
+The figures below come from ``signoff sim signoff/cinsar.toml flow --corner tt`` on commit 172ad71,
+which holds the tracking loop. Its flow took 138 s of wall time and 185 s of CPU time. The loop's
+30 extra flip-flops and their logic did not fit the earlier 90 um die (detailed placement failed in
+the clock tree stage at 90% utilisation), so the die grew to 115 um, which the top level has to make
+room for.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+     - Where
+   * - setup_slack_ns
+     - 0.107
+     - at least 0
+     - output trim_n[5] at the slow corner
+   * - hold_slack_ns
+     - 0.146
+     - at least 0
+     - trim_meta to trim_sync at the fast corner
+   * - route_violations
+     - 0
+     - at most 0
+     - detailed router
+   * - logic_power_uw
+     - 820.8
+     - none (stretch)
+     - fast corner (548.2 at the slow corner)
+
+The block holds 94 flip-flops and 6,212 um2 of cells, 57% of the core (4,752 um2 after synthesis).
+The paths from trim and track to the first synchroniser stage have 1.25 ns of slack against their
+2.0 ns bound.
+
+Before the loop, ``python3 benches/flow.py`` on commit 52738b6 in a separate worktree gave the
+figures below (86 s of wall time and 116 s of CPU time on the 90 um die).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 52738b6
+     - 172ad71
+   * - Flip-flops
+     - 64
+     - 94
+   * - Cell area after routing (um2)
+     - 3,797
+     - 6,212
+   * - Cell area after synthesis (um2)
+     - 2,586
+     - 4,752
+   * - Power, fast corner (uW)
+     - 598.2
+     - 820.8
+   * - Power, slow corner (uW)
+     - 399.6
+     - 548.2
+   * - Setup slack (ns)
+     - 0.093
+     - 0.107
+   * - Hold slack (ns)
+     - 0.145
+     - 0.146
+
+The results that follow come from the commit that added this document, before the tracking mode,
+and were not run again.
 
 .. list-table::
    :header-rows: 1
@@ -233,4 +310,4 @@ not been checked by an outside DRC or LVS deck.
 OpenSTA's ``check_setup`` reports cmp_clk as an output without an output delay, which is expected
 for a clock port.
 
-The flow bench adds about 1.5 CPU minutes to a run of ``signoff/cinsar.toml``.
+The flow bench adds about 3 CPU minutes to a run of ``signoff/cinsar.toml``.
