@@ -13,7 +13,7 @@ CONVERT_LOG := build/signoff/cinsar.sim.convert/spec/convert/tt
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl cdac generated sizing layout layout-plot layout-offset trim-shift kick converter-offset trim-transfer crossings convergence flow model-records rtl-test pytest convert signoff test
+.PHONY: all deps rtl cdac generated sizing layout layout-plot layout-offset trim-shift kick converter-offset trim-transfer crossings convergence flow model-records track-spectrum rtl-test pytest convert signoff test
 
 all: rtl generated
 
@@ -119,6 +119,14 @@ MODEL_CORNERS ?= ss_cold ss_hot
 model-records: deps rtl generated layout
 	$(SIGNOFF) sim signoff/cinsar.toml sndr --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) --samples 2 -j 2 --out build/model_records/sndr
 	for corner in $(MODEL_CORNERS); do $(PYTHON) records/model_records.py build/model_records/sndr/spec/sndr/$${corner}_sample_1 || exit 1; done
+
+# Model spectrum with the tracking loop on against the production code held, from the block runs of sndr
+# samples 1 and 2 at each of TRACK_CORNERS (about 4 CPU minutes a corner, not in CI); results in build/track_spectrum
+TRACK_CORNERS ?= tt ff_hot
+
+track-spectrum: deps rtl generated layout
+	$(SIGNOFF) sim signoff/cinsar.toml sndr --corner $(subst $(space),$(comma),$(TRACK_CORNERS)) --samples 2 -j 2 --out build/track_spectrum/sndr
+	for corner in $(TRACK_CORNERS); do for sample in 1 2; do $(PYTHON) records/track_spectrum.py build/track_spectrum/sndr/spec/sndr/$${corner}_sample_$$sample || exit 1; done; done
 
 signoff: rtl generated layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status

@@ -87,23 +87,41 @@ module model_tb;
         end
     end
 
-    // The first conversion after reset gives no DVALID, so it converts the first input once more.
+    // +track holds TRACK high from reset, so the offset search takes conversions 1 to 6 and DVALID first
+    // rises in conversion 7; every conversion before the first DVALID converts the first input.
+    integer first_valid = 1;
+
+    integer trim_code;
+
+    initial begin
+        if ($value$plusargs("trim=%d", trim_code))
+            trim = trim_code[5:0];
+        if ($test$plusargs("track")) begin
+            track = 1'b1;
+            first_valid = 7;
+        end
+    end
+
     integer conversion = -1;
     integer printed = 0;
 
     always @(posedge dut.sample) begin
         conversion = conversion + 1;
-        if (conversion >= 1 && conversion <= count) begin
-            vinp = input_p[conversion - 1];
-            vinn = input_n[conversion - 1];
+        if (conversion >= first_valid && conversion < first_valid + count) begin
+            vinp = input_p[conversion - first_valid];
+            vinn = input_n[conversion - first_valid];
         end
     end
 
     always @(posedge dvalid) begin
-        $display("code %0d %0d", conversion - 1, dout);
+        $display("code %0d %0d", conversion - first_valid, dout);
         printed = printed + 1;
         if (printed == count)
             $finish;
     end
+
+    // code in force, at every change
+    always @(trim_out)
+        $display("trim_out %0d %0d", conversion, $signed(trim_out));
 
 endmodule

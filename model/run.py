@@ -86,7 +86,11 @@ def run_model(parameters, inputs, folder, seed=1, noiseless=False, supply=()):
     return simulate_model(plusargs, parameters.vcm, inputs, folder, seed, noiseless)
 
 
-def simulate_model(plusargs, vcm, inputs, folder, seed=1, noiseless=False):
+def simulate_model(plusargs, vcm, inputs, folder, seed=1, noiseless=False, trim=None, track=False):
+    """Codes of the model for each differential input (V), one conversion each, in order.
+
+    trim sets the TRIM pins (0 otherwise), and track holds TRACK high from reset.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "model.vvp"
@@ -100,6 +104,10 @@ def simulate_model(plusargs, vcm, inputs, folder, seed=1, noiseless=False):
     args = ["vvp", "-n", str(image), f"+inputs={stimulus}", f"+count={len(inputs)}", f"+seed={seed}", *plusargs]
     if noiseless:
         args.append("+noiseless")
+    if trim is not None:
+        args.append(f"+trim={trim}")
+    if track:
+        args.append("+track")
     run = subprocess.run(args, capture_output=True, text=True)
     (folder / "model.log").write_text(" ".join(args) + "\n" + run.stdout + run.stderr)
     codes = {}
@@ -112,11 +120,17 @@ def simulate_model(plusargs, vcm, inputs, folder, seed=1, noiseless=False):
     return [codes[index] for index in range(len(inputs))]
 
 
+def trim_history(folder):
+    """(conversion, code) at every change of TRIM_OUT in a model run's log."""
+    return [(int(match[1]), int(match[2])) for match in
+            re.finditer(r"^trim_out (-?\d+) (-?\d+)$", (Path(folder) / "model.log").read_text(), re.M)]
+
+
 def logged_parameters(model_log):
     """The plusargs of an earlier model run, from the first line of its model.log, less its stimulus."""
     first = Path(model_log).read_text().splitlines()[0].split()
     kept = [arg for arg in first if arg.startswith("+") and arg.split("=")[0] not in
-            ("+inputs", "+count", "+seed", "+noiseless")]
+            ("+inputs", "+count", "+seed", "+noiseless", "+trim", "+track")]
     values = dict(arg[1:].split("=", 1) for arg in kept if "=" in arg)
     if "vcm" not in values or "vdd" not in values:
         raise ModelError(f"{model_log} names no vcm or vdd")
