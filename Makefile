@@ -1,5 +1,10 @@
 # Cinsar build and test targets
 
+# Python packages live in build/venv, because a stock Debian python3 refuses pip (externally managed).
+# Its bin goes first on PATH for every recipe, so the benches that signoff runs as python3 get it too.
+VENV := $(CURDIR)/build/venv
+export PATH := $(VENV)/bin:$(PATH)
+
 PYTHON ?= python3
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
@@ -19,7 +24,8 @@ all: rtl generated
 
 # Python packages the benches, tests and layout scripts import; the cinsar package itself runs from the checkout
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest gdstk
+	test -x $(VENV)/bin/pip || python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check numpy pytest gdstk
 
 # Logic for d_cosim
 rtl: $(RTL_BUILD)/cinsar_logic.vvp
@@ -95,8 +101,11 @@ converter-offset: rtl generated layout
 
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI
 # It takes about 47 CPU minutes, two crossings at a time, and writes build/crossings/crossings.md.
+# CROSSINGS_OPTIONS passes a subset to the script, e.g. "--crossings sf fs" for the process skews alone.
+CROSSINGS_OPTIONS ?=
+
 crossings: rtl generated layout
-	$(PYTHON) records/crossings.py
+	$(PYTHON) records/crossings.py $(CROSSINGS_OPTIONS)
 
 # Trim trials against half their step and a tenth of their reltol, eight ff_hot samples (not in CI)
 convergence: deps layout

@@ -16,19 +16,23 @@ OUT = ROOT / "build" / "crossings"
 LOCKED = "signoff/cinsar.toml"
 EXTRA = "records/crossings.toml"
 
-# name, conditions, configuration, corner, --at
-# Supply and temperature crossings move a locked corner with --at. The passives crossings need
-# corners of their own, which only records/crossings.toml adds.
-CROSSINGS = [
-    ("ss_cold", "ss, 1.62 V, -40 C", LOCKED, "ss_cold", None),
-    ("ff_low_supply", "ff, 1.62 V, 85 C", LOCKED, "ff_hot", "vdd=1.62"),
-    ("ff_cold", "ff, 1.98 V, -40 C", LOCKED, "ff_hot", "temp=-40"),
-    ("ff_passives_high", "ff, res and cap high, 1.8 V, 27 C", EXTRA, "ff_passives_high", None),
-    ("ss_passives_low", "ss, res and cap low, 1.8 V, 27 C", EXTRA, "ss_passives_low", None),
-]
-
 # convert goes first, because it is the longest run
 BENCHES = ["convert", "trim_range", "decision", "bootstrap_switch", "headroom", "noise"]
+SKEW_BENCHES = ["array_kick"]
+
+# name, conditions, configuration, corner, --at, benches
+# Supply and temperature crossings move a locked corner with --at. The passives crossings and the
+# process skews need corners of their own, which only records/crossings.toml adds. The skews run
+# only array_kick, because the array drivers match an lvt PMOS against an NMOS.
+CROSSINGS = [
+    ("ss_cold", "ss, 1.62 V, -40 C", LOCKED, "ss_cold", None, BENCHES),
+    ("ff_low_supply", "ff, 1.62 V, 85 C", LOCKED, "ff_hot", "vdd=1.62", BENCHES),
+    ("ff_cold", "ff, 1.98 V, -40 C", LOCKED, "ff_hot", "temp=-40", BENCHES),
+    ("ff_passives_high", "ff, res and cap high, 1.8 V, 27 C", EXTRA, "ff_passives_high", None, BENCHES),
+    ("ss_passives_low", "ss, res and cap low, 1.8 V, 27 C", EXTRA, "ss_passives_low", None, BENCHES),
+    ("sf", "sf, 1.8 V, 27 C", EXTRA, "sf", None, SKEW_BENCHES),
+    ("fs", "fs, 1.8 V, 27 C", EXTRA, "fs", None, SKEW_BENCHES),
+]
 
 FIGURES = [
     ("bootstrap_switch", "vpair_max_v", "V"),
@@ -41,6 +45,8 @@ FIGURES = [
     ("trim_range", "up_mv", "mV"),
     ("trim_range", "down_mv", "mV"),
     ("convert", "code_error_lsb", "LSB"),
+    ("array_kick", "kick_p_vref_mv", "mV"),
+    ("array_kick", "kick_n_vref_mv", "mV"),
 ]
 
 # Ron has no row, so the architecture's budget is shown beside it.
@@ -60,7 +66,7 @@ def rows_by_figure():
 
 
 def simulate(crossing, benches):
-    name, _, config, corner, at = crossing
+    name, _, config, corner, at, _ = crossing
     command = ["signoff", "sim", config, *benches, "--corner", corner, "--samples", "0",
                "-j", "1", "--out", str(OUT / name)]
     if at:
@@ -131,7 +137,11 @@ def commit():
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=2, help="crossings simulated at once")
-    parser.add_argument("--benches", nargs="+", default=BENCHES, choices=BENCHES)
+    parser.add_argument("--benches", nargs="+", default=BENCHES + SKEW_BENCHES,
+                        choices=BENCHES + SKEW_BENCHES,
+                        help="each crossing runs those of its own benches that are named")
+    parser.add_argument("--crossings", nargs="+", default=[crossing[0] for crossing in CROSSINGS],
+                        choices=[crossing[0] for crossing in CROSSINGS])
     parser.add_argument("--table-only", action="store_true",
                         help="write the table again from the last run's folders")
     args = parser.parse_args()
@@ -147,25 +157,34 @@ def main():
         # signoff simulates the comparator from its extraction when its layout is built (make layout)
         drawn = (ROOT / "build/gds/comparator.gds").exists()
         source = "extracted comparator, other blocks schematic" if drawn else "schematic"
-        run = {"commit": commit(), "benches": args.benches, "source": source}
+        plan = {crossing[0]: [bench for bench in args.benches if bench in crossing[5]]
+                for crossing in CROSSINGS if crossing[0] in args.crossings}
+        plan = {name: benches for name, benches in plan.items() if benches}
+        if not plan:
+            raise SystemExit("no crossing runs any of the benches named")
+        run = {"commit": commit(), "plan": plan, "source": source}
         start = time.time()
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            list(pool.map(lambda crossing: simulate(crossing, args.benches), CROSSINGS))
+            list(pool.map(lambda crossing: simulate(crossing, plan[crossing[0]]),
+                          [crossing for crossing in CROSSINGS if crossing[0] in plan]))
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         run["cpu_minutes"] = (usage.ru_utime + usage.ru_stime) / 60
         run["wall_minutes"] = (time.time() - start) / 60
         record.write_text(json.dumps(run, indent=1) + "\n")
-    benches = run["benches"]
+    # runs recorded before the skews hold one list of benches for every crossing
+    plan = run.get("plan") or {crossing[0]: run["benches"] for crossing in CROSSINGS[:5]}
+    crossings = [crossing for crossing in CROSSINGS if crossing[0] in plan]
+    benches = {bench for names in plan.values() for bench in names}
 
     # figures and signoff's verdict on each row, per crossing
     specs = rows_by_figure()
-    states = [read_row_states(OUT / f"{crossing[0]}.log") for crossing in CROSSINGS]
+    states = [read_row_states(OUT / f"{crossing[0]}.log") for crossing in crossings]
     lines = [
         f"Crossings on commit {run['commit']}, {run.get('source', 'schematic')}, from `make crossings` "
         f"({run['cpu_minutes']:.1f} CPU minutes, {run['wall_minutes']:.1f} minutes wall).",
         "",
-        "| Figure | Row | " + " | ".join(crossing[1] for crossing in CROSSINGS) + " |",
-        "|---|---|" + "---|" * len(CROSSINGS),
+        "| Figure | Row | " + " | ".join(crossing[1] for crossing in crossings) + " |",
+        "|---|---|" + "---|" * len(crossings),
     ]
     missing = []
     for bench, figure, unit in FIGURES:
@@ -174,7 +193,10 @@ def main():
         figure_specs = specs.get(f"{bench}.{figure}", [])
         row = "; ".join(limit_text(spec) for spec in figure_specs) or BUDGETS.get(figure, "")
         values = []
-        for crossing, crossing_states in zip(CROSSINGS, states):
+        for crossing, crossing_states in zip(crossings, states):
+            if bench not in plan[crossing[0]]:
+                values.append("not run")
+                continue
             value = read_figures(crossing[0], bench).get(figure)
             if value is None:
                 missing.append(f"{bench}.{figure} at {crossing[1]}")
@@ -185,7 +207,10 @@ def main():
     # mean trim step over the 63 steps from code -32 to +31
     if "trim_range" in benches:
         steps = []
-        for crossing in CROSSINGS:
+        for crossing in crossings:
+            if "trim_range" not in plan[crossing[0]]:
+                steps.append("not run")
+                continue
             figures = read_figures(crossing[0], "trim_range")
             if "up_mv" in figures and "down_mv" in figures:
                 steps.append(f"{(figures['up_mv'] + figures['down_mv']) / 63:.3f}")

@@ -126,13 +126,19 @@ are over the 30 minutes and 160 CPU minutes aimed at (ci_cpu in signoff/pending)
 ## Requirements
 
 The project needs these tools, which machines of this kind carry: `signoff` (the sign-off command),
-ngspice 45 with its shared library libngspice, Icarus Verilog 13, GNU make, Python 3.11 with NumPy,
-pytest and gdstk (`make deps` installs the three), the sky130A PDK under $PDK_ROOT, and the
-OpenROAD flow scripts with their OpenROAD and Yosys under $FLOW_HOME (/opt/orfs/flow when it is
-unset), which the flow bench runs. Where make or
-Icarus is missing, `.ci/run` installs Debian's packages (make, iverilog) first. Note that Debian's
-iverilog is 12.0, which compiles the logic, but ngspice's d_cosim runs it through libvvp 13 and
-refuses a .vvp file from 12.0, so the co-simulated benches need Icarus 13 all the same.
+ngspice 45 with its shared library libngspice, Icarus Verilog 13, GNU make, Python 3.11 or later
+with its venv module, the sky130A PDK under $PDK_ROOT, and the OpenROAD flow scripts with their
+OpenROAD and Yosys under $FLOW_HOME (/opt/orfs/flow when it is unset), which the flow bench runs.
+Where make, Icarus or the venv module is missing, `.ci/run` installs Debian's packages (make,
+iverilog, python3-venv) first. Note that Debian's iverilog is 12.0, which compiles the logic, but
+ngspice's d_cosim runs it through libvvp 13 and refuses a .vvp file from 12.0, so the co-simulated
+benches need Icarus 13 all the same.
+
+A stock Debian python3 is externally managed and refuses pip, so `make deps` creates a virtual
+environment in build/venv with the python3 first on PATH and installs NumPy, pytest and gdstk
+there. The Makefile puts build/venv/bin first on PATH for every target, and so every bench that
+signoff runs as `python3` gets the same interpreter. Scripts run by hand outside make need
+build/venv/bin/python3 (or that folder on PATH).
 
 ## Sign-off
 
