@@ -100,7 +100,7 @@ converter-offset: rtl generated layout
 	$(PYTHON) records/converter_offset_table.py build/converter_offset --corner tt,ff_hot --samples 8
 
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI
-# It takes about 47 CPU minutes, two crossings at a time, and writes build/crossings/crossings.md.
+# It takes about 49 CPU minutes, two crossings at a time, and writes build/crossings/crossings.md.
 # CROSSINGS_OPTIONS passes a subset to the script, e.g. "--crossings sf fs" for the process skews alone.
 CROSSINGS_OPTIONS ?=
 

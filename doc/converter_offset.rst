@@ -129,3 +129,39 @@ ff_hot  8       -3    -0.660          -0.680           -0.020
 The worst difference is -0.098 mV at tt (sample 2) and +0.176 mV at ff_hot (samples 3 and 7),
 against +0.137 and +0.215 mV before the fix. None is above 0.3 mV, so this run has no finding
 either, and every transition lies inside the ±1.5 mV of the trimmed offset row.
+
+Run on the present trim trials: ``make converter-offset OFFSET_JOBS=3`` on commit 52738b6, tt and
+ff_hot, samples 1 to 8 of each, with the same extraction and schematics as above. No netlist has
+changed since 376f46c. The trim search's trials have since gone back to trtol 1 with a 1 ns step
+cap (the trim benches' present settings), and the record's first step runs on them. No sample
+needed the wide bracket, and all 1887 shared devices drew the same values in both steps of every
+sample. The run took 33 minutes on three cores and 89 CPU minutes, 5.2 to 5.9 CPU minutes a
+sample, on a machine shared with other runs.
+
+======  ======  ====  ==============  ===============  ===============
+Corner  Sample  Code  Residual (mV)   Transition (mV)  Difference (mV)
+======  ======  ====  ==============  ===============  ===============
+tt      1       3     -0.895          -0.914           -0.020
+tt      2       0     -0.230          -0.328           -0.098
+tt      3       3     -0.816          -0.758           +0.059
+tt      4       -1    -0.152          -0.172           -0.020
+tt      5       1     -0.777          -0.836           -0.059
+tt      6       4     +0.004          -0.016           -0.020
+tt      7       0     -0.738          -0.641           +0.098
+tt      8       -1    -0.895          -0.875           +0.020
+ff_hot  1       4     -1.012          -1.031           -0.020
+ff_hot  2       1     -0.074          -0.211           -0.137
+ff_hot  3       7     -0.191          -0.016           +0.176
+ff_hot  4       0     -0.035          -0.055           -0.020
+ff_hot  5       4     -1.012          -1.031           -0.020
+ff_hot  6       1     -0.152          -0.172           -0.020
+ff_hot  7       1     -0.426          -0.250           +0.176
+ff_hot  8       -3    -0.660          -0.680           -0.020
+======  ======  ====  ==============  ===============  ===============
+
+Two rows differ from the run on 376f46c, both in the trim search's result. At tt sample 5 the
+residual moved from -0.816 to -0.777 mV with the same code. At ff_hot sample 1 the search kept
+code 4 instead of 5, and the residual went from +0.004 to -1.012 mV, one trim step lower, with the
+transition following it to -1.031 mV. The worst difference is again -0.098 mV at tt (sample 2) and
++0.176 mV at ff_hot (samples 3 and 7). None is above 0.3 mV, so this run has no finding, and every
+transition lies inside the ±1.5 mV of the trimmed offset row.

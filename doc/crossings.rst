@@ -3,8 +3,9 @@ Crossings
 
 The specification's four corners pair slow transistors with low supply and fast transistors with
 high supply, and they move the resistors and capacitors with the transistors. The crossings pair
-the ends of those ranges the other way. Before the corners count as closed, each block's shortest
-bench runs once at every crossing, outside CI. We use these five:
+the ends of those ranges the other way, and the kit's two skewed process corners (sf and fs) move
+the NMOS and the PMOS apart. Before the corners count as closed, each block's shortest bench runs
+once at every crossing, outside CI. We use these seven:
 
 .. list-table::
    :header-rows: 1
@@ -46,21 +47,37 @@ bench runs once at every crossing, outside CI. We use these five:
      - 1.8 V
      - 27 C
      - ss_passives_low in records/crossings.toml
+   * - Skew sf
+     - sf
+     - typical
+     - 1.8 V
+     - 27 C
+     - sf in records/crossings.toml, array_kick only
+   * - Skew fs
+     - fs
+     - typical
+     - 1.8 V
+     - 27 C
+     - fs in records/crossings.toml, array_kick only
 
 Supply and temperature crossings move a locked corner with ``--at``, so they follow the locked file
-if it changes. The two passives crossings need corners that the locked file does not list.
-records/crossings.toml includes signoff/cinsar.toml and adds only those two corners. It lives
-outside signoff/ because CI runs every ``signoff/*.toml``, and ``signoff validate`` and ``signoff lock``
-both pass with it in place.
+if it changes. The two passives crossings and the two skews need corners that the locked file does
+not list. records/crossings.toml includes signoff/cinsar.toml and adds only those four corners. It
+lives outside signoff/ because CI runs every ``signoff/*.toml``, and ``signoff validate`` and
+``signoff lock`` both pass with it in place. The skews run only the array_kick bench, because the
+array drivers match an lvt PMOS pull-up against an NMOS pull-down, and a skew moves one against the
+other.
 
 Running
 -------
 
-``make crossings`` runs records/crossings.py. It calls ``signoff sim`` once per crossing with the
-benches below, two crossings at a time on one core each, and writes build/crossings/crossings.md.
-``python3 records/crossings.py --table-only`` writes the table again from the last run's folders,
-and ``--benches`` runs a subset. A whole run takes about 47 CPU minutes on the extracted
-comparator (34 on the first cut's schematic), and the convert bench is about two thirds of that.
+``make crossings`` runs records/crossings.py. It calls ``signoff sim`` once per crossing with that
+crossing's benches below, two crossings at a time on one core each, and writes
+build/crossings/crossings.md. ``build/venv/bin/python3 records/crossings.py --table-only`` writes
+the table again from the last run's folders. ``--benches`` and ``--crossings`` run a subset, which
+make passes on as ``CROSSINGS_OPTIONS`` (``make crossings CROSSINGS_OPTIONS="--crossings sf fs"``
+runs the skews alone). A whole run takes about 47 CPU minutes on the extracted comparator (34 on
+the first cut's schematic), and the convert bench is about two thirds of that. The skews add 2.3.
 The script exits non-zero when a bench gives no figure. A missed row does not make it fail.
 
 .. list-table::
@@ -85,6 +102,9 @@ The script exits non-zero when a bench gives no figure. A missed row does not ma
    * - whole converter
      - convert
      - code_error_lsb
+   * - dac_driver, cdac (skews only)
+     - array_kick
+     - kick_p_vref_mv, kick_n_vref_mv
 
 Note that ``--corner`` makes signoff judge every row of a bench at the crossing, also the rows that
 the specification sets at other corners (marked "set at" below). A miss of such a row is a finding
@@ -242,10 +262,39 @@ What the crossings show:
   figures moved by 0.004 ns at most, and the trim ranges by 0.1 to 0.4 mV, the comparator's load
   now being the split arrays.
 
-Not run at the crossings: the supply points of the trim bench (shift_mv), the ripple, sndr,
-linearity and array_kick benches (array_kick was run at three crossings outside CI, kick_crossings
-in signoff/pending), the trim bench at the three other crossings, and the mismatch samples of every
-other bench.
+Not run at the crossings: the supply points of the trim bench (shift_mv), the ripple, sndr and
+linearity benches, the array_kick bench at the five crossings above (it was run at three of them
+outside this record, kick_crossings in signoff/pending), the trim bench at the three other
+crossings, and the mismatch samples of every other bench.
+
+Process skews
+~~~~~~~~~~~~~
+
+The skews come from ``make crossings CROSSINGS_OPTIONS="--crossings sf fs"`` on commit 21c9f6f,
+whose netlists are those of 52738b6 and of the CI run on e5cecc0. The comparator is as Magic
+extracted it and the other blocks are schematics, without mismatch. The run took 2.3 CPU minutes,
+1.2 minutes wall, 39 trials at each skew.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 20 20
+
+   * - Figure
+     - Row
+     - sf, 1.8 V, 27 C
+     - fs, 1.8 V, 27 C
+   * - array_kick.kick_p_vref_mv (mV)
+     - kick_p_vref, within ±0.3
+     - -0.469 missed
+     - +0.059
+   * - array_kick.kick_n_vref_mv (mV)
+     - kick_n_vref, within ±0.3
+     - +0.469 missed
+     - -0.059
+
+At sf both rows miss, with the trip point moved by 0.47 mV either way, against 0.18 mV at most over
+the four corners in the CI run on e5cecc0. At fs it moves by 0.06 mV. The miss stands in
+signoff/pending (kick_crossings).
 
 Before the redesign
 ~~~~~~~~~~~~~~~~~~~

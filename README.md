@@ -112,12 +112,14 @@ make convert     # converts the eight DC inputs at tt and prints the codes and t
 make test        # unit tests, then signoff on every configuration, then the pending list
 ```
 
-`make convert` draws the comparator, converts, runs the model's block runs and ends with the
-transistors' codes, the model's codes and the code error. In a fresh clone of b4da0d9 with an
-empty HOME it took 347 s and 5.8 CPU minutes. `make test` is what CI runs (`.ci/run`),
-which prints the run's wall time and the CPU time of every process it waited for. Its clean-clone
-run on commit e5cecc0, with an empty HOME, took 1,919 s on 8 cores and 229 CPU minutes, of which
-the trim bench's 160 mismatch samples took 131. Two later runs of the same benches took 1,861 s and
+Both first run `make deps`, which sets up build/venv (see Requirements). `make convert` then draws
+the comparator, converts, runs the model's block runs and ends with the transistors' codes, the
+model's codes and the code error. In a fresh clone of 21c9f6f with an empty HOME and only the
+system folders on PATH (Debian's python3) it took 296 s and 4.9 CPU minutes, code error 0.463 LSB
+at tt. `make test` is what CI runs (`.ci/run`), which prints the run's wall time and the CPU time
+of every process it waited for. Its clean-clone run on commit e5cecc0, with an empty HOME, took
+1,919 s on 8 cores and 229 CPU minutes, of which the trim bench's 160 mismatch samples took 131.
+Two later runs of the same benches took 1,861 s and
 217 CPU minutes (b831d45) and 2,130 s and 253 CPU minutes (95f45d3, on a host whose processes each
 took about a fifth more CPU). The run on 763dab1, before the trim benches' longer
 step cap, the shorter ripple record and the linearity row, took 3,051 s and 301 CPU minutes. Both
@@ -198,7 +200,7 @@ Records that CI does not run are make targets:
 | make trim-shift | TRIM = 0, +31 and -32 through the whole converter against the trim trials | doc/trim_redesign.rst |
 | make kick | the convert deck at ff_hot and tt with the top plates, comparator nodes, bottom plates and pull-up gates saved, and each comparator edge's kick and decision against the trim trials' trip point | doc/failures/late_decisions.rst |
 | make converter-offset | the converter's zero-input transition with the production trim code against the trim residual, eight samples at tt and ff_hot | doc/converter_offset.rst |
-| make crossings | each block's shortest bench at the crossings of supply, temperature and passives | doc/crossings.rst |
+| make crossings | each block's shortest bench at the crossings of supply, temperature and passives, and array_kick at the sf and fs process skews | doc/crossings.rst |
 | make layout-offset | the extracted comparator's trip point with every trim unit on | doc/layout.rst |
 | make model-records | code density over 2^16 conversions and a 16,384-point spectrum on the model, with the block runs of two sndr samples at each of MODEL_CORNERS | doc/model_records.rst |
 | make flow | the controller through the stock OpenROAD flow alone | doc/logic_flow.rst |
@@ -253,4 +255,5 @@ result = run_trim(write_trim=tester.set_trim, read_msb=tester.next_msb, n=1)
 doc/datasheet.rst is the datasheet for an integrator. doc/design_review.rst holds the review table with each finding, its fix and the run that covers
 it. doc/failures/ holds a short note on each design failure met so far, with its cause and fix.
 doc/crossings.rst holds the shortest benches at the crossings of the supply, temperature and
-passives ranges, which `make crossings` runs outside CI.
+passives ranges and the array_kick bench at the process skews, which `make crossings` runs outside
+CI.
