@@ -13,7 +13,7 @@ CONVERT_LOG := build/signoff/cinsar.sim.convert/spec/convert/tt
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl cdac generated sizing layout layout-plot layout-offset trim-shift kick converter-offset trim-transfer crossings convergence flow model-records rtl-test pytest convert signoff test
+.PHONY: all deps rtl cdac generated sizing layout layout-plot layout-offset trim-shift kick converter-offset track-step-below short-timing trim-transfer crossings convergence flow model-records rtl-test pytest convert signoff test
 
 all: rtl generated
 
@@ -92,6 +92,16 @@ OFFSET_JOBS ?= 3
 converter-offset: rtl generated layout
 	$(SIGNOFF) sim records/converter_offset.toml converter_offset --corner tt,ff_hot --samples 8 -j $(OFFSET_JOBS) --out build/converter_offset
 	$(PYTHON) records/converter_offset_table.py build/converter_offset --corner tt,ff_hot --samples 8
+
+# Tracking mode from two codes below the search's code, the CI samples at tt and ff_hot, outside CI
+# Each sample takes 5 to 7 CPU minutes.
+track-step-below: rtl generated layout
+	$(SIGNOFF) sim records/track_mode.toml track_step_below --corner tt,ff_hot --samples 2 -j 2 --out build/track_step_below
+
+# Plate short against the sampling switches on the convert deck at ss_cold and ff_hot, outside CI
+# Each corner takes about 4.5 CPU minutes.
+short-timing: rtl generated layout
+	$(SIGNOFF) sim records/track_mode.toml short_timing --corner ss_cold,ff_hot -j 2 --out build/short_timing
 
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI
 # It takes about 47 CPU minutes, two crossings at a time, and writes build/crossings/crossings.md.

@@ -78,6 +78,7 @@ Cdv dvalid 0 5f
 set num_threads=1
 save v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 + v(xdut.sample) v(vinp) v(vinn) v(vdda_src) v(vref_src) i(vdda) i(vref)
++ v(xdut.top_p) v(xdut.top_n) v(xdut.cmp_clk)
 run
 
 * analog power over conversions 1 to 8
@@ -85,6 +86,9 @@ meas tran idda avg i(vdda) from=242.5n to=1842.5n
 meas tran iref avg i(vref) from=242.5n to=1842.5n
 let power_uw = -1e6 * (idda * mean(v(vdda_src)) + iref * mean(v(vref_src)))
 echo "power_uw = $&power_uw"
+
+* plates at every time point, for the shorted decision's edge
+wrdata plates.txt v(xdut.top_p) v(xdut.top_n) v(xdut.cmp_clk)
 
 * codes are decoded by the post script
 linearize v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(xdut.sample) v(vinp) v(vinn)

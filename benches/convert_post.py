@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from cinsar.measure import code_error_lsb, read_conversions, spread_lsb  # noqa: E402
+from cinsar.measure import code_error_lsb, crossings, read_conversions, spread_lsb  # noqa: E402
 
 BENCHES = {"convert": 8, "ripple": 6}
 
@@ -41,6 +41,30 @@ def conversions(folder, name, vdd):
     return found
 
 
+def shorted_plates(folder, vdd):
+    """Plate difference at the shorted decision's edge (cmp_clk rising while DVALID is high) of each conversion."""
+    data = np.loadtxt(folder / "convert.txt")
+    time, dvalid = data[:, 0], data[:, 1]
+    half = vdd / 2
+    high = dvalid > half
+    starts = time[np.flatnonzero(high[1:] & ~high[:-1]) + 1]
+    ends = time[np.flatnonzero(~high[1:] & high[:-1]) + 1]
+
+    plates = np.loadtxt(folder / "plates.txt")
+    plate_time, top_p, top_n, clock = plates[:, 0], plates[:, 1], plates[:, 3], plates[:, 5]
+    edges = []
+    for start in starts:
+        stop = ends[ends > start]
+        if stop.size == 0:
+            raise SystemExit(f"DVALID at {start:g} s does not fall")
+        inside = crossings(plate_time, clock, half, "rise", start, stop[0])
+        if len(inside) != 1:
+            raise SystemExit(f"{len(inside)} cmp_clk edges while DVALID is high from {start:g} s, expected 1")
+        edge = inside[0]
+        edges.append((edge, float(np.interp(edge, plate_time, top_p - top_n))))
+    return edges
+
+
 def main():
     name = sys.argv[1] if len(sys.argv) > 1 else "convert"
     if name not in BENCHES:
@@ -54,6 +78,18 @@ def main():
 
     if name == "convert":
         print(f"code_error_lsb = {code_error_lsb(inputs, codes):.3f}")
+
+        # shorted plates after the two full-scale conversions
+        edges = shorted_plates(folder, float(os.environ["SIGNOFF_VDD"]))
+        if len(edges) != len(found):
+            raise SystemExit(f"{len(edges)} shorted decisions for {len(found)} conversions")
+        ends = [index for index, vin in enumerate(inputs) if abs(abs(vin) - 1.08) < 0.02]
+        if len(ends) != 2:
+            raise SystemExit(f"expected the conversions at +1.08 and -1.08 V, found {len(ends)}")
+        for index in ends:
+            edge, difference = edges[index]
+            print(f"shorted plates after {inputs[index]:+.4f} V, edge at {edge * 1e9:.3f} ns: {difference * 1e6:+.3f} uV")
+            print(f"settle_uv = {difference * 1e6:.3f}")
         from model_agreement import model_codes
         model = model_codes(folder, inputs)
         print("model codes: " + " ".join(str(code) for code in model))

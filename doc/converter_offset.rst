@@ -18,7 +18,7 @@ ff_hot, three at a time, into build/converter_offset. Each sample runs two steps
 1. The trim search and residual, through ``trim_and_residual`` of the trim bench on its own trials,
    in a process of its own. This gives the kept code and the residual offset, bisected to 0.05 mV
    as the trim bench does it.
-2. The whole converter, through the ``Conversions`` class of the trim-shift bench (same deck,
+2. The whole converter, through the ``Conversions`` class that the trim-shift record shares (same deck,
    200 ps step cap, reltol 1e-4, trtol 1), with the kept code on TRIM. One conversion is discarded
    after the write, and the input at which DOUT[9] turns to 1 at DVALID (the 511/512 transition) is
    bisected to 0.05 mV. The bisection starts from ±5 mV around the residual, because the trials are

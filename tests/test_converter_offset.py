@@ -8,8 +8,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "records"))
+sys.path.insert(0, str(ROOT / "benches"))
 
-import converter_offset as bench  # noqa: E402
+import whole_converter as bench  # noqa: E402
 from converter_offset_table import RecordError, read_run, worst_differences  # noqa: E402
 
 ROWS = [
