@@ -196,14 +196,50 @@ tt on both samples.
 
 In the run from below at ff_hot, sample 2, TRIM_OUT did not move. The up probe at 0 read 0 and the
 down probe at -2 read 1 in every conversion, both neutral, so the loop holds -1, two codes below
-the search's +1. A scratch run outside the project on the same draw (this run's header, netlist and
-trial listing, 1887 shared devices in step) held TRACK low and stepped TRIM. The shorted decision
-read 0 at +2, +1 and 0, and 1 at -1 and -2. On the trials the code +1 leaves the trip point
-0.074 mV below zero, and the mean step there is about 1.05 mV (the trim range at ff_hot over 31
-codes). So the shorted decision of this sample trips 1.1 to 2.2 mV above the trials' MSB decision,
-and at -1 the trials put the trip point near -2.2 mV, outside the ±1.5 mV of the trimmed_offset
-row. That holds for the converter's own decisions if they follow the trials as closely as they did
-in Converter offset after trim, which ran before this mode was added. The cause of the shift was not found. In
+the search's +1. On the trials the code +1 leaves the trip point 0.074 mV below zero, and the mean
+step there is about 1.05 mV (the trim range at ff_hot over 31 codes). At -1 the trials put the trip
+point near -2.2 mV, outside the ±1.5 mV of the trimmed_offset row.
+
+Three scratch runs outside the project located the shift. Each used this run's header, netlist and
+trial listing with the converter in step (1887 shared devices), held TRACK low and stepped TRIM,
+with the other inputs as noted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - TRIM
+     - +2
+     - +1
+     - 0
+     - -1
+     - -2
+   * - Shorted decision, zero input
+     - 0
+     - 0
+     - 0
+     - 1
+     - 1
+   * - DOUT[9], zero input
+     - 0
+     - 1
+     - 1
+     - 1
+     - not run
+   * - Cycle-15 decision with the short's gate on VSS, zero input
+     - 0
+     - 1
+     - 1
+     - 1
+     - not run
+
+DOUT[9] follows the trials (it turns at +1 to +2, where the search put the sample), and so does the
+cycle-15 decision when the short stays open. With the short closed the cycle-15 decision turns
+between -1 and 0, so the closed short itself moves the comparator's trip point up by 1.1 to 2.2 mV
+in this sample. It did not depend on the conversion before it. At 0 and at -1 the shorted decision
+was the same after inputs of 0, +1.08 and -1.08 V (and +0.3 V at 0). How the short moves the trip
+point was not measured. One reading is that the short, about 190 ohm at ff_hot (0.43 ns on
+2.35 pF), ties together the kick that the input pair puts on each plate, which the MSB decision and
+the trials both take with the plates apart. The scratch runs took 170 to 180 CPU seconds each. In
 the other three runs the shorted decisions agreed with the trials at every code probed, which
 bounds their shift only to about one step either way.
 
