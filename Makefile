@@ -18,7 +18,7 @@ CONVERT_LOG := build/signoff/cinsar.sim.convert/spec/convert/tt
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl cdac generated sizing layout layout-plot layout-offset trim-shift kick converter-offset track-step-below short-timing trim-transfer crossings convergence flow model-records track-spectrum rtl-test pytest convert signoff test
+.PHONY: all deps rtl cdac generated sizing layout layout-plot layout-offset trim-shift kick converter-offset track-step-below short-timing shorted-decision trim-transfer crossings convergence flow model-records track-spectrum rtl-test pytest convert signoff test
 
 all: rtl generated
 
@@ -108,6 +108,11 @@ track-step-below: rtl generated layout
 # Each corner takes about 4.5 CPU minutes.
 short-timing: rtl generated layout
 	$(SIGNOFF) sim records/track_mode.toml short_timing --corner ss_cold,ff_hot -j 2 --out build/short_timing
+
+# Plates, sampling gates and comparator nodes around the MSB and shorted decisions of a zero-input conversion at
+# the search's code, two ff_hot samples, outside CI (about 4 CPU minutes a sample)
+shorted-decision: rtl generated layout
+	$(SIGNOFF) sim records/track_mode.toml shorted_decision --corner ff_hot --samples 2 -j 2 --out build/shorted_decision
 
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI
 # It takes about 49 CPU minutes, two crossings at a time, and writes build/crossings/crossings.md.

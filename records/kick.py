@@ -106,11 +106,11 @@ class Edge:
 
 
 def comparator_edges(t, cmp_clk, start, stop, vdd):
-    """The ten rising comparator clock edges of one conversion."""
+    """The ten rising comparator clock edges of one conversion's bits, without the shorted decision's in cycle 15."""
     edges = crossings(t, cmp_clk, vdd / 2, "rise", start, stop)
-    if len(edges) != DECISIONS:
-        raise MeasureError(f"{len(edges)} comparator edges from {start:g} to {stop:g} s, expected {DECISIONS}")
-    return edges
+    if len(edges) != DECISIONS + 1:
+        raise MeasureError(f"{len(edges)} comparator edges from {start:g} to {stop:g} s, expected {DECISIONS + 1}")
+    return edges[:DECISIONS]
 
 
 def edge_figures(t, differential, x, y, cmp_clk, latch, edge, trip, vdd):

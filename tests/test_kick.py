@@ -80,12 +80,14 @@ def pulses(count):
     return clock
 
 
-def test_ten_edges_per_conversion():
-    edges = kick.comparator_edges(T, pulses(10), 0.0, 10 * NS, VDD)
+def test_ten_bit_edges_and_the_shorted_decision():
+    edges = kick.comparator_edges(T, pulses(11), 0.0, 10 * NS, VDD)
     assert len(edges) == 10
     assert edges[0] == pytest.approx(0.5 * NS, abs=1e-3 * NS)
-    with pytest.raises(MeasureError):
-        kick.comparator_edges(T, pulses(9), 0.0, 10 * NS, VDD)
+    assert edges[-1] == pytest.approx((0.5 + 0.8 * 9) * NS, abs=1e-3 * NS)
+    for count in (10, 12):
+        with pytest.raises(MeasureError):
+            kick.comparator_edges(T, pulses(count), 0.0, 10 * NS, VDD)
 
 
 def test_code_from_decisions():
