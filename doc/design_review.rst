@@ -498,3 +498,149 @@ Rows 37 to 39 are its findings, and row 37's failing cases were then run.
      - setup_slack and hold_slack in the flow bench.
      - met: setup slack 0.093 ns and hold slack 0.145 ns in the CI run on 79c549e, with 120 fF on
        every DAC control. The datasheet states the decoupling and the 10 ohm source.
+
+Findings on background trim tracking
+------------------------------------
+
+The tracking mode was planned with the fixes of rows 40 to 44 already in it, each from a case that
+a reviewer of the plan worked by reading. Before it was built, the mode as we meant to build it was
+given to one fresh reviewer with only the specification and a one-page note of the change, and rows
+45 to 51 are that review's findings. The reviewer's own arithmetic (an exact Markov chain of the
+vote rule) put the chance of a residual beyond 1.5 mV at 4e-7 or less with 1 mV rms of comparator
+noise and a 0.8 mV step. Row 52 came out of the transistor runs of the loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 40
+     - Reset parks the counter in cycle 15, so a plan that captured the shorted decision at every
+       edge into cycle 0 took one at the first edge after reset, where the SR latch has decided
+       nothing. Icarus reads X there, and in silicon the search starts on a random bit: a part
+       whose zero is at +10 ends at -1 and runs five conversions 15 codes off with DVALID high.
+     - serious
+     - The shorted decision counts only after a cycle-15 cmp_clk has fired (the controller's primed
+       flag), conversion 0's is never used, conversions 1 to 6 search, and DVALID stays low until
+       the searched code loads at cycle 2 of conversion 7.
+     - logic_reset with TRACK high and cmp unknown until the first strobe; logic_bench checks DVALID
+       low in conversions 0 to 6 after every reset with TRACK high.
+     - met: logic_reset 0 and logic_bench 0 in the CI run on b448501.
+   * - 41
+     - In cycle 15 the arrays still held the conversion's final state, which near codes 0 and 1023
+       is the array_kick state (up to 0.3 mV from the trials' trip point, 0.59 mV at ff, -40 C,
+       1.98 V). A sign-only count also sat half the time on the worse of two codes, so the offset
+       reached 1.6 to 1.9 mV and a square wave of one code landed in the receiver's band.
+     - serious
+     - The arrays return to reset at the edge into cycle 14 as the short closes, so the shorted
+       decision sees the trials' own state at the sampled common mode. The loop probes k+1 and k-1
+       in turn and moves only when four probes on one side agree, so its fixed point has no dither.
+     - track_settle at every corner; make track-spectrum (model, tracking against the code held).
+     - met: track_settle within 6.5 uV at every corner in the CI run on b448501. With the loop running, the model's SNDR stayed within 0.04 dB of the held code's and the code never moved (make track-spectrum on 6066bfc).
+   * - 42
+     - Eight conversions after a reset hold the six search steps and two counts, so a row on them
+       would measure only the search, and a count of the wrong sign would pass it.
+     - serious
+     - track_step raises TRACK with TRIM two codes off the production code, and TRIM_OUT must come
+       back within ±1 in at most 12 conversions.
+     - track_step at tt in CI, the step from two codes below in make track-step-below, and the
+       planted direction fault on logic_bench.
+     - met: 9 and 9 conversions at tt in the CI run on b448501, and the direction fault caught (4,040 failures). From below 8 and 8 at tt, 8 on ff_hot sample 1 and 13 on ff_hot sample 2 (row 52).
+   * - 43
+     - The model's trim is one mean step, so the loop never meets the local steps and carries it must
+       stay inside, and the loop's noise argument used 0.1 mV rms where the budget is 0.6 mV.
+     - serious
+     - Planned: the model's trim from the trim transfer of its corner and sample bit by bit, ramps of
+       supply and temperature at stated rates, noise at its budget (track_drift).
+     - track_drift, not built.
+     - open: track_drift in signoff/pending.
+   * - 44
+     - "Step up by one" took +31 to -32, a jump of 54 to 82 mV, and the loop then climbed back over
+       about 1,000 conversions, again and again, for a part whose zero lies beyond the range.
+     - serious
+     - The code saturates at -32 and +31, a step past either end is dropped and the counts clear.
+     - logic_bench with the model's offset at ±40 mV: TRIM_OUT held at its end for 2,000
+       conversions.
+     - met: logic_bench 0 in the CI run on b448501.
+   * - 45
+     - No planned check made the loop move up, and the logic bench never made it move at all: an
+       RTL whose up step never fires passed every planned row, because acquisition lands on the
+       best code and track_step needs one step down.
+     - serious
+     - The logic bench raises TRACK after reset with TRIM eight codes above and eight below the
+       model's best code and checks every step (one code toward it, 7 to 9 conversions apart),
+       steps the model's offset while tracking, and leaves each rail.
+     - logic_bench; the direction fault; five other slips of the loop applied to copies (up step
+       never firing, counts kept while TRACK is low, counts cleared at the rails, the search winning
+       over TRACK low, TRIM_OUT from the drivers), each caught (1 to 12,732 failures) on 172ad71.
+     - met: logic_bench 0 in the CI run on b448501, with the direction fault caught (4,040 failures).
+   * - 46
+     - "TRACK high at reset" is undefined behind the synchroniser. If its second flop rose only at
+       the edge into cycle 2, the load there would still read 0, the search would be skipped and
+       DVALID would rise at once, with up to 25 mV of offset for about 200 conversions.
+     - moderate
+     - Checked in the RTL rather than changed: the synchroniser takes TRACK at the edges into cycles
+       0 and 1 of conversion 0, so the load into cycle 2 reads it; RST_N is released by the
+       integrator's synchroniser on CLK, as the flow's constraints assume.
+     - logic_bench: DVALID low through conversion 6 and the searched code in force after every reset
+       with TRACK high.
+     - met: logic_bench 0 in the CI run on b448501.
+   * - 47
+     - TRACK falling during the search: if the search kept counting on decisions taken at the pins'
+       code, it ended 11 codes off, and at conversion 7 the searched code and the return to TRIM
+       claimed the same load.
+     - moderate
+     - TRACK is taken once per conversion at the cycle-2 load, and there a low TRACK wins: it ends
+       the search, loads the TRIM pins and releases DVALID.
+     - logic_bench, TRACK falling at conversion 3 of a search.
+     - met: logic_bench 0 in the CI run on b448501.
+   * - 48
+     - If the counts were held clear the whole time the code sits at a rail, a zero that drifts back
+       into range would never pull it off (-2.5 steps of residual after a drift of three codes).
+     - moderate
+     - Only a step past the rail is dropped; votes toward the range still count.
+     - logic_bench, leaving each rail.
+     - met: logic_bench 0 in the CI run on b448501.
+   * - 49
+     - Counts left standing when TRACK falls let one noisy vote move the code after TRACK rises
+       again, and a TRIM_OUT taken from the drivers would show k±1 in cycles 14 and 15.
+     - minor
+     - The counts clear at every load while TRACK is low, and TRIM_OUT is the code register, which
+       changes only at cycle 2.
+     - logic_bench, a pause of TRACK with three votes counted, and TRIM_OUT checked at every clock.
+     - met: logic_bench 0 in the CI run on b448501.
+   * - 50
+     - The short's settling depends on the common mode: at 0.6 V the reviewer estimated tau at 0.6 to
+       0.95 ns at ss_cold against the 1.56 ns allowed, but at 0.75 V the overdrive falls under 0.1 V.
+     - minor
+     - Not changed: the specification fixes the input common mode at 0.6 V, and the shorted plates
+       settle to the sampled common mode. A transmission gate would add a PMOS junction and a second
+       gate edge to the top plates for a common mode the product does not accept.
+     - track_settle at every corner, at the specification's 0.6 V.
+     - met: within 6.5 uV at every corner in the CI run on b448501, the largest at ss_hot.
+   * - 51
+     - If the production code is +30 or +31, TRIM two codes above wraps to -32 and track_step fails
+       falsely, and the window of 12 conversions had no stated start.
+     - minor
+     - track_step takes two codes below where the code is above +29, and counts from the first
+       conversion whose cycle-2 load sees TRACK high.
+     - track_step.
+     - met: both CI samples start above their code (+5 and +2) in the run on b448501.
+   * - 52
+     - Found in the runs, not by a reviewer. At ff_hot, mismatch sample 2, the loop from two codes
+       below held -1 against the production search's +1 (make track-step-below on 2e7c06f), where
+       the trials put the offset near -2.2 mV. The sampling instant leaves the plates 1.33 and
+       1.85 mV apart on ff_hot samples 1 and 2 from the sampling switches' injection mismatch
+       (0.17 uV without mismatch), the production trim trims that with the comparator's offset,
+       and the short removes it from the shorted decision.
+     - serious
+     - None yet. Opening the short before the comparator edge would not help, since the plates are
+       equal by then. Levers: a sampling switch that injects less mismatch, or a loop that follows
+       the comparator's drift around the production code (a change to the plan).
+     - make shorted-decision and make track-step-below (doc/failures/shorted_decision_offset.rst).
+     - open: track_sampler_offset in signoff/pending.

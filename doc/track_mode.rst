@@ -75,7 +75,8 @@ comparator is its extraction (Magic, capacitance only), and the other blocks are
      - 242.54
      - 0.421
 
-The model agreed within 1 LSB at every corner. The residue follows the input's sign at the slow
+The clean-clone CI run on b448501 gave the same figures at every corner. The model agreed within
+1 LSB at every corner. The residue follows the input's sign at the slow
 corners, as a settling tail does, and is largest at ss_hot. Scaled from 1.08 V to 2.3 V it would be
 13.8 uV there. At ff_hot the plates have settled, and the 0.4 uV left is the same for both inputs.
 Every run is at the specification's input common mode of 0.6 V, where the shorted plates sit at
@@ -192,7 +193,7 @@ In the first five runs the shorted decision read 0 at every probe above the sear
 every probe below it, as the trials do. So the probe nearer the search's code voted every second
 conversion, and the step loaded after four votes, at the eighth conversion of the window from below
 (the up probe comes first) and at the ninth from above. The track_step row (at most 12) is met at
-tt on both samples.
+tt on both samples, and the clean-clone CI run on b448501 printed the same sequences (9 and 9).
 
 In the run from below at ff_hot, sample 2, TRIM_OUT did not move. The up probe at 0 read 0 and the
 down probe at -2 read 1 in every conversion, both neutral, so the loop holds -1, two codes below
@@ -234,14 +235,72 @@ with the other inputs as noted.
 
 DOUT[9] follows the trials (it turns at +1 to +2, where the search put the sample), and so does the
 cycle-15 decision when the short stays open. With the short closed the cycle-15 decision turns
-between -1 and 0, so the closed short itself moves the comparator's trip point up by 1.1 to 2.2 mV
-in this sample. It did not depend on the conversion before it. At 0 and at -1 the shorted decision
-was the same after inputs of 0, +1.08 and -1.08 V (and +0.3 V at 0). How the short moves the trip
-point was not measured. One reading is that the short, about 190 ohm at ff_hot (0.43 ns on
-2.35 pF), ties together the kick that the input pair puts on each plate, which the MSB decision and
-the trials both take with the plates apart. The scratch runs took 170 to 180 CPU seconds each. In
-the other three runs the shorted decisions agreed with the trials at every code probed, which
-bounds their shift only to about one step either way.
+between -1 and 0, so its trip point lies 1.1 to 2.2 mV above the MSB decision's in this sample. It
+did not depend on the conversion before it. At 0 and at -1 the shorted decision was the same after
+inputs of 0, +1.08 and -1.08 V (and +0.3 V at 0). The scratch runs took 170 to 180 CPU seconds each.
+
+The shorted_decision record (``make shorted-decision`` on b448501) then saved the plates, the
+sampling gates and the comparator's inner nodes of one zero-input conversion on both ff_hot samples.
+The sampling instant leaves the plates 1.33 mV (sample 1) and 1.85 mV (sample 2) apart, from the
+mismatch of the two sampling switches' injection, and the MSB decision is taken on that difference,
+while the short removes it. Without mismatch the plates are 0.17 uV apart. The production trim is
+taken through the sampling switches, so it trims their offset with the comparator's, and the loop
+holds the comparator's own zero (doc/failures/shorted_decision_offset.rst). In the five other runs
+of the loop the two zeros fell within one code of each other, which bounds the sampling switches'
+offset there only to about a step.
+
+Model spectrum with the loop running
+------------------------------------
+
+``make track-spectrum`` runs the sndr bench at tt and ff_hot for two samples each, then converts
+the model's 16,384-point tone near Nyquist twice with each sample's block runs: once with the
+production code held on the TRIM pins and once with TRACK high from reset. Both runs draw the
+comparator noise (its .noise estimate, 0.10 to 0.13 mV rms) from the same seed, but the tracking
+run takes six more conversions before its first DVALID, so the two noise sequences fall on
+different codes. The runs below are on 6066bfc (model and controller). The model's trim is one mean
+step of 1.2 mV at every code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Production code
+     - Code after the search
+     - Code changes after it
+     - SNDR held / tracking (dB)
+     - Largest spur held / tracking (dBc)
+   * - tt 1
+     - +3
+     - +3
+     - 0
+     - 60.16 / 60.14
+     - -69.2 / -69.1
+   * - tt 2
+     - 0
+     - 0
+     - 0
+     - 60.64 / 60.65
+     - -73.6 / -73.5
+   * - ff_hot 1
+     - +5
+     - +5
+     - 0
+     - 60.46 / 60.49
+     - -71.9 / -72.1
+   * - ff_hot 2
+     - +1
+     - +1
+     - 0
+     - 60.62 / 60.63
+     - -74.9 / -74.8
+
+The loop found the production code on every sample and held it through the 16,384 conversions,
+so no code toggling reaches the spectrum, and the two runs differ by the noise draws alone. On
+the first pass of the target, ff_hot sample 2's tracking run printed no TRIM_OUT change at all and
+gave 60.50 dB with 9,045 codes differing from the held run. Running records/track_spectrum.py again
+on the same block runs gave the figures above, and the cause of the first result was not found.
+Note that the model has no sampling-switch mismatch, so it cannot show the offset of
+doc/failures/shorted_decision_offset.rst.
 
 Runs and CPU time
 -----------------

@@ -52,12 +52,13 @@ with estimated wire loads and junction areas, and the logic runs inside ngspice 
 ## Results
 
 All figures are from `signoff run signoff/cinsar.toml` and `signoff run signoff/comparator.toml`
-in the clean-clone CI run on commit e5cecc0. The comparator, with its trim arrays, is simulated
-from its extraction (Magic, capacitance only); the sampling switch, the arrays, the tail bias, the
-SR latch and the logic's buffers are schematics. Rows marked model come from the real-number model
-with parameters from block runs at that corner and sample. The limits are the specification's.
-Rows still open are listed in signoff/pending with their reasons, and doc/datasheet.rst gives the
-figures as an integrator needs them.
+in the clean-clone CI run on commit b448501, the first with the tracking mode. The comparator, with
+its trim arrays, is simulated from its extraction (Magic, capacitance only); the sampling switch,
+the arrays, the plate short, the tail bias, the SR latch and the logic's buffers are schematics.
+Rows marked model come from the real-number model with parameters from block runs at that corner
+and sample. The limits are the specification's, and the project's own rows say so. Rows still open
+are listed in signoff/pending with their reasons, and doc/datasheet.rst gives the figures as an
+integrator needs them.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | State |
 |---|---|---|---|---|---|---|
@@ -66,28 +67,31 @@ figures as an integrator needs them.
 | Supply shift, 40 samples (mV) | at most 5 | 0.09 to 2.50 | | | | met |
 | Decision time, 1 mV, trim fully loaded (ns) | at most 2.5 | | 2.17 | 2.33 | | met |
 | Decision time, comparator alone (ns) | at most 2.5 | | 2.17 | 2.32 | | met |
-| Code error from best-fit line (LSB) | 1 at tt, 2 elsewhere | 0.46 | 0.003 | 0.003 | 0.41 | met |
-| Analog power at 5 MS/s (uW) | at most 250 | 167 | | | | met |
-| Model against transistors, eight DC inputs (LSB) | at most 1 | 1 | 1 | 0 | 1 | met |
+| Code error from best-fit line (LSB) | 1 at tt, 2 elsewhere | 0.41 | 0.47 | 0.59 | 0.42 | met |
+| Analog power at 5 MS/s (uW) | at most 250 | 176.5 | | | | met |
+| Model against transistors, eight DC inputs (LSB) | at most 1 | 1 | 1 | 1 | 1 | met |
 | Trip-point move, one array at VREF and the other at ground (mV) | ±0.3 (project row) | -0.16 / +0.18 | -0.14 / +0.12 | +0.10 / -0.06 | +0.02 / -0.02 | met |
-| SNDR, 10 samples, model (dB) | at least 55 | | 60.30 to 61.04 | 60.14 to 60.94 | | met |
-| Logic bench failures, 3,000 conversions | 0 | 0 | | | | met |
-| Unknown outputs after reset (Icarus) | 0 | 0 | | | | met |
-| Setup / hold slack, slow and fast, 5% derate (ns) | at least 0 | 0.093 / 0.145 | | | | met |
+| Plate difference at the shorted decision, after -1.08 / +1.08 V (uV) | ±23 (project row) | +0.03 / -0.06 | -2.40 / +2.57 | -6.32 / +6.46 | -0.40 / -0.37 | met |
+| Conversions until TRIM_OUT is within one code, from two above, 2 samples | at most 12 (project row) | 9, 9 | | | | met |
+| SNDR, 10 samples, model (dB) | at least 55 | | 60.31 to 61.06 | 60.08 to 60.97 | | met |
+| Logic bench failures, 3,000 conversions with TRACK low and 4,742 with TRACK high | 0 | 0 | | | | met |
+| Unknown outputs after reset, TRACK low and high (Icarus) | 0 | 0 | | | | met |
+| Setup / hold slack, slow and fast, 5% derate (ns) | at least 0 | 0.107 / 0.146 | | | | met |
 | Route violations | 0 | 0 | | | | met |
-| Logic power at 80 MHz (uW) | reported | 598 (fast corner) | | | | stretch |
+| Logic power at 80 MHz (uW) | reported | 821 (fast corner) | | | | stretch |
 | Comparator noise, .noise estimate (mV rms) | at most 0.6 (stretch) | 0.100 | 0.072 | 0.102 | 0.128 | stretch |
-| Output spread, 50 mV square ripple (LSB) | at most 2 (stretch) | 1 (model 0) | 1 (model 0) | 1 (model 0) | 1 (model 0) | stretch |
+| Output spread, 50 mV square ripple (LSB) | at most 2 (stretch) | 0 (model 0) | 0 (model 0) | 0 (model 0) | 1 (model 0) | stretch |
 
 The comparator runs in configuration signoff/comparator.toml (kind analog) for DRC, LVS,
 extraction and its own decision time, and in signoff/cinsar.toml (kind models) from that
 extraction, together with every other row. The strongest over weakest trim range is 38.0 / 29.7 =
 1.28 over the four corners. The worst residual, -1.129 mV at tt, is one local step of a transfer
 whose mean step there is 1.19 mV. The drawn comparator alone passes DRC in Magic and KLayout,
-matches its schematic in netgen and occupies 4,565 um2 (doc/layout.rst). The three planted faults
+matches its schematic in netgen and occupies 4,565 um2 (doc/layout.rst). The four planted faults
 of this configuration are caught: a sign slip of the trim (trim_range_up, -0.034 mV), a DAC bit
-drawn with half its falling units (model_dnl, 16.6 LSB), and a controller that switches the DAC bit
-of the wrong cycle (logic_bench, 2,482 failures). A drawing slip of the layout is caught by LVS in
+drawn with half its falling units (model_dnl, 16.6 LSB), a controller that switches the DAC bit of
+the wrong cycle (logic_bench, 7,168 failures) and a tracking loop that steps the wrong way
+(logic_bench, 4,040 failures). A drawing slip of the layout is caught by LVS in
 signoff/comparator.toml.
 
 The project also holds its own rows from the design review (doc/design_review.rst), each at its
@@ -97,14 +101,16 @@ and ss_hot); vload and vbias within 2 mV from the first to the last decision of 
 worst, ss_cold); the largest terminal-pair voltage of the sampling switch at ff_hot (1.997 V
 against 1.98 V, open); the latch headroom at ss_cold (0.111 V against 0.2 V, open); and the
 model's DNL and INL at tt from a code-density ramp of 32,768 conversions on two samples' own block
-runs (-0.141 to +0.145 LSB and -0.363 to +0.373 LSB, within ±0.5 and ±1 LSB).
+runs (-0.141 to +0.145 LSB and -0.380 to +0.372 LSB, within ±0.5 and ±1 LSB).
 
 The ripple bench converts six inputs with a 50 mV square ripple on the shared supply, and its post
 script runs the model with the same ripple and the trip point's supply slope measured at that
 corner (0.17 to 0.52 mV/V). The model's codes do not move (spread 0 at every corner), since that
-slope moves the trip point by at most 26 uV, while the transistors' spread is 1 LSB at every corner.
-So the model's supply term is the comparator's alone, and the transistors' spread comes from
-another path that the model does not carry and that no run has located.
+slope moves the trip point by at most 26 uV. The transistors' spread was 1 LSB at every corner in
+the runs before the tracking mode (CI on e5cecc0) and is now 0 at tt, ss_cold and ss_hot and 1 LSB
+at ff_hot. The arrays now return to reset and the plates are shorted before each sample phase
+rather than at its start, which is the one change in that path, but no run has traced the spread
+to it.
 
 ## Quick start
 
@@ -117,16 +123,19 @@ make test        # unit tests, then signoff on every configuration, then the pen
 
 Both first run `make deps`, which sets up build/venv (see Requirements). `make convert` then draws
 the comparator, converts, runs the model's block runs and ends with the transistors' codes, the
-model's codes and the code error. In a fresh clone of 21c9f6f with an empty HOME and only the
-system folders on PATH (Debian's python3) it took 296 s and 4.9 CPU minutes, code error 0.463 LSB
-at tt. `make test` is what CI runs (`.ci/run`), which prints the run's wall time and the CPU time
-of every process it waited for. Its clean-clone run on commit e5cecc0, with an empty HOME, took
-1,919 s on 8 cores and 229 CPU minutes, of which the trim bench's 160 mismatch samples took 131.
-Two later runs of the same benches took 1,861 s and
-217 CPU minutes (b831d45) and 2,130 s and 253 CPU minutes (95f45d3, on a host whose processes each
-took about a fifth more CPU). The run on 763dab1, before the trim benches' longer
-step cap, the shorter ripple record and the linearity row, took 3,051 s and 301 CPU minutes. Both
-are over the 30 minutes and 160 CPU minutes aimed at (ci_cpu in signoff/pending).
+model's codes and the code error. In a fresh clone of b448501 with an empty HOME and only the
+system folders on PATH (Debian's python3) it took 348 s and 5.8 CPU minutes, and printed codes 24
+163 302 442 581 720 859 999, code error 0.409 LSB and a model difference of 1 LSB at tt (296 s on
+21c9f6f, before the tracking mode). `make test` is what CI runs (`.ci/run`),
+which prints the run's wall time and the CPU time of every process it waited for. Its clean-clone
+run on commit b448501, with an empty HOME and only the system folders on PATH, took 2,149 s on 8
+cores and 252 CPU minutes. The trim bench's 160 mismatch samples took 137 of them, sndr 25, convert
+25, ripple 22 and the new track_step row 11. The run on e5cecc0, before the tracking mode, took
+1,919 s and 229 CPU minutes, with the trim bench at 131, and two later runs of those benches took
+1,861 s and 217 CPU minutes (b831d45) and 2,130 s and 253 (95f45d3, on a host whose processes each
+took about a fifth more CPU). The tracking mode's rows cost about 15 CPU minutes by bench (track_step
+10.8, the convert bench 2.9 with its shorted decisions, the flow 0.9 and the logic bench 0.3). All
+of these are over the 30 minutes and 160 CPU minutes aimed at (ci_cpu in signoff/pending).
 
 ## Requirements
 
@@ -163,7 +172,8 @@ failing item is on the pending list, which is the state of this revision.
 | comparator | cells/comparator.spice, layout/comparator.py | StrongARM with lvt input pair, clock switch below the tail source, trim drivers on vtrim, 22/2 corner load on p and q; drawn (4,565 um2), simulated extracted |
 | trim_array | cells/trim_array.spice | typed out by cells/gen_trim_array.py, 63 unit nfet_01v8 0.42/0.25 gate capacitors, drawn inside the comparator |
 | sr_latch | cells/sr_latch.spice | NAND latch with active-low inputs |
-| cinsar_logic | rtl/cinsar_logic.sv, rtl/cinsar_logic.spice | controller, and its d_cosim wrapper with a buf_2 on every output |
+| short_switch | cells/short_switch.spice | one 8/0.15 um nfet_01v8 between top_p and top_n, closed in cycles 14 and 15 for the shorted decision |
+| cinsar_logic | rtl/cinsar_logic.sv, rtl/cinsar_logic.spice | controller with the tracking loop, and its d_cosim wrapper with a buf_2 on every output |
 | cinsar | cells/cinsar.spice | top netlist, included by the decks |
 | cinsar_model | model/cinsar_model.sv | real-number model of the switches, arrays and comparator around the unchanged controller, for Icarus |
 
@@ -182,16 +192,17 @@ holds the real-number model with its testbench and the code that runs it.
 | trim_range | benches/trim_range.py | up_mv, down_mv | about 60 s (37 trials) |
 | array_kick | benches/array_kick.py | kick_p_vref_mv, kick_n_vref_mv: trip point with one array all at VREF and the other at ground, less the trials' own | about 70 s (39 trials) |
 | decision | benches/decision.sp | t_dec_ns, hold_errors, vload_drift_mv, vbias_drift_mv | about 1 min |
-| convert | benches/convert.sp, benches/model_agreement.py | code_error_lsb, power_uw, model_diff_lsb | about 4.8 min, and 1 min for the model's block runs |
+| convert | benches/convert.sp, benches/model_agreement.py | code_error_lsb, power_uw, model_diff_lsb, settle_uv (plate difference at the shorted decision) | about 5.5 min with the model's block runs |
+| track_step | benches/track_step.py, benches/whole_converter.py | track_step_conversions: the trim search on the trials, then the whole converter from two codes above with TRACK raised (tt, two samples) | about 5.5 min a sample |
 | sndr | benches/sndr.py | sndr_db, full_scale_v, tone_v (model) | about 75 s a sample |
 | linearity | benches/linearity.py | dnl_lsb, inl_lsb (model, code density of a 32,768-conversion ramp) | about 105 s a sample |
 | switch_hd | benches/switch_hd.py | hd2_dbc, hd3_dbc of one side tracking 2.4 MHz | seconds |
-| flow | benches/flow.py, flow/ | setup_slack_ns, hold_slack_ns, route_violations, logic_power_uw | about 1.5 min |
+| flow | benches/flow.py, flow/ | setup_slack_ns, hold_slack_ns, route_violations, logic_power_uw | about 3 min |
 | ripple | benches/ripple.sp, benches/model_agreement.py | spread_lsb of six conversions; model_spread_lsb, the model's with the measured supply slope | about 4 min, and 1.4 min for the model's block runs |
 | noise | benches/noise.sp | noise_est_mv (.noise estimate) | seconds |
 | headroom | benches/headroom.sp | headroom_saturated_v and its parts | seconds |
 | bootstrap_switch | benches/bootstrap_switch.sp | vpair_max_v, ron_ohm | seconds |
-| logic | benches/logic.py, benches/logic_check.sv | unknown_outputs (Icarus reset test), failures (3,000 conversions checked against the model) | about 35 s |
+| logic | benches/logic.py, benches/logic_check.sv | unknown_outputs (Icarus reset test, TRACK low and high), failures (3,000 conversions with TRACK low and 4,742 with TRACK high, checked against the model) | about 50 s |
 | decision (comparator alone) | benches/comparator_decision.sp | t_dec_ns on the extracted comparator, in signoff/comparator.toml | about 1 min |
 
 Records that CI does not run are make targets:
@@ -207,6 +218,10 @@ Records that CI does not run are make targets:
 | make layout-offset | the extracted comparator's trip point with every trim unit on | doc/layout.rst |
 | make model-records | code density over 2^16 conversions and a 16,384-point spectrum on the model, with the block runs of two sndr samples at each of MODEL_CORNERS | doc/model_records.rst |
 | make flow | the controller through the stock OpenROAD flow alone | doc/logic_flow.rst |
+| make track-step-below | track_step from two codes below the search's code, two samples at tt and ff_hot | doc/track_mode.rst |
+| make short-timing | the short's gate against both sampling gates at each rise of sample, and the plates at the shorted decision, at ss_cold and ff_hot | doc/track_mode.rst |
+| make shorted-decision | the plates, sampling gates and comparator nodes around the MSB and shorted decisions of a zero-input conversion, two ff_hot samples | doc/failures/shorted_decision_offset.rst |
+| make track-spectrum | the model's spectrum with the loop running against the production code held, two samples at each of TRACK_CORNERS | doc/track_mode.rst |
 
 The trim and trim_range benches keep one ngspice alive through its shared library and pause the
 transient between trials. Each trial samples the input for one clock and decides in the next, as
@@ -253,9 +268,33 @@ from cinsar.trim import run_trim
 result = run_trim(write_trim=tester.set_trim, read_msb=tester.next_msb, n=1)
 ```
 
+## Background trim tracking
+
+With TRACK high the controller holds the comparator at its own zero in every conversion, without
+losing one. At the edge into cycle 14 both arrays return to reset and short_switch joins the top
+plates, the comparator decides once more in cycle 15 at a probe code one above or one below the
+code in force, and four probes in a row on one side move the code one step at the next cycle-2
+load. The code stops at -32 and +31, and TRIM_OUT shows it. With TRACK high at reset, conversions 1
+to 6 search the code first, and DVALID waits for it. The short and the shorted decision run in
+every conversion, so the convert bench's track_settle row (the plate difference at that decision,
+±23 uV) covers them at every corner, and power at tt includes them. doc/track_mode.rst gives the
+switch, the runs of the loop on transistors and the model's spectrum with the loop running, and
+doc/logic_bench.rst the logic bench's tracking run.
+
+The loop costs the controller 30 flip-flops. In the flow its cell area grew from 3,797 um2
+(52738b6) to 6,212 um2 (172ad71), on a die of 115 x 115 um instead of 90 x 90 um, and its reported
+power from 598 to 821 uW at the fast corner and from 400 to 548 uW at the slow one. Setup and hold
+slack stay met.
+
+The shorted decision sees the comparator alone, while the production trim, taken through the
+sampling switches, also trims their injection mismatch. On two ff_hot samples that mismatch split
+the sampled plates by 1.33 and 1.85 mV, and on the second the loop settled two codes below the
+production code (doc/failures/shorted_decision_offset.rst, track_sampler_offset in
+signoff/pending).
+
 ## Documents
 
-doc/datasheet.rst is the datasheet for an integrator. doc/design_review.rst holds the review table with each finding, its fix and the run that covers
+doc/datasheet.rst is the datasheet for an integrator, and doc/track_mode.rst describes the tracking mode's circuit and runs. doc/design_review.rst holds the review table with each finding, its fix and the run that covers
 it. doc/failures/ holds a short note on each design failure met so far, with its cause and fix.
 doc/crossings.rst holds the shortest benches at the crossings of the supply, temperature and
 passives ranges and the array_kick bench at the process skews, which `make crossings` runs outside
