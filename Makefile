@@ -110,9 +110,9 @@ short-timing: rtl generated layout
 	$(SIGNOFF) sim records/track_mode.toml short_timing --corner ss_cold,ff_hot -j 2 --out build/short_timing
 
 # Plates, sampling gates and comparator nodes around the MSB and shorted decisions of a zero-input conversion at
-# the search's code, two ff_hot samples, outside CI (about 4 CPU minutes a sample)
+# the search's code, eight samples at tt and ff_hot, outside CI (about 4 CPU minutes a sample, 16 minutes on 4 cores)
 shorted-decision: rtl generated layout
-	$(SIGNOFF) sim records/track_mode.toml shorted_decision --corner ff_hot --samples 2 -j 2 --out build/shorted_decision
+	$(SIGNOFF) sim records/track_mode.toml shorted_decision --corner tt,ff_hot --samples 8 -j 4 --out build/shorted_decision
 
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI
 # It takes about 49 CPU minutes, two crossings at a time, and writes build/crossings/crossings.md.

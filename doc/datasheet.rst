@@ -327,9 +327,10 @@ is dropped. The loop follows a drifting zero by one code every seven or eight co
      - flow, fast / slow corner, on 172ad71 and 52738b6
 
 The loop holds the comparator's own zero, but the production trim also trims the sampling switches'
-offset, and the shorted plates cannot see it. On two ff_hot samples the sampling instant left the
-plates 1.33 and 1.85 mV apart, and on the second the loop settled two codes below the production
-code, about -2.2 mV of offset (doc/failures/shorted_decision_offset.rst). Until that is fixed, a
+offset, and the shorted plates cannot see it. The sampling instant leaves the plates apart by that
+offset, with a standard deviation of 0.82 mV at tt and 1.91 mV at ff_hot over eight samples each
+(make shorted-decision on beb79c1). On ff_hot sample 2 (1.85 mV) the loop settled two codes below
+the production code, about -2.2 mV of offset (doc/failures/shorted_decision_offset.rst). Until that is fixed, a
 part trimmed in production converts closest to its zero with TRACK low at the tester's conditions,
 and TRACK high trades that for holding the comparator's own zero over supply and temperature. The
 tracked offset over supply and temperature ramps (track_drift) and on whole conversions at the held

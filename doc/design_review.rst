@@ -634,10 +634,10 @@ noise and a 0.8 mV step. Row 52 came out of the transistor runs of the loop.
    * - 52
      - Found in the runs, not by a reviewer. At ff_hot, mismatch sample 2, the loop from two codes
        below held -1 against the production search's +1 (make track-step-below on 2e7c06f), where
-       the trials put the offset near -2.2 mV. The sampling instant leaves the plates 1.33 and
-       1.85 mV apart on ff_hot samples 1 and 2 from the sampling switches' injection mismatch
-       (0.17 uV without mismatch), the production trim trims that with the comparator's offset,
-       and the short removes it from the shorted decision.
+       the trials put the offset near -2.2 mV. The sampling instant leaves the plates apart by
+       the sampling switches' injection mismatch (standard deviation 0.82 mV at tt and 1.91 mV at
+       ff_hot over eight samples, 0.17 uV without mismatch), the production trim trims that with
+       the comparator's offset, and the short removes it from the shorted decision.
      - serious
      - None yet. Opening the short before the comparator edge would not help, since the plates are
        equal by then. Levers: a sampling switch that injects less mismatch, or a loop that follows

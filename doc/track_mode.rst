@@ -239,13 +239,14 @@ between -1 and 0, so its trip point lies 1.1 to 2.2 mV above the MSB decision's 
 did not depend on the conversion before it. At 0 and at -1 the shorted decision was the same after
 inputs of 0, +1.08 and -1.08 V (and +0.3 V at 0). The scratch runs took 170 to 180 CPU seconds each.
 
-The shorted_decision record (``make shorted-decision`` on b448501) then saved the plates, the
-sampling gates and the comparator's inner nodes of one zero-input conversion on both ff_hot samples.
-The sampling instant leaves the plates 1.33 mV (sample 1) and 1.85 mV (sample 2) apart, from the
-mismatch of the two sampling switches' injection, and the MSB decision is taken on that difference,
-while the short removes it. Without mismatch the plates are 0.17 uV apart. The production trim is
-taken through the sampling switches, so it trims their offset with the comparator's, and the loop
-holds the comparator's own zero (doc/failures/shorted_decision_offset.rst). In the five other runs
+The shorted_decision record then saved the plates, the sampling gates and the comparator's inner
+nodes of one zero-input conversion. The sampling instant leaves the plates 1.33 mV (sample 1) and
+1.85 mV (sample 2) apart at ff_hot, from the mismatch of the two sampling switches' injection, and
+the MSB decision is taken on that difference, while the short removes it. Without mismatch the
+plates are 0.17 uV apart. Over eight samples (``make shorted-decision`` on beb79c1) the split has a
+standard deviation of 0.82 mV at tt and 1.91 mV at ff_hot. The production trim is taken through the
+sampling switches, so it trims their offset with the comparator's, and the loop holds the
+comparator's own zero (doc/failures/shorted_decision_offset.rst). In the five other runs
 of the loop the two zeros fell within one code of each other, which bounds the sampling switches'
 offset there only to about a step.
 
@@ -323,6 +324,12 @@ Runs and CPU time
    * - ``signoff sim records/track_mode.toml short_timing --corner ss_cold,ff_hot -j 1``
      - ss_cold, ff_hot
      - 255, 253
+   * - ``make shorted-decision``
+     - tt and ff_hot, samples 1 to 8
+     - not printed; the 16 runs took about 16 minutes of wall time four at a time
+   * - ``make track-spectrum``
+     - tt and ff_hot, samples 1 and 2
+     - 69 to 75 each for the sndr bench; the model runs were not timed
 
 CPU for the convert runs is the user time of the whole ``signoff sim``, its post script and model
 runs included. For the others it is the bench's own figure, the trim search's process included.

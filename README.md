@@ -220,7 +220,7 @@ Records that CI does not run are make targets:
 | make flow | the controller through the stock OpenROAD flow alone | doc/logic_flow.rst |
 | make track-step-below | track_step from two codes below the search's code, two samples at tt and ff_hot | doc/track_mode.rst |
 | make short-timing | the short's gate against both sampling gates at each rise of sample, and the plates at the shorted decision, at ss_cold and ff_hot | doc/track_mode.rst |
-| make shorted-decision | the plates, sampling gates and comparator nodes around the MSB and shorted decisions of a zero-input conversion, two ff_hot samples | doc/failures/shorted_decision_offset.rst |
+| make shorted-decision | the plates, sampling gates and comparator nodes around the MSB and shorted decisions of a zero-input conversion, eight samples at tt and ff_hot | doc/failures/shorted_decision_offset.rst |
 | make track-spectrum | the model's spectrum with the loop running against the production code held, two samples at each of TRACK_CORNERS | doc/track_mode.rst |
 
 The trim and trim_range benches keep one ngspice alive through its shared library and pause the
@@ -287,10 +287,12 @@ power from 598 to 821 uW at the fast corner and from 400 to 548 uW at the slow o
 slack stay met.
 
 The shorted decision sees the comparator alone, while the production trim, taken through the
-sampling switches, also trims their injection mismatch. On two ff_hot samples that mismatch split
-the sampled plates by 1.33 and 1.85 mV, and on the second the loop settled two codes below the
-production code (doc/failures/shorted_decision_offset.rst, track_sampler_offset in
-signoff/pending).
+sampling switches, also trims their injection mismatch. That mismatch splits the sampled plates
+with a standard deviation of 0.82 mV at tt and 1.91 mV at ff_hot (eight samples each), and on
+five of the eight ff_hot samples the split alone is beyond ±1.5 mV, so TRACK high cannot hold the
+offset row there. On ff_hot sample 2 the
+loop settled two codes below the production code (doc/failures/shorted_decision_offset.rst,
+track_sampler_offset in signoff/pending).
 
 ## Documents
 
