@@ -130,7 +130,9 @@ system folders on PATH (Debian's python3) it took 348 s and 5.8 CPU minutes, and
 which prints the run's wall time and the CPU time of every process it waited for. Its clean-clone
 run on commit b448501, with an empty HOME and only the system folders on PATH, took 2,149 s on 8
 cores and 252 CPU minutes. The trim bench's 160 mismatch samples took 137 of them, sndr 25, convert
-25, ripple 22 and the new track_step row 11. The run on e5cecc0, before the tracking mode, took
+25, ripple 22 and the new track_step row 11. A second clean-clone run, on c8b0838 with the same
+benches and the same setting, took 2,015 s and 232 CPU minutes (the trim bench 123) and gave the
+same values in every row. The run on e5cecc0, before the tracking mode, took
 1,919 s and 229 CPU minutes, with the trim bench at 131, and two later runs of those benches took
 1,861 s and 217 CPU minutes (b831d45) and 2,130 s and 253 (95f45d3, on a host whose processes each
 took about a fifth more CPU). The tracking mode's rows cost about 15 CPU minutes by bench (track_step
