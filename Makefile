@@ -18,7 +18,7 @@ CONVERT_LOG := build/signoff/cinsar.sim.convert/spec/convert/tt
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl cdac generated sizing layout layout-plot layout-offset trim-shift kick converter-offset track-step-below short-timing shorted-decision trim-transfer crossings convergence flow model-records track-spectrum rtl-test pytest convert signoff test
+.PHONY: all deps rtl cdac generated sizing layout layout-plot layout-offset trim-shift kick converter-offset track-step-below short-timing shorted-decision track-offset trim-transfer crossings convergence flow model-records track-spectrum rtl-test pytest convert signoff test
 
 all: rtl generated
 
@@ -113,6 +113,11 @@ short-timing: rtl generated layout
 # the search's code, eight samples at tt and ff_hot, outside CI (about 4 CPU minutes a sample, 16 minutes on 4 cores)
 shorted-decision: rtl generated layout
 	$(SIGNOFF) sim records/track_mode.toml shorted_decision --corner tt,ff_hot --samples 8 -j 4 --out build/shorted_decision
+
+# The converter's zero-input transition at the production code with TRACK low and with the loop running, on the
+# unmismatched converter at tt and ff_hot, outside CI (about 14 CPU minutes a corner, two converters at once)
+track-offset: rtl generated layout
+	$(SIGNOFF) sim records/track_mode.toml track_offset --corner tt,ff_hot -j 2 --out build/track_offset
 
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI
 # It takes about 49 CPU minutes, two crossings at a time, and writes build/crossings/crossings.md.

@@ -332,9 +332,11 @@ offset, with a standard deviation of 0.82 mV at tt and 1.91 mV at ff_hot over ei
 (make shorted-decision on beb79c1). On ff_hot sample 2 (1.85 mV) the loop settled two codes below
 the production code, about -2.2 mV of offset (doc/failures/shorted_decision_offset.rst). Until that is fixed, a
 part trimmed in production converts closest to its zero with TRACK low at the tester's conditions,
-and TRACK high trades that for holding the comparator's own zero over supply and temperature. The
-tracked offset over supply and temperature ramps (track_drift) and on whole conversions at the held
-code (track_offset) has not been run.
+and TRACK high trades that for holding the comparator's own zero over supply and temperature. With
+the loop running at the production code, the converter's zero-input transition stays within 0.05 mV
+of the one with TRACK low, at the binary carry where the probes flip every trim driver (make
+track-offset, unmismatched converter at tt and ff_hot). The tracked offset over supply and
+temperature ramps (track_drift) and on mismatch samples has not been run.
 
 Not specified
 -------------

@@ -2,9 +2,18 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and arithmetic. Each row below is a fault that
-review showed with a failing case, the fix we took and the run that covers it. States are from the
-clean-clone CI run on commit 79c549e, which the README's results come from, unless a state names
-another run. "Open" means the covering row is still on the pending list.
+review showed with a failing case, the fix we took and the run that covers it. States of rows 1 to
+39 are from the clean-clone CI run on commit 79c549e unless a state names another run, and states of
+rows 40 to 52 from the run on b448501. "Open" means the covering row is still on the pending list.
+
+The clean-clone CI runs on b448501 and c8b0838, which added the tracking mode and whose values the
+README quotes, kept every state of rows 1 to 39: each row met there is met, and each open one is
+open. Some figures quoted in those rows moved with the shorted decision, and the runs give them as
+follows: SNDR 60.08 to 61.06 dB (model), code error at most 0.59 LSB, power 176.5 uW at tt (37.0 uW
+of it from VREF), setup and hold slack 0.107 and 0.146 ns, and 252 and 232 CPU minutes for the whole
+run. The worst trimmed offset (-1.129 mV), the largest supply shift (2.50 mV), the trim ranges, the
+decision times, the kick, vload and vbias figures quoted in those rows are unchanged, though single
+trim samples differ from 79c549e's, whose trim benches ran before their 1 ns step cap.
 
 Findings on the first plan
 --------------------------

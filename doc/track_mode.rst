@@ -250,6 +250,45 @@ comparator's own zero (doc/failures/shorted_decision_offset.rst). In the five ot
 of the loop the two zeros fell within one code of each other, which bounds the sampling switches'
 offset there only to about a step.
 
+Conversions with the loop running
+---------------------------------
+
+The probe code changes the trim drivers at the edges into cycles 14, 0 and 2, and near a binary
+carry it charges all twelve enables from vtrim, the filtered supply of the trim drivers, so vtrim
+moves with the probes while the conversion's decisions are taken. ``make track-offset`` bisects
+the converter's zero-input transition (to 0.05 mV) at the production code twice, once with TRACK
+low and once with the loop running from three conversions before the bisection, each converter in
+a process of its own. It stops if the code in force moves during the bisection. The run on
+c8b0838's design used the converter without mismatch, whose production code is -1 at both corners,
+so the probe to 0 (u = 32 against 31) flips all six drivers on each side every second conversion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Trim residual (mV)
+     - Transition, TRACK low (mV)
+     - Transition, loop running (mV)
+     - Cycle-15 drivers with the loop
+   * - tt
+     - -1
+     - -0.465
+     - -0.484
+     - -0.484
+     - -2 and 0
+   * - ff_hot
+     - -1
+     - -0.387
+     - -0.406
+     - -0.406
+     - -2 and 0
+
+The loop moves the transition by less than the bisection's 0.05 mV at the carry. The run took 868
+and 833 CPU seconds. The eight mismatch samples at tt and ff_hot that the plan asks for were not
+run. On those whose sampling switches' offset is large the loop would move the code away from the
+production code (doc/failures/shorted_decision_offset.rst), and the record then stops.
+
 Model spectrum with the loop running
 ------------------------------------
 

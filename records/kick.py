@@ -81,16 +81,17 @@ def deck_text(env):
     return circuit + "\n"
 
 
-def simulate(env):
-    spice = Ngspice(env.folder / "kick.log")
+def simulate(env, nodes=NODES, name="kick"):
+    """The convert deck with nodes saved, kept in name.npz beside name.log."""
+    spice = Ngspice(env.folder / f"{name}.log")
     spice.load(deck_text(env))
     spice.command("set num_threads=1")
-    spice.command("save " + " ".join(f"v({node})" for node in NODES))
+    spice.command("save " + " ".join(f"v({node})" for node in nodes))
     spice.command("run")
     waves = {"time": spice.vector("time")}
-    for node in NODES:
+    for node in nodes:
         waves[node] = spice.vector(node)
-    np.savez_compressed(env.folder / "kick.npz", **waves)
+    np.savez_compressed(env.folder / f"{name}.npz", **waves)
     return waves
 
 

@@ -13,10 +13,10 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from comparator_trial import Environment  # noqa: E402
-from kick import deck_text  # noqa: E402
+from kick import simulate  # noqa: E402
 
 from cinsar.measure import MeasureError, crossing_time, crossings, read_conversions, value_at  # noqa: E402
-from cinsar.spice import Ngspice, SpiceError  # noqa: E402
+from cinsar.spice import SpiceError  # noqa: E402
 
 NODES = ["xdut.plate_short", "xdut.sample", "xdut.xswp.gate", "xdut.xswn.gate", "vinp", "vinn",
          "xdut.top_p", "xdut.top_n", "xdut.cmp_clk", "dvalid"] + [f"dout{bit}" for bit in range(10)]
@@ -51,19 +51,6 @@ def threshold(env):
     if run.returncode != 0 or not found:
         raise SpiceError(f"threshold run failed, see {env.folder / 'threshold.log'}")
     return float(found[1])
-
-
-def simulate(env):
-    spice = Ngspice(env.folder / "short_timing.log")
-    spice.load(deck_text(env))
-    spice.command("set num_threads=1")
-    spice.command("save " + " ".join(f"v({node})" for node in NODES))
-    spice.command("run")
-    waves = {"time": spice.vector("time")}
-    for node in NODES:
-        waves[node] = spice.vector(node)
-    np.savez_compressed(env.folder / "short_timing.npz", **waves)
-    return waves
 
 
 def break_before_make(waves, vth, vdd):
@@ -132,7 +119,7 @@ def main():
     started = time.process_time()
     env = Environment()
     vth = threshold(env)
-    waves = simulate(env)
+    waves = simulate(env, NODES, "short_timing")
     print(f"VTH of the short's nfet_01v8 8/0.15 (100 nA W/L at 50 mV, no body bias) at {env.corner}: {vth:.3f} V")
 
     print()

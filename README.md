@@ -223,6 +223,7 @@ Records that CI does not run are make targets:
 | make track-step-below | track_step from two codes below the search's code, two samples at tt and ff_hot | doc/track_mode.rst |
 | make short-timing | the short's gate against both sampling gates at each rise of sample, and the plates at the shorted decision, at ss_cold and ff_hot | doc/track_mode.rst |
 | make shorted-decision | the plates, sampling gates and comparator nodes around the MSB and shorted decisions of a zero-input conversion, eight samples at tt and ff_hot | doc/failures/shorted_decision_offset.rst |
+| make track-offset | the converter's zero-input transition at the production code with TRACK low and with the loop running, unmismatched, at tt and ff_hot | doc/track_mode.rst |
 | make track-spectrum | the model's spectrum with the loop running against the production code held, two samples at each of TRACK_CORNERS | doc/track_mode.rst |
 
 The trim and trim_range benches keep one ngspice alive through its shared library and pause the
