@@ -132,7 +132,9 @@ run on commit b448501, with an empty HOME and only the system folders on PATH, t
 cores and 252 CPU minutes. The trim bench's 160 mismatch samples took 137 of them, sndr 25, convert
 25, ripple 22 and the new track_step row 11. A second clean-clone run, on c8b0838 with the same
 benches and the same setting, took 2,015 s and 232 CPU minutes (the trim bench 123) and gave the
-same values in every row. The run on e5cecc0, before the tracking mode, took
+same values in every row. A third, on 15f2ca1, gave the same values again in 2,439 s and 281 CPU
+minutes, on a host where the unchanged sndr bench took 32 CPU minutes against 24 before, while a
+4.7 CPU-minute record ran beside it for its first minutes. The run on e5cecc0, before the tracking mode, took
 1,919 s and 229 CPU minutes, with the trim bench at 131, and two later runs of those benches took
 1,861 s and 217 CPU minutes (b831d45) and 2,130 s and 253 (95f45d3, on a host whose processes each
 took about a fifth more CPU). The tracking mode's rows cost about 15 CPU minutes by bench (track_step
